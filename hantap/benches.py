@@ -249,7 +249,7 @@ def loop_circuit():
     top = (BENCHES.parent / "ip" / "hantap.spice").read_text()
     top = replace_once(top, ".subckt hantap ", ".subckt hantap_loop ")
     top = replace_once(top, ".ends hantap", ".ends hantap_loop")
-    top = replace_once(top, "XOTA VDD VSS TAP A VG IBIAS hantap_ota", "XOTA VDD VSS TAP A DRIVE IBIAS hantap_ota\n"
+    top = replace_once(top, "XOTA VDD VSS TAP A VG IBIAS OUT1 hantap_ota", "XOTA VDD VSS TAP A DRIVE IBIAS OUT1 hantap_ota\n"
                        "VLOOP DRIVE VG DC 0 AC 0\nILOOP VSS DRIVE DC 0 AC 0")
     return inline_dut(top, "hantap_loop") + held_pins(8)
 
@@ -298,6 +298,8 @@ def loop_figures(log):
 
 RAMP_US = 10
 LATE_US = 100
+ZERO_STATE_US = 60
+TAIL_US = 5
 STARTUP_ORDERS = {
     # name: (VDDD PWL, run length in us)
     "together": (f"PWL(0 0 {RAMP_US}u {{vddd}})", 100),
@@ -305,37 +307,83 @@ STARTUP_ORDERS = {
     "late": (f"PWL(0 0 {LATE_US}u 0 {LATE_US + RAMP_US}u {{vddd}})", LATE_US + RAMP_US + 60),
 }
 
+# Emitters are at VSS, so each collector voltage is its VCE. Under a layout key these
+# nets keep their names only where they are labelled in the core's top cell.
+COLLECTORS = {"q1": "xdut.a", "q2": "xdut.xcore.e2", "q3": "xdut.xcore.n"}
+STARTUP_TRACES = list(dict.fromkeys(
+    ["v(vdd)", "v(vref)", "v(vdes)", "v(xdut.tap)", "v(xdut.a)", "v(xdut.vg)", "v(xdut.out1)", "i(vvdd)", "i(vvddd)"]
+    + [f"v({node})" for node in COLLECTORS.values()]))
 
-def startup_circuit(vddd_source):
-    """Code 8 on pins that follow VDDD, and VDD ramped from zero."""
+
+def startup_circuit(vddd_source, vdd_source=None):
+    """Code 8 on pins that follow VDDD, and VDD ramped from zero unless vdd_source is given."""
     pins = replace_once(inline_dut(), "VVDDD vddd_pin 0 DC {vddd} PWL(0 0 10u {vddd})",
                         f"VVDDD vddd_pin 0 {vddd_source}")
+    if vdd_source is not None:
+        pins = replace_once(pins, "VVDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})", f"VVDD vdd 0 {vdd_source}")
     sources = ["VTRIM3 trim3_src vddd_pin 0"] + [f"VTRIM{bit} trim{bit}_src 0 0" for bit in range(3)]
     return pins + "\n".join(sources)
 
 
+def startup_runs():
+    """Name, circuit, analysis line, start of settling (s) and end of the VDD ramp (s) of each run."""
+    for name, (vddd_source, length) in STARTUP_ORDERS.items():
+        yield name, startup_circuit(vddd_source), f"tran {STEP} {length}u uic", RAMP_US * 1e-6, RAMP_US * 1e-6
+
+    # The zero-current state: supplies up, VG at VDD so every core source is off, and the OTA
+    # output device off. The .ic holds these nodes only during the operating point, so only
+    # the start-up circuit can leave this state.
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    circuit = startup_circuit("DC {vddd}", "DC {vdd}") + f"\n.ic v(xdut.vg)={vdd:g} v(xdut.out1)=0"
+    yield "zero_state", circuit, f"tran {STEP} {ZERO_STATE_US}u", 0.0, None
+
+
 def startup(session):
-    settle = []
+    runs = []
+    extra = {}
     regulation = []
     current = None
-    for name, (vddd_source, length) in STARTUP_ORDERS.items():
-        circuit = startup_circuit(vddd_source)
+    for name, circuit, analysis, start, ramp_end in startup_runs():
         control = f"""
 set wr_vecnames
 set wr_singlescale
-tran {STEP} {length}u uic
-wrdata {name}.txt v(vref) v(xdut.tap) v(xdut.a) i(vvdd) i(vvddd)
+{analysis}
+wrdata {name}.txt {' '.join(STARTUP_TRACES)}
 """
-        session.transient(f"startup_{name}", session.deck(f"start-up, VDDD {name}", circuit, control))
-        table = measure.read_table(session.folder / f"{name}.txt",
-                                   ["time", "v(vref)", "v(xdut.tap)", "v(xdut.a)", "i(vvdd)", "i(vvddd)"])
+        session.transient(f"startup_{name}", session.deck(f"start-up, {name}", circuit, control))
+        table = measure.read_table(session.folder / f"{name}.txt", ["time"] + STARTUP_TRACES)
         time = table["time"]
-        settle.append(1e6 * measure.settle_time(time, table["v(vref)"], RAMP_US * 1e-6))
-        tail = time >= time[-1] - 5e-6
+        supply = -(table["i(vvdd)"] + table["i(vvddd)"])
+        vdes = measure.value_at(time, table["v(vdes)"], time[-1])
+        collectors = [table[f"v({node})"] for node in COLLECTORS.values()]
+        runs.append(measure.startup_run(time, table["v(vref)"], collectors, supply, vdes, start,
+                                        tail=TAIL_US * 1e-6))
+
+        tail = time >= time[-1] - TAIL_US * 1e-6
         regulation.append(1e3 * float(np.max(np.abs(table["v(xdut.tap)"][tail] - table["v(xdut.a)"][tail]))))
         if name == "together":
-            current = -1e6 * float(np.mean(table["i(vvdd)"][tail] + table["i(vvddd)"][tail]))
-    emit({"settle_us": max(settle), "idd_ua": current, "loop_error_mv": max(regulation)})
+            current = 1e6 * measure.tail_mean(time, supply, TAIL_US * 1e-6)
+        if ramp_end is None:
+            check_zero_state(time, table["v(xdut.vg)"])
+        else:
+            for label, at in (("mid_ramp", ramp_end / 2), ("ramp_end", ramp_end)):
+                extra[f"vg_{label}_{name}_v"] = measure.value_at(time, table["v(xdut.vg)"], at)
+                extra[f"out1_{label}_{name}_v"] = measure.value_at(time, table["v(xdut.out1)"], at)
+        extra[f"vref_final_{name}_v"] = runs[-1]["final_v"]
+
+    figures = measure.startup_worst(runs)
+    emit({"settle_us": figures["settle_us"], "idd_ua": current, "loop_error_mv": max(regulation),
+          "level_error_mv": figures["level_error_mv"], "idd_settled_min_ua": figures["idd_settled_min_ua"],
+          "overshoot_pct": figures["overshoot_pct"], "vce_max_v": figures["vce_max_v"]})
+    emit(extra)
+
+
+def check_zero_state(time, vg):
+    """The zero-state run must begin with VG at VDD, or it tests nothing."""
+    expected = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    seen = float(vg[0])
+    if not abs(seen - expected) < 0.01:
+        raise RuntimeError(f"the zero-state run begins with VG at {seen} V, not at VDD {expected} V")
 
 
 # FLIP

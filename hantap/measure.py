@@ -245,3 +245,84 @@ def psrr_db(dvref, dvdd):
     if dvref == 0 or dvdd == 0:
         raise ValueError(f"zero change, dvref={dvref} dvdd={dvdd}")
     return 20 * math.log10(abs(dvdd / dvref))
+
+
+
+# START-UP
+
+def record(time, v):
+    time, v = paired(time, v, "time", "v", 2)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return time, v
+
+
+def value_at(time, v, at):
+    """v interpolated at time at, which must lie in the record."""
+    time, v = record(time, v)
+    at = float(as_number(at, "at"))
+    if not time[0] <= at <= time[-1]:
+        raise ValueError(f"time {at} outside the record {time[0]} to {time[-1]}")
+    return float(np.interp(at, time, v))
+
+
+def tail_mean(time, v, span):
+    """Mean of v over the last span of the record."""
+    time, v = record(time, v)
+    span = float(as_number(span, "span"))
+    if not 0 < span <= time[-1] - time[0]:
+        raise ValueError(f"span {span} outside the record of {time[-1] - time[0]}")
+    start = time[-1] - span
+    grid = np.concatenate(([start], time[time > start]))
+    values = np.interp(grid, time, v)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / (2 * span))
+
+
+def overshoot_pct(v, level):
+    """Peak of v above level, in percent of level."""
+    v = as_vector(v, "v")
+    level = float(as_number(level, "level"))
+    if v.size == 0:
+        raise ValueError("v is empty")
+    if level <= 0:
+        raise ValueError(f"level {level} must be positive")
+    return float(100 * (v.max() - level) / level)
+
+
+def startup_run(time, vref, collectors, supply_current, vdes, start, tail=5e-6, working_mv=60.0):
+    """Figures of one power-up from Vref, the npn13G2 collectors (emitters at VSS) and the
+    supply current drawn, all sampled at time.
+
+    A run that ends more than working_mv from vdes has not started. Its settling time is
+    then the length of the record after start, and its peak is judged against vdes.
+    """
+    time, vref = record(time, vref)
+    vdes = float(as_number(vdes, "vdes"))
+    if not collectors:
+        raise ValueError("no collector voltages")
+    vce = max(float(paired(time, collector, "time", "collector", 2)[1].max()) for collector in collectors)
+    current = tail_mean(time, supply_current, tail)
+
+    final = float(vref[-1])
+    error_mv = 1e3 * (final - vdes)
+    if abs(error_mv) <= working_mv:
+        settle = settle_time(time, vref, start)
+        overshoot = overshoot_pct(vref, final)
+    else:
+        if not time[0] <= start < time[-1]:
+            raise ValueError(f"start {start} outside the record {time[0]} to {time[-1]}")
+        settle = time[-1] - start
+        overshoot = overshoot_pct(vref, vdes)
+    return {"final_v": final, "level_error_mv": abs(error_mv), "settle_us": 1e6 * settle,
+            "overshoot_pct": overshoot, "vce_max_v": vce, "idd_ua": 1e6 * current}
+
+
+def startup_worst(runs):
+    """Worst of each start-up figure over the runs: the largest, and the least current."""
+    runs = list(runs)
+    if not runs:
+        raise ValueError("no start-up runs")
+    worst = {name: max(run[name] for run in runs)
+             for name in ("settle_us", "level_error_mv", "overshoot_pct", "vce_max_v")}
+    worst["idd_settled_min_ua"] = min(run["idd_ua"] for run in runs)
+    return worst

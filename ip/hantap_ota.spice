@@ -1,4 +1,4 @@
-.subckt hantap_ota VDD VSS INP INN VG IBIAS
+.subckt hantap_ota VDD VSS INP INN VG IBIAS OUT1
 
 * BIAS INPUT
 * IBIAS rises and falls with VG, so IBIAS to VBP to the output load is a local loop

@@ -87,3 +87,42 @@ def test_tian_loop_gain_of_a_known_loop(tmp_path):
     assert figures["crossover_hz"] == pytest.approx(frequency[crossing], rel=0.01)
     assert figures["pm_deg"] == pytest.approx(180 + phase[crossing], abs=0.5)
     assert figures["gain_margin_db"] == pytest.approx(-20 * np.log10(np.abs(gain[inversion])), abs=0.2)
+
+
+# START-UP
+
+def test_startup_runs_cover_three_orders_and_the_zero_state(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    runs = {name: (circuit, analysis, start, ramp_end)
+            for name, circuit, analysis, start, ramp_end in benches.startup_runs()}
+    assert list(runs) == ["together", "absent", "late", "zero_state"]
+    for name in ("together", "absent", "late"):
+        circuit, analysis, start, ramp_end = runs[name]
+        assert analysis.endswith(" uic")
+        assert "VVDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})" in circuit
+        assert start == ramp_end == pytest.approx(10e-6)
+    circuit, analysis, start, ramp_end = runs["zero_state"]
+    assert "uic" not in analysis
+    assert "VVDD vdd 0 DC {vdd}\n" in circuit
+    assert ".ic v(xdut.vg)=3.3 v(xdut.out1)=0" in circuit
+    assert (start, ramp_end) == (0.0, None)
+
+
+def test_collector_probes_name_nets_of_the_netlist():
+    top = open("ip/hantap.spice").read().split()
+    core = open("ip/hantap_core.spice").read().split()
+    for node in benches.COLLECTORS.values():
+        parts = node.split(".")
+        assert parts[0] == "xdut"
+        if len(parts) == 2:
+            assert parts[1].upper() in top
+        else:
+            assert parts[1] == "xcore" and parts[2].upper() in core
+
+
+def test_zero_state_run_must_begin_with_vg_at_vdd(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+    benches.check_zero_state([0.0, 1e-6], [2.995, 2.0])
+    with pytest.raises(RuntimeError, match="VG at 2.5 V"):
+        benches.check_zero_state([0.0, 1e-6], [2.5, 2.0])

@@ -31,3 +31,37 @@ Each entry gives what failed, its cause and the fix that is in the design now.
 - **Seen:** with VDDD held at 0 V, one shifter output sat at 1.0 V and the VDD inverter reading it drew 49 uA.
 - **Cause:** without VDDD both pull-downs are off, so the low node of the latch floats once the skew capacitors have set it.
 - **Fix:** a small keeper NMOS on each latch node holds the low side. The idle current with VDDD absent is now 24 pA.
+
+## Start-up
+
+These were met while the supply detector, the hold and the zero-state run were added. Figures come from the schematic, in ngspice runs of the detector alone and in `signoff sim signoff/hantap.toml startup --corner CORNER --samples 0`.
+
+### Supply detector released too early when hot
+
+- **Seen:** a detector that compared a PMOS and NMOS diode stack with the current of a long PMOS whose gate sat at VSS released at 1.1 to 1.5 V on the fast corner at 125 C, and in one sizing at 0.6 V, while it released at 2.0 V at 27 C.
+- **Cause:** at 125 C the stack conducts in weak inversion at a low supply, while the long pull-up carries only a few nA there. The comparison then happened at nA currents, where the threshold voltages move most with temperature.
+- **Fix:** the detector is a latch that powers up holding, with a latch pull-up of about 1 uA that the stack must beat. The stack runs near 1 uA per 1/10 of W/L, where VSG barely moves with temperature. In a 10 us ramp it now releases at 2.3 V (tt), 2.7 V (slow) and 1.9 V (fast), from runs of the detector alone.
+
+### Long PMOS sources pulled their drain below VSS during the ramp
+
+- **Seen:** at the fast corner, a node fed by a 0.3/100 um PMOS with its gate at VSS, and loaded by an NMOS diode, went to -0.44 V during the 10 us ramp. A single 0.3/300 um device took its node to -0.69 V at 27 C.
+- **Cause:** as VDD ramps, the long channel inverts and part of its charge is drawn through the drain. The NMOS diode cannot source that current, so the node falls until a junction clamps it.
+- **Fix:** no long gate-at-VSS device feeds a node of the detector. The reference of the injector is still such a device, because a dip on KICK only keeps the injector off.
+
+### Detector latch powered up released
+
+- **Seen:** the cross-coupled detector latch came up released in a 10 us ramp at 27 C, so the hold never acted.
+- **Cause:** the gate loads on HOLDB coupled it up with VDD faster than the pull-up charged HOLD.
+- **Fix:** a weak PMOS and a strong NMOS in the HOLD to HOLDB inverter, and two 24 fF cap_cmim skew capacitors (HOLD to VDD, HOLDB to VSS). A 1 ms ramp also comes up holding at every corner.
+
+### Zero-state run started with the OTA output high
+
+- **Seen:** in the first run from the zero-current state (tt), Vref reached 3.1 V within 1 us.
+- **Cause:** the operating point with VG held at VDD put OUT1 at 3.26 V, because the unbiased OTA leaves it to leakage. XMNO then pulled VG down as soon as the hold of the operating point ended.
+- **Fix:** the zero-current state of the bench holds OUT1 at 0 V as well as VG at VDD, so every branch, the OTA output device included, is off. In a power-up the hold keeps OUT1 at VSS until release.
+
+### Core parked at a low current after release
+
+- **Seen:** at tt, Vref sat at 0.76 V from 15 to 32 us and settled 32.5 us after the ramp.
+- **Cause:** the injector faded at about 30% of the core current, where it balanced the OTA pull-up XMPO. OUT1 started from VSS and climbed slowly, because the OTA ran at a quarter of its bias.
+- **Fix:** the reference is one 0.3/100 um device (about 0.25 uA) and the injector twenty copies of its diode, so the injection stops near half the core current. Settling after the ramp is now 17.9 us (tt), 24.9 us (slow) and 21.5 us (fast), with no overshoot.
