@@ -25,7 +25,7 @@ XMNH OUT1 HOLD VSS VSS sg13_hv_nmos w=1u l=1u            ; switch, sinks the Mil
 * SENSE COPY
 XMS SENSE VG VDD VDD sg13_hv_pmos w=3u l=8u              ; an eighth of a core unit, 0.25 uA when the core runs
 XMSD SENSE SENSE VSS VSS sg13_hv_nmos w=1u l=4u
-XMSM KICK SENSE VSS VSS sg13_hv_nmos w=2u l=4u           ; twice the copy, so the injector stops near half the core current
+XMSM KICK SENSE VSS VSS sg13_hv_nmos w=4u l=4u           ; four times the copy, so the injector stops near a quarter of the core current
 
 * REFERENCE
 XMPR KICK VSS VDD VDD sg13_hv_pmos w=0.3u l=100u         ; 0.2 to 0.4 uA over the corners
