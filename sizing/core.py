@@ -21,6 +21,7 @@ BOTTOM_UNITS = 2                    # long units at the foot of the string
 Q1_UNITS = 8
 Q2_UNITS = 64
 Q3_UNITS = 8
+DUMMY_UNITS = 41                    # ring of the 11 by 11 array and its centre
 RK8 = 26.7e3                        # zero-TC point of the first cut at 27 C
 STEP = 6.0e-3                       # design step at 27 C
 SEGMENT_W_UM = 4.0
@@ -159,6 +160,10 @@ def netlist(rk_codes, unit_r, fixed, slope):
     out += chain("RY", "BQ3", "VSS", RY_UNITS)
     out += ["", "* Q3, VBE MULTIPLIER"]
     out += [f"XQ3_{i} N BQ3 VSS VSS npn13G2 Nx=1 selft=0" for i in range(Q3_UNITS)]
+    out += ["", "* NPN DUMMIES",
+            "* Base and emitter on VSS, collector open. Dummies with every terminal on VSS stopped",
+            "* the operating point of the whole circuit once extracted."]
+    out += [f"XQD_{i} dummy_{i} VSS VSS VSS npn13G2 Nx=1 selft=0" for i in range(DUMMY_UNITS)]
     out += ["", "* TAP SWITCHES", "* Each gate feeds only the OTA input, so no branch current flows in a switch."]
     for k in range(CODES):
         out.append(f"XMN{k} {taps[k]} SEL{k} TAP VSS sg13_hv_nmos w=2u l=0.45u")
