@@ -1,7 +1,9 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/hantap.toml
+CORE_CONFIG = signoff/hantap_core.toml
 
-.PHONY: all gmid sizes core test unit signoff corners clean
+.PHONY: all gmid sizes core gds extracted layout-png test unit signoff corners clean
 
 # Whole circuit at typical: Vref at every code, at 27 C and both temperature ends
 all:
@@ -19,13 +21,29 @@ sizes: gmid
 core:
 	$(PYTHON) sizing/core.py
 
-test: unit signoff
+# PYTHON needs gdstk and KLAYOUT_PYTHON the klayout module
+gds:
+	$(PYTHON) layout/hantap_core.py
+
+# The core's extraction, with the schematic's selft=0 on each npn13G2, for the whole circuit
+extracted: gds
+	signoff extract $(CORE_CONFIG) hantap_core
+	$(PYTHON) layout/selft.py
+
+layout-png: gds
+	$(KLAYOUT_PYTHON) layout/layout_png.py
+
+test: unit extracted signoff
 
 unit:
 	$(PYTHON) -m pytest -q
 
+# The drawn core first, then the whole circuit on its extraction; both run even if one fails
 signoff:
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # Every bench at every corner without mismatch, one folder a run
 corners:
@@ -34,6 +52,21 @@ corners:
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/corners/$$corner-$$bench || exit 1; \
 	  done; \
 	done
+
+# Each block's shortest bench at the crossings of the ranges, one folder a run, two runs at a time
+CROSSINGS = tt slow_cold_high fast_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+BENCHES = vref8 trim loop psrr flip startup
+CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(addprefix build/crossings/$(crossing)-,$(BENCHES)))
+
+.PHONY: crossings $(CROSSING_RUNS)
+crossings:
+	$(MAKE) -k -j2 $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): build/crossings/%:
+	mkdir -p build/crossings
+	signoff sim benches/crossings/crossings.toml $(lastword $(subst -, ,$*)) --corner $(firstword $(subst -, ,$*)) \
+	  --samples 0 -j 1 --out $@ > $@.log 2>&1 || (cat $@.log; exit 1)
+	cat $@.log
 
 clean:
 	rm -rf build

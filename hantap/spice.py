@@ -75,7 +75,7 @@ wrnodev {state.name}
 """
         self.transient(name, self.deck(f"{name} power-up", circuit, control))
         lines = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().splitlines()
-                 if line.startswith(".ic ") and not device_node(line)]
+                 if line.startswith(".ic ") and not device_node(line) and not core_node(line)]
         if not lines:
             raise RuntimeError(f"power-up {name} wrote no node voltages")
         return "\n".join(lines)
@@ -104,6 +104,16 @@ def device_node(line):
     """
     name = line.split()[1][2:-1]
     return name.rsplit(".", 1)[-1] in KIT_INTERNAL
+
+
+def core_node(line):
+    """True for a node inside the core.
+
+    The drawn core's extraction has some 300 unlabelled nets, the open collectors of its
+    dummies among them. Node sets there stopped the operating point at the fast corner,
+    while Newton settles the core by itself once the nodes around it are set.
+    """
+    return ".xcore." in line.split()[1]
 
 
 def required(name):

@@ -13,16 +13,16 @@ XDECODER VDD VDDD VSS TRIM0 TRIM1 TRIM2 TRIM3
 + hantap_decoder
 
 * WIRE LOADS
-* Estimated from the floorplan: the core array and string are about 80 um across,
-* the OTA and mirror sit beside them, and a routed net carries about 0.1 fF/um.
+* The core's own wiring comes with its extraction. These are the routes between the
+* blocks, which sit beside the 210 by 135 um core, at about 0.1 fF/um.
 XCWVG VG VSS cparasitic c=30f
-XCWA A VSS cparasitic c=20f
-XCWB B VSS cparasitic c=20f
-XCWTAP TAP VSS cparasitic c=40f
-XCWVREF VREF VSS cparasitic c=30f
+XCWA A VSS cparasitic c=10f
+XCWB B VSS cparasitic c=10f
+XCWTAP TAP VSS cparasitic c=10f
+XCWVREF VREF VSS cparasitic c=20f
 XCWBIAS IBIAS VSS cparasitic c=15f
 XCWOUT1 OUT1 VSS cparasitic c=5f
-* Each select pair runs about 60 um from the decoder to its switch.
+* Each select pair runs about 60 um from the decoder to the core.
 XCWSEL0 SEL0 VSS cparasitic c=6f
 XCWSELB0 SELB0 VSS cparasitic c=6f
 XCWSEL1 SEL1 VSS cparasitic c=6f

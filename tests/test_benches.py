@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import numpy as np
@@ -49,6 +48,13 @@ def test_nodesets_leave_out_nodes_inside_kit_devices():
     assert not spice.device_node(".ic v(xdut.xcore.t1) = 0.65")
 
 
+def test_nodesets_leave_out_the_core():
+    assert spice.core_node(".ic v(xdut.xcore.net_9_775_56_98) = 0.0016")
+    assert spice.core_node(".ic v(xdut.xcore.t1) = 0.65")
+    assert not spice.core_node(".ic v(xdut.xota.out1) = 1.1")
+    assert not spice.core_node(".ic v(xdut.tap) = 0.48")
+
+
 # FLIP
 
 @pytest.mark.parametrize("vref, flipped", [
@@ -70,7 +76,6 @@ def test_flip_step_has_its_sign():
 
 # LOOP GAIN
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_tian_loop_gain_of_a_known_loop(tmp_path):
     deck = open(f"{CASES}/tian_loop.sp").read().rstrip()
     control = benches.tian_control("vloop", "iloop", "x", start="1", stop="10meg")
@@ -126,3 +131,4 @@ def test_zero_state_run_must_begin_with_vg_at_vdd(monkeypatch):
     benches.check_zero_state([0.0, 1e-6], [2.995, 2.0])
     with pytest.raises(RuntimeError, match="VG at 2.5 V"):
         benches.check_zero_state([0.0, 1e-6], [2.5, 2.0])
+

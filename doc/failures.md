@@ -65,3 +65,61 @@ These were met while the supply detector, the hold and the zero-state run were a
 - **Seen:** at tt, Vref sat at 0.76 V from 15 to 32 us and settled 32.5 us after the ramp.
 - **Cause:** the injector faded at about 30% of the core current, where it balanced the OTA pull-up XMPO. OUT1 started from VSS and climbed slowly, because the OTA ran at a quarter of its bias.
 - **Fix:** the reference is one 0.3/100 um device (about 0.25 uA) and the injector twenty copies of its diode, so the injection stops near half the core current. Settling after the ramp is now 17.9 us (tt), 24.9 us (slow) and 21.5 us (fast), with no overshoot.
+
+## Drawn core
+
+### E2 shorted to VSS
+
+- **Seen:** the first extraction of the drawn core found Q2 and the foot of the string on VSS, and LVS reported E2 missing.
+- **Cause:** the lower ptap rail of the gate rows met the VSS join through a Via1 and Via2 stack whose Metal2 pad sat on the E2 track of an npn row.
+- **Fix:** each rail runs to the VSS join in Metal1 and meets it between two npn rows, clear of their tracks.
+
+### Via1 spacing on the npn13G2 emitters
+
+- **Seen:** KLayout reported 1452 V1.b errors over the npn array.
+- **Cause:** the kit's npn13G2 cell carries its own Via1 on the emitter (with a Metal2 pin but no Metal2), and the vias we added beside them were 0.015 um away.
+- **Fix:** no vias of our own on the emitter. The VSS track of each row is 1.6 um wide and covers the kit's vias in Metal2.
+
+### Well ties and ptap ends
+
+- **Seen:** NW.e1 (6 errors) on the ntap strips and pSD.c1 (4 errors) at the ends of the ptap strips.
+- **Cause:** inside ThickGateOx the NWell must enclose an ntap by 0.62 um, and we had drawn 0.5 um. The ptap strips ended flush with their pSD.
+- **Fix:** the NWell strips enclose the ntap by 0.7 um, and the pSD of the ptap strips extends 0.1 um past the active area.
+
+### Core bench without an operating point
+
+- **Seen:** a core bench that closed a behavioural loop on TAP and A lost its operating point at -40 C (tt) and at 125 C (slow), with ngspice naming a Q2 unit. No set of node sets that we tried served both temperatures at every corner. A power-up transient from zero stopped with a too-small timestep at -40 C and took 7 minutes a corner.
+- **Cause:** not found. The same loop failed on copies of the extracted netlist with the npn13G2 self-heating turned off (selft=0) and with the dummies' collectors open.
+- **Fix:** the core bench has no loop. It sweeps the equal branch currents from 1 to 4 uA at each code and takes the current where TAP meets A from the crossing. Every point of that sweep is a plain diode and resistor network fed by currents, and the whole bench runs in about 10 s a temperature.
+
+### Whole circuit without an operating point on the extracted core
+
+- **Seen:** with the extracted core in the whole circuit, the psrr bench at tt lost its operating point (DC, gmin and source stepping failed, and the model's temperature limiter reported NaN) although its power-up had reached Vref = 1.1986 V. The trim walk, which needs no operating point, ran through.
+- **Cause:** the 41 npn13G2 dummies, drawn with base, emitter and collector on VSS. With them taken out of a copy of the extracted netlist the same deck converged in 2 s, with self-heating on or off. A copy with each dummy's collector or emitter left open converged as well, but a copy with the collectors on A did not.
+- **Fix:** each dummy ties its base to its emitter on VSS and leaves its collector open, and the schematic lists the 41 dummies the same way. A floating collector must not get a node set, because one held near 0 V by the power-up's node sets stopped the operating point again.
+
+### Whole circuit at the fast corner on the extracted core
+
+- **Seen:** with the open collectors left without node sets, the psrr bench still lost its operating point at the fast corner (ff, 125 C, 3.6 V). Newton, gmin stepping, source stepping and the transient operating point all failed, with NaN on every node. A longer power-up, node sets on every device node, vntol, gmin, itl1 and srcsteps options did not help.
+- **Cause:** Magic's extraction carries no instance parameters, so each extracted npn13G2 ran with the kit's default self-heating, which the schematic turns off with selft=0. With selft=0 put back on every npn13G2 of the same extracted netlist the deck converged (61.6 dB), and with it on the dummies only or on the active units only it did not.
+- **Fix:** `make extracted` writes our own copy of signoff's extraction with selft=0 on each npn13G2 (`layout/selft.py`), and the whole circuit is signed off on it through the `extracted` key of the core. signoff matches that netlist against the schematic. The core's own configuration still simulates Magic's netlist as it is, where the core bench has no operating point to lose. With that netlist the loop bench at the fast corner still converged to a dead state when the power-up's node sets held the 300 unlabelled nets inside the core, so the benches now set no node inside the core and let Newton settle it from the nodes around it. vref8, psrr, loop and noise then converged at tt, slow and fast.
+
+## Crossings
+
+### Injector left on at cold and high supply
+
+- **Seen:** at -40 C and 3.6 V with wcs passives, the start-up injector stayed on after the core had started. With ff MOS it sank 1.48 uA from VG, OUT1 sat at 0.15 V, Vref stayed 35 mV high whatever the code, and the loop gain was -15 dB. With ss MOS it sank 0.94 uA, the loop gain fell to 65 dB, settling took 55.5 us and the trim walk read steps from -0.18 to 13.1 mV.
+- **Cause:** the injector stops only while twice the sense copy exceeds the reference XMPR. The reference rises with VDD and at cold, and the sense copy follows the PTAT core current, which is lowest at cold with wcs resistors. There twice the sense copy is 0.84 (ff) and 0.88 (ss) of the reference, against 1.77 at tt.
+- **Fix:** the sense mirror XMSM is four copies of the sense diode instead of two, so the sense side is 1.7 times the reference or more at both crossings and the injection stops near a quarter of the core current at tt. With it, Vref at code 8 at ff MOS, -40 C, 3.6 V and wcs is 1.2025 V, and start-up at ss MOS at that crossing settles in 29.2 us. Start-up at the sign-off corners now settles in 25.7 us (tt), 32.0 us (slow) and 30.1 us (fast), against 17.9 to 24.9 us before.
+
+### Operating point at the hot crossings
+
+- **Seen:** the vref8 and psrr benches stopped with "the solution has VDD at 0.0 V" at ff MOS and 125 C (3.0 V with bcs, 3.6 V with wcs) on the circuit of commit 277507d, and at ss MOS, 125 C, 3.0 V with bcs on that of commit 31a5205. The power-up before each operating point settled at the working point.
+- **Cause:** Newton iteration from the power-up nodesets does not converge there with reltol=1e-4 and the default vntol of 1 uV, and gmin and source stepping fail too. ngspice then falls back to a transient operating point, which takes the supplies at their PWL value of time zero, and the supply check of the benches refuses it.
+- **Fix:** none in the benches yet. On commit 277507d, vntol=1e-5 set before `op` in a copy of each deck let source stepping reach the working state. At ss MOS and 125 C on commit 31a5205, neither vntol=1e-5 nor reltol=1e-3 helped.
+
+### Power-up overshoot at the crossings
+
+- **Seen:** on the start-up circuit of commit 277507d, Vref overshot to between 2.06 and 2.79 V near the end of the 10 us ramp at every crossing, worst at ss MOS, -40 C and 3.6 V with wcs passives.
+- **Cause:** the one of design review R13. VG lags VDD while the OTA, biased from the core, has no current yet.
+- **Fix:** VG and OUT1 are held through the ramp. On commit 31a5205 the largest overshoot over the crossings is 2.26%, at ff MOS and -40 C, where the injector stays on.
