@@ -6,7 +6,7 @@ CORE_CONFIG = signoff/hantap_core.toml
 .PHONY: all gmid sizes core gds extracted layout-png test unit signoff corners clean
 
 # Whole circuit at typical: Vref at every code, at 27 C and both temperature ends
-all:
+all: extracted
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 gmid:
@@ -46,21 +46,22 @@ signoff:
 	exit $$status
 
 # Every bench at every corner without mismatch, one folder a run
-corners:
+corners: extracted
 	for corner in tt slow fast; do \
 	  for bench in vref8 trim drift psrr loop startup walk flip noise; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/corners/$$corner-$$bench || exit 1; \
 	  done; \
 	done
 
-# Each block's shortest bench at the crossings of the ranges, one folder a run, two runs at a time
+# Each block's shortest bench at the crossings of the ranges, one folder a run, two runs at a time unless CROSSING_JOBS says otherwise
 CROSSINGS = tt slow_cold_high fast_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 BENCHES = vref8 trim loop psrr flip startup
+CROSSING_JOBS ?= 2
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(addprefix build/crossings/$(crossing)-,$(BENCHES)))
 
 .PHONY: crossings $(CROSSING_RUNS)
 crossings:
-	$(MAKE) -k -j2 $(CROSSING_RUNS)
+	$(MAKE) -k -j$(CROSSING_JOBS) $(CROSSING_RUNS)
 
 $(CROSSING_RUNS): build/crossings/%:
 	mkdir -p build/crossings

@@ -3,10 +3,14 @@ Design review
 
 Three reviews read the plan against the specification and worked concrete
 cases through it by hand, with the kit's model cards and no simulation. A second
-reading added two cases, on the trim pins and on start-up. Every finding is
-listed below with the run that covers it. The rows named here are rows of
-``signoff run signoff/hantap.toml``, simulated on the schematic, and the README
-gives their figures and the run that made them.
+reading added two cases, on the trim pins and on start-up. The first cut was
+then read as netlists and waveforms (R12 to R14), and the plan for start-up, the
+drawn core and the model was reviewed once more (R15 to R18, of which R18 belongs
+to the model and is not built yet). Every finding is listed below with the run
+that covers it. The rows named here are rows of ``signoff run
+signoff/hantap.toml``, with the core simulated from its extracted layout and the
+other blocks from their schematics, and the README gives their figures and the
+run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +151,8 @@ gives their figures and the run that made them.
        layout script whose build redraws the GDS. E2, F1, N, BQ3 and the taps
        are labelled in the core's top cell.
      - fault swapped_selects (spec:monotonic, caught by trim at tt with
-       monotonic 0 and dnl 2.0 LSB); the layout fault
+       monotonic 0 and dnl 2.0 LSB); fault inverted_selects of the layout
+       script in the core's configuration (caught by lvs)
    * - R17
      - A bench that exits non-zero on a dead core is an error, not a caught
        fault.

@@ -247,7 +247,6 @@ def psrr_db(dvref, dvdd):
     return 20 * math.log10(abs(dvdd / dvref))
 
 
-
 # START-UP
 
 def record(time, v):

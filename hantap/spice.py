@@ -10,7 +10,10 @@ TIMESTEP = "Timestep too small"
 TRAN_STEPS = ("50n", "40n", "30n")
 STEP = "@STEP@"
 KIT_INTERNAL = {"dt", "t", "s1", "1"}
-ERRORS = re.compile(r"^(Error|.*simulation\(s\) aborted|.*Timestep too small|.*singular matrix)", re.M | re.I)
+# When Newton, gmin and source stepping all fail, ngspice falls back to a transient
+# operating point, which can settle in another state of the core. Such a run fails.
+ERRORS = re.compile(r"^(Error|.*simulation\(s\) aborted|.*Timestep too small|.*singular matrix"
+                    r"|.*Transient op started)", re.M | re.I)
 
 
 class Session:

@@ -48,6 +48,12 @@ def test_nodesets_leave_out_nodes_inside_kit_devices():
     assert not spice.device_node(".ic v(xdut.xcore.t1) = 0.65")
 
 
+def test_a_transient_operating_point_fails_the_run():
+    assert spice.ERRORS.search("Warning: source stepping failed\nNote: Transient op started\n")
+    assert spice.ERRORS.search("Error: Transient op failed, timestep too small\n")
+    assert not spice.ERRORS.search("Note: Starting source stepping\nNote: Source stepping completed\n")
+
+
 def test_nodesets_leave_out_the_core():
     assert spice.core_node(".ic v(xdut.xcore.net_9_775_56_98) = 0.0016")
     assert spice.core_node(".ic v(xdut.xcore.t1) = 0.65")

@@ -34,54 +34,77 @@ Vref = m·VBE3 + 2I·R2 with m = 1 + Rx/Ry, and I = VT·ln 8 / Rk, where Rk is t
 
 ## Results
 
-The figures below come from `signoff run signoff/hantap.toml` on commit 79e3dbe, run by `.ci/run` in a clean clone. Every block is simulated from its SPICE netlist with estimated wire loads, since no layout exists yet. Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers, and Where names that run.
+The figures below come from `.ci/run` in a clean clone of commit 00f756c, with an empty HOME. The run took 23.8 minutes on 8 cores. `signoff run signoff/hantap_core.toml` ended in SIGNOFF PASS and `signoff run signoff/hantap.toml` in SIGNOFF OPEN, because the rows of the model and the trim logic are still pending.
+
+In every whole-circuit row the core is simulated from the extraction of its drawn layout (capacitance only, with the schematic's selft=0 on each npn13G2), and the mirror, OTA, start-up circuit and decoder from their schematics with estimated wire loads between the blocks. Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers, and Where names that run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Declared design value Vdes | at least 1.18, at most 1.26 V | 1.2 | tt | met on the schematic |
-| Vref at code 8 minus Vdes, typical, 27 C | at least -25, at most 25 mV | -1.37 | tt | met on the schematic |
-| Trim span, code 0 to code 15, at 27 C | at least 70 mV | 89.829 | slow temp=27 | met on the schematic |
-| Smallest step, at -40 and 125 C | at least 3.5 mV | 4.614 | slow temp=-40 | met on the schematic |
-| Largest step, at -40 and 125 C | at most 9.5 mV | 8.08 | fast temp=125 | met on the schematic |
-| Largest step DNL magnitude, LSB = mean step, at -40 and 125 C | at most 0.3 LSB | 0.005809 | slow temp=125 | met on the schematic |
-| All 15 steps rise (1) or not (0), at -40 and 125 C | at least 1 | 1 | tt temp=-40 | met on the schematic |
-| Step DNL magnitude per mismatch seed, at -40 and 125 C | at most 0.3 LSB | 0.014226 | tt temp=-40 sample 11 | met on the schematic |
-| Monotonic per mismatch seed, at -40 and 125 C | at least 1 | 1 | tt temp=-40 sample 1 | met on the schematic |
-| Vref at the code nearest Vdes minus Vdes, magnitude, per mismatch seed, 27 C | at most 4.75 mV | 2.557 | tt temp=27 sample 13 | met on the schematic |
-| Box-method drift after trim at 27 C, -40 to 125 C | at most 60 ppm/C | 10.251 | slow | met on the schematic |
-| Box-method drift after trim, per mismatch seed | at most 100 ppm/C | 27.906 | tt sample 16 | met on the schematic (stretch) |
-| Supply rejection at DC | at least 48 dB | 59.779 | fast | met on the schematic |
-| Core loop phase margin | at least 50 deg | 71.422 | fast | met on the schematic |
-| End of a 10 us supply ramp from zero to Vref within 1% of its final value | at most 50 us | 9.2186 | slow | met on the schematic |
-| Supply current, VDD and VDDD together, settled | at most 30 uA | 14.937 | tt | met on the schematic |
-| Output noise density at 1 kHz, from .noise | at most 1 uV/rtHz | 0.91854 | fast | met on the schematic (stretch) |
-| Transient trim walk through the TRIM pins, Vref at the chosen code minus Vdes, magnitude, typical | at most 4.75 mV | 1.371 | tt temp=27 | met on the schematic |
-| Transient trim walk through the TRIM pins, Vref at the chosen code minus Vdes, magnitude | at most 4.75 mV | 1.371 | tt temp=27 | met on the schematic |
-| Codes 8, 7, 8 through the pins, every shifter flipping against its power-up skew, at VDD 3.6 V and VDDD 1.08 V | at least 1 | 1 | tt vdd=3.6 vddd=1.08 | met on the schematic |
-| Worst TAP minus A at the end of each power-up order, which shows the loop in regulation at its working point | at most 1 mV | 0.0021312 | fast | met on the schematic |
+| Declared design value Vdes | at least 1.18, at most 1.26 V | 1.2 | tt | met |
+| Vref at code 8 minus Vdes, typical, 27 C | at least -25, at most 25 mV | -1.37 | tt | met, core extracted |
+| Trim span, code 0 to code 15, at 27 C | at least 70 mV | 89.829 | slow temp=27 | met, core extracted |
+| Smallest step, at -40 and 125 C | at least 3.5 mV | 4.615 | slow temp=-40 | met, core extracted |
+| Largest step, at -40 and 125 C | at most 9.5 mV | 8.081 | fast temp=125 | met, core extracted |
+| Largest step DNL magnitude, LSB = mean step, at -40 and 125 C | at most 0.3 LSB | 0.005809 | slow temp=125 | met, core extracted |
+| All 15 steps rise (1) or not (0), at -40 and 125 C | at least 1 | 1 | every run | met, core extracted |
+| Step DNL magnitude per mismatch seed, at -40 and 125 C | at most 0.3 LSB | 0.013351 | tt temp=-40 sample 19 | met, core extracted |
+| Monotonic per mismatch seed, at -40 and 125 C | at least 1 | 1 | every sample | met, core extracted |
+| Vref at the code nearest Vdes minus Vdes, magnitude, per mismatch seed, 27 C | at most 4.75 mV | 2.847 | tt temp=27 sample 16 | met, core extracted |
+| Box-method drift after trim at 27 C, -40 to 125 C | at most 60 ppm/C | 10.251 | slow | met, core extracted |
+| Box-method drift after trim, per mismatch seed | at most 100 ppm/C | 29.766 | tt sample 16 | met, core extracted (stretch) |
+| Supply rejection at DC | at least 48 dB | 61.634 | fast | met, core extracted |
+| Core loop phase margin | at least 50 deg | 72.249 | fast | met, core extracted |
+| End of a 10 us supply ramp from zero to Vref within 1% of its final value | at most 50 us | 32.047 | slow | met, core extracted |
+| Supply current, VDD and VDDD together, settled | at most 30 uA | 14.828 | tt | met, core extracted |
+| Output noise density at 1 kHz, from .noise | at most 1 uV/rtHz | 0.91843 | fast | met, core extracted (stretch) |
+| Transient trim walk through the TRIM pins, Vref at the chosen code minus Vdes, magnitude, typical | at most 4.75 mV | 1.371 | tt temp=27 | met, core extracted |
+| Transient trim walk through the TRIM pins, Vref at the chosen code minus Vdes, magnitude | at most 4.75 mV | 1.371 | tt temp=27 | met, core extracted |
+| Codes 8, 7, 8 through the pins, every shifter flipping against its power-up skew, at VDD 3.6 V and VDDD 1.08 V | at least 1 | 1 | every corner | met, core extracted |
+| Worst TAP minus A at the end of each power-up order, which shows the loop in regulation at its working point | at most 1 mV | 0.0014606 | tt | met, core extracted |
+| Worst Vref at the end of each power-up and of the run from the zero-current state, minus Vdes | at most 60 mV | 9.459 | fast | met, core extracted |
+| Least settled supply current over the power-ups and the zero-state run | at least 5 uA | 10.486 | slow | met, core extracted |
+| Worst Vref peak above its final value over the power-ups and the zero-state run | at most 10 % | 3e-7 | slow | met, core extracted |
+| Largest collector-emitter voltage of any npn13G2 over the power-ups | at most 1.5 V | 0.856 | slow | met, core extracted |
 
-The last two rows are our own. The rows of the Python model, the trim logic and its flow are open, because those parts are not built yet. `signoff/pending` lists them with every other part that is missing, so the verdict is SIGNOFF OPEN.
+The last six rows are our own. The start-up rows run four power-ups at every corner: VDDD with VDD, VDDD absent, VDDD 100 us late, and a start from the zero-current state (VDD up, VG at VDD, the OTA output device off), which only the start-up circuit can leave. The rows of the Python model, the trim logic and its flow are open, because those parts are not built yet. `signoff/pending` lists them with every other part that is missing.
+
+Both planted circuit faults were caught in that run: codes 4 and 5 exchanged at the decoder's outputs fail the monotonic row, and the start-up sense copy with its gate on VSS fails the start-up row.
+
+## Drawn core
+
+![hantap_core layout](doc/hantap_core_layout.png)
+
+The core is drawn by `layout/hantap_core.py` with gdstk. The 8 units of Q1 and 64 of Q2 share one 11 by 11 common-centroid array of the kit's npn13G2 cell, with the 8 units of Q3 around the centre and a ring of dummies. The tap segments stand in one row at their common 4 um width with a dummy at each end, each transmission gate beside its tap, and the 1 um units of R2, Rx, Ry and the string foot are interleaved in one row so that each resistor spans it. The core measures 210.5 by 135.4 um (28,497 um2).
+
+In the same clean-clone run, `signoff run signoff/hantap_core.toml` found no DRC error in the kit's KLayout deck, an LVS match of 298 devices and 38 ports, and 1478 fF of extracted wiring. Its own row judges the drawn core alone: equal currents into A and B are swept at each code to the point where TAP meets A, and the step DNL of that current over the 16 codes is at most 0.0127 LSB (limit 0.3 LSB, fast corner at -40 C) on the extracted netlist. The planted layout fault, the select labels of every gate exchanged in the script, fails LVS.
+
+The specification's rules LU.b and the wide-metal spacing rules are checked by the kit's deck in that DRC, so the project has no script of its own for them (design review, "Layout rules").
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
 | ip/ | one SPICE subcircuit a block and the top `hantap`; `sizing/core.py` writes the core netlist, and the others are written by hand |
-| benches/ | the pins and load of the whole circuit, and block benches of the OTA and decoder |
+| layout/ | the gdstk script of the drawn core, the selft=0 step for its extraction and the layout picture |
+| benches/ | the pins and load of the whole circuit, block benches of the OTA and decoder, the drawn core's DNL deck and the crossings configuration |
 | hantap/ | the measurement code and the whole-circuit benches that signoff runs |
 | sizing/ | gm/ID tables, the tap grading and the sizes of each block |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | design review, design failures |
+| signoff/ | the sign-off configurations of the whole circuit and of the drawn core, their locked limits and the pending list |
+| doc/ | design review, design failures, the crossings and the layout picture |
 | tests/ | unit tests, their cases and the planted faults |
 
 ## Tools and commands
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. signoff runs the benches at the typical, slow and fast corners with a fixed-seed mismatch run, and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, pytest and gdstk, the klayout Python module for the layout picture, and `signoff`, the sign-off command installed on the machine. signoff runs the benches at the typical, slow and fast corners with a fixed-seed mismatch run, and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | simulates the whole circuit at typical and prints Vref at every code, at 27 C and at both temperature ends |
-| `make test` | runs the unit tests, then `signoff run signoff/hantap.toml` |
+| `make test` | runs the unit tests, draws and extracts the core, then `signoff run` on both configurations |
+| `make gds` | draws the core into `build/gds/hantap_core.gds` |
+| `make extracted` | extracts the drawn core and writes the netlist that the whole circuit simulates |
+| `make layout-png` | writes `doc/hantap_core_layout.png` |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, as the note Crossings records |
 | `make corners` | every bench at every corner without mismatch, one run folder each |
 | `make sizes` | builds the gm/ID tables and prints the OTA and decoder sizes |
 | `make core` | regrades the string taps and rewrites `ip/hantap_core.spice` |

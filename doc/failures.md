@@ -102,7 +102,7 @@ These were met while the supply detector, the hold and the zero-state run were a
 
 - **Seen:** with the open collectors left without node sets, the psrr bench still lost its operating point at the fast corner (ff, 125 C, 3.6 V). Newton, gmin stepping, source stepping and the transient operating point all failed, with NaN on every node. A longer power-up, node sets on every device node, vntol, gmin, itl1 and srcsteps options did not help.
 - **Cause:** Magic's extraction carries no instance parameters, so each extracted npn13G2 ran with the kit's default self-heating, which the schematic turns off with selft=0. With selft=0 put back on every npn13G2 of the same extracted netlist the deck converged (61.6 dB), and with it on the dummies only or on the active units only it did not.
-- **Fix:** `make extracted` writes our own copy of signoff's extraction with selft=0 on each npn13G2 (`layout/selft.py`), and the whole circuit is signed off on it through the `extracted` key of the core. signoff matches that netlist against the schematic. The core's own configuration still simulates Magic's netlist as it is, where the core bench has no operating point to lose. With that netlist the loop bench at the fast corner still converged to a dead state when the power-up's node sets held the 300 unlabelled nets inside the core, so the benches now set no node inside the core and let Newton settle it from the nodes around it. vref8, psrr, loop and noise then converged at tt, slow and fast.
+- **Fix:** `make extracted` writes our own copy of signoff's extraction with selft=0 on each npn13G2 (`layout/selft.py`), and the whole circuit is signed off on it through the `extracted` key of the core. That netlist differs from the one that passes LVS in the core's own configuration only by the added selft=0. The core's own configuration still simulates Magic's netlist as it is, where the core bench has no operating point to lose. With that netlist the loop bench at the fast corner still converged to a dead state when the power-up's node sets held the 300 unlabelled nets inside the core, so the benches now set no node inside the core and let Newton settle it from the nodes around it. vref8, psrr, loop and noise then converged at tt, slow and fast.
 
 ## Crossings
 
@@ -114,9 +114,9 @@ These were met while the supply detector, the hold and the zero-state run were a
 
 ### Operating point at the hot crossings
 
-- **Seen:** the vref8 and psrr benches stopped with "the solution has VDD at 0.0 V" at ff MOS and 125 C (3.0 V with bcs, 3.6 V with wcs) on the circuit of commit 277507d, and at ss MOS, 125 C, 3.0 V with bcs on that of commit 31a5205. The power-up before each operating point settled at the working point.
-- **Cause:** Newton iteration from the power-up nodesets does not converge there with reltol=1e-4 and the default vntol of 1 uV, and gmin and source stepping fail too. ngspice then falls back to a transient operating point, which takes the supplies at their PWL value of time zero, and the supply check of the benches refuses it.
-- **Fix:** none in the benches yet. On commit 277507d, vntol=1e-5 set before `op` in a copy of each deck let source stepping reach the working state. At ss MOS and 125 C on commit 31a5205, neither vntol=1e-5 nor reltol=1e-3 helped.
+- **Seen:** at ff MOS, 125 C, 3.6 V with wcs passives and at ss MOS, 125 C, 3.0 V with bcs passives, vref8, loop and psrr lost their operating point (singular matrix, or Newton, gmin and source stepping failing), on the circuits of commits 277507d, 31a5205 and 00f756c. Once, at ss_bcs_hot, ngspice's transient fallback settled in another state and psrr printed 42.0 dB.
+- **Cause:** not found. Copies of the decks with vntol=1e-5 or reltol=1e-3 did not converge either at 00f756c's ss_bcs_hot. The transient benches show the circuit in regulation at both crossings.
+- **Fix:** the benches now fail a run in which ngspice falls back to its transient operating point, so no figure comes from another state. The operating point at these two crossings is still open and listed in the pending list.
 
 ### Power-up overshoot at the crossings
 

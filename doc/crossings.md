@@ -1,0 +1,67 @@
+# Crossings
+
+The sign-off corners pair slow MOS with cold, low supply and wcs passives, and fast MOS with hot, high supply and bcs passives. The specification's ranges allow the other pairings as well, so we ran each block's shortest bench once at the crossings below. These runs sit outside CI and are made by `make crossings` from the configuration in `benches/crossings/crossings.toml`.
+
+## Crossings
+
+| Crossing | MOS | VDD | VDDD | Temperature | res, cap, hbt |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 V | 1.2 V | 27 C | typical |
+| slow_cold_high | ss | 3.6 V | 1.08 V | -40 C | wcs |
+| fast_hot_low | ff | 3.0 V | 1.32 V | 125 C | bcs |
+| ss_bcs_cold | ss | 3.0 V | 1.32 V | -40 C | bcs |
+| ss_bcs_hot | ss | 3.0 V | 1.32 V | 125 C | bcs |
+| ff_wcs_cold | ff | 3.6 V | 1.08 V | -40 C | wcs |
+| ff_wcs_hot | ff | 3.6 V | 1.08 V | 125 C | wcs |
+
+The passive crossings keep the supply that their MOS corner has in the sign-off run, so only the passives change. VDDD sits at the other end of its range from VDD, because a level shifter flips hardest with a low VDDD under a high VDD.
+
+## Benches
+
+| Block | Bench | Figures |
+|---|---|---|
+| Core and mirror | vref8, trim | Vref at code 8, span at 27 C, smallest and largest step, DNL and monotonic at the crossing's temperature |
+| OTA and loop | loop | phase margin and loop gain at DC |
+| Level shifters and decoder | flip | codes 8, 7 and 8 through the pins |
+| Start-up | startup | settling, final level, settled current, overshoot and largest VCE over three power-up orders and a run from the zero-current state |
+| Supply rejection | psrr | PSRR at DC |
+
+The trim bench walks all sixteen codes through the TRIM pins, so it exercises the decoder too. It runs twice at each crossing, at 27 C for the span and at the crossing's temperature for the steps. No run has mismatch samples.
+
+## Results
+
+The figures come from `make crossings CROSSING_JOBS=4` on commit 00f756c, 42 runs in about 12 minutes, four at a time. The crossings configuration simulates every block from its schematic, the core included, with the estimated wire loads of the top cell, and no figure comes from an extracted layout. Each run keeps its decks and logs in `build/crossings/<crossing>-<bench>`. After that run the benches were changed to refuse an operating point that ngspice finds only by its transient fallback, and the psrr run at ss_bcs_hot was repeated with that change (`make build/crossings/ss_bcs_hot-psrr`). "n/m" marks a figure that was not measured, and the next section gives the reason.
+
+| Crossing | Vref code 8 (V) | Span at 27 C (mV) | Smallest step (mV) | Largest step (mV) | DNL (LSB) | Monotonic | Phase margin (deg) | Loop gain (dB) | PSRR (dB) | Flip |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | | at least 70 | at least 3.5 | at most 9.5 | at most 0.3 | 1 | at least 50 | | at least 48 | 1 |
+| tt | 1.1986 | 90.013 | 5.971 | 6.029 | 0.0050 | 1 | 80.7 | 94.7 | 88.2 | 1 |
+| slow_cold_high | 1.2025 | 89.855 | 4.616 | 4.663 | 0.0055 | 1 | 88.5 | 93.1 | 76.8 | 1 |
+| fast_hot_low | 1.1906 | 90.294 | 7.995 | 8.076 | 0.0051 | 1 | 72.6 | 96.0 | 84.8 | 1 |
+| ss_bcs_cold | 1.1940 | 90.292 | 4.648 | 4.698 | 0.0057 | 1 | 77.3 | 95.3 | 78.8 | 1 |
+| ss_bcs_hot | 1.1907 | 90.292 | 7.995 | 8.076 | 0.0051 | 1 | n/m | n/m | n/m | 1 |
+| ff_wcs_cold | 1.2025 | 89.855 | 4.615 | 4.663 | 0.0057 | 1 | 84.2 | 93.7 | 75.8 | 1 |
+| ff_wcs_hot | 1.2068 (trim) | 89.855 | 7.969 | 8.051 | 0.0056 | 1 | n/m | n/m | n/m | 1 |
+
+| Crossing | Settling (us) | Level error (mV) | Least settled current (uA) | Overshoot (%) | Largest VCE (V) | TAP minus A (mV) |
+|---|---|---|---|---|---|---|
+| Limit | at most 50 | at most 60 | at least 5 | at most 10 | at most 1.5 | at most 1 |
+| tt | 25.75 | 1.37 | 14.83 | 0.0 | 0.747 | 0.0015 |
+| slow_cold_high | 29.16 | 2.49 | 10.69 | 0.0 | 0.856 | 0.0019 |
+| fast_hot_low | 36.23 | 9.39 | 21.52 | 0.0 | 0.582 | 0.0001 |
+| ss_bcs_cold | 28.58 | 6.05 | 12.72 | 0.0 | 0.847 | 0.0006 |
+| ss_bcs_hot | 40.96 | 9.30 | 21.46 | 0.0 | 0.582 | 0.0004 |
+| ff_wcs_cold | 27.60 | 2.48 | 10.77 | 0.0 | 0.856 | 0.0025 |
+| ff_wcs_hot | 33.93 | 6.81 | 17.86 | 0.0 | 0.598 | 0.0009 |
+
+Vref at code 8 is printed at the crossing's temperature and has no limit there, since the specification holds it at the typical corner. The steps, DNL and monotonic columns are taken at the crossing's temperature, and the span at 27 C. At -40 C the span is 69.6 to 70.1 mV, which the PTAT step gives, and the specification holds the span at 27 C only. Every figure that was measured meets its limit at every crossing.
+
+The trim walk, the start-up runs and the flip run are transients and ran at every crossing. Together they show the core, mirror, OTA, start-up circuit, level shifters and decoder working at both hot crossings as well, where Vref settles at the working level and steps evenly through all sixteen codes.
+
+## Operating points at the hot crossings
+
+At ff MOS, 125 C, 3.6 V with wcs passives, and at ss MOS, 125 C, 3.0 V with bcs passives, the benches that need an operating point did not get one. Newton from the power-up's node sets, gmin stepping and source stepping all failed, either at the first operating point (vref8 and loop at ff_wcs_hot, singular matrix, and loop at ss_bcs_hot) or at the second one that the AC analysis makes (psrr at both). In the first run at ss_bcs_hot, ngspice's transient fallback then settled in another state and gave 42.0 dB, which the benches now refuse. The transient benches at both crossings show the loop in regulation (TAP minus A below 1 uV at the end of each power-up), so we read this as a convergence failure of the operating point and not of the circuit. The phase margin and PSRR at these two crossings are therefore not shown, and the case stays listed in `signoff/pending`.
+
+## Earlier run
+
+On the start-up circuit of commit 31a5205, the injector stayed on at -40 C and 3.6 V with wcs passives, because the reference outgrew twice the sense copy there. At ff MOS, Vref stayed 35 mV high whatever the code and the loop gain fell to -15 dB. At ss MOS, settling took 55.5 us and the trim walk read steps from -0.18 to 13.1 mV. Four sense copies instead of two mended it (Design failures, section Crossings), and the run above shows both crossings meeting every limit.
