@@ -43,6 +43,10 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD", "nan"))
+
+
 def vddd():
     return float(os.environ.get("SIGNOFF_VDDD", "nan"))
 
@@ -86,7 +90,7 @@ SUPPLY_ECHO = "let point = v(vdd)\necho \"vdd_check = $&point\"\n"
 
 
 def check_supply(log):
-    expected = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    expected = vdd()
     seen = measure.read_figures(log, ["vdd_check"])["vdd_check"]
     if not abs(seen - expected) < 1e-3:
         raise RuntimeError(f"the solution has VDD at {seen} V, not {expected} V")
@@ -333,8 +337,7 @@ def startup_runs():
     # The zero-current state: supplies up, VG at VDD so every core source is off, and the OTA
     # output device off. The .ic holds these nodes only during the operating point, so only
     # the start-up circuit can leave this state.
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    circuit = startup_circuit("DC {vddd}", "DC {vdd}") + f"\n.ic v(xdut.vg)={vdd:g} v(xdut.out1)=0"
+    circuit = startup_circuit("DC {vddd}", "DC {vdd}") + f"\n.ic v(xdut.vg)={vdd():g} v(xdut.out1)=0"
     yield "zero_state", circuit, f"tran {STEP} {ZERO_STATE_US}u", 0.0, None
 
 
@@ -380,7 +383,7 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
 
 def check_zero_state(time, vg):
     """The zero-state run must begin with VG at VDD, or it tests nothing."""
-    expected = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    expected = vdd()
     seen = float(vg[0])
     if not abs(seen - expected) < 0.01:
         raise RuntimeError(f"the zero-state run begins with VG at {seen} V, not at VDD {expected} V")
