@@ -34,7 +34,7 @@ Vref = m·VBE3 + 2I·R2 with m = 1 + Rx/Ry, and I = VT·ln 8 / Rk, where Rk is t
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 00f756c, with an empty HOME. The run took 23.8 minutes on 8 cores. The same run on commit e24ac6d, which changed only the benches' handling of a failed operating point and the documents, gave the same figures in 22.8 minutes. `signoff run signoff/hantap_core.toml` ended in SIGNOFF PASS and `signoff run signoff/hantap.toml` in SIGNOFF OPEN, because the rows of the model and the trim logic are still pending.
+The figures below come from `.ci/run` in a clean clone of commit 00f756c, with an empty HOME. The run took 23.8 minutes on 8 cores. The same run on commit e24ac6d, which changed only the benches' handling of a failed operating point and the documents, gave the same figures in 22.8 minutes, and so did the run on commit eeb3c24 in 23.5 minutes. `signoff run signoff/hantap_core.toml` ended in SIGNOFF PASS and `signoff run signoff/hantap.toml` in SIGNOFF OPEN, because the rows of the model and the trim logic are still pending.
 
 In every whole-circuit row the core is simulated from the extraction of its drawn layout (capacitance only, with the schematic's selft=0 on each npn13G2), and the mirror, OTA, start-up circuit and decoder from their schematics with estimated wire loads between the blocks. Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers, and Where names that run.
 
