@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hantap import measure
-from hantap.spice import BENCHES, STEP, TIMESTEP, TRAN_STEPS, Session
+from hantap.spice import BENCHES, STEP, TIMESTEP, TRAN_STEPS, Session, nodesets
 
 CODES = range(measure.CODES)
 FIRST_US = 80            # power-up at code 0 before the walk
@@ -120,116 +120,190 @@ echo "vdes_v = $&v(vdes)"
           "error_mv": 1000 * (values["vref_v"] - values["vdes_v"])})
 
 
+# STATIC CODES
+# Each code is an operating point after one power-up at code 8 and 27 C. Newton can't flip
+# a level shifter's latch against node sets of another code, so the decoder's own nets take
+# their node sets from a run of the decoder alone at that code, and the rest from the
+# power-up. Newton from node sets fails at 125 C, where the long rppd strings swing from one
+# iteration to the next, so every point is solved at 27 C and carried to its temperature by
+# a DC sweep of the temperature.
+
+ANALOG_BLOCKS = ("XMIRROR", "XOTA", "XSTART", "XCORE")
+DECODER_NET = re.compile(r"^v\((xdut\.xdecoder\..*|xdut\.selb?\d+|trim\d(_src)?)\)$")
+ANCHOR_TEMP = 27.0
+# The power-up only gives node sets, and Newton then settles each code to reltol=1e-6 from
+# them, so it runs at a reltol of 1e-3, which takes it in about half the time. At 3e-3 it
+# had not started the core by 80 us at slow.
+POWER_UP_OPTIONS = "option reltol=1e-3"
+
+
+def decoder_top():
+    """The top with its decoder alone, so that the decoder's nets keep their names."""
+    kept = []
+    for line in joined_lines((BENCHES.parent / "ip" / "hantap.spice").read_text()):
+        words = line.split()
+        if words and words[0].upper() in ANALOG_BLOCKS:
+            continue
+        kept.append(line)
+    top = "\n".join(kept)
+    top = replace_once(top, ".subckt hantap ", ".subckt hantap_decoder_alone ")
+    return replace_once(top, ".ends hantap", ".ends hantap_decoder_alone")
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def pin_levels(code):
+    return {f"vtrim{bit}": level * vddd() for bit, level in enumerate(bits(code))}
+
+
+def is_decoder_net(line):
+    return bool(DECODER_NET.match(line.split()[1]))
+
+
+def header_temp(session):
+    found = re.search(r"^\.temp\s+(\S+)", session.header.read_text(), re.M)
+    if not found:
+        raise RuntimeError(f"{session.header} sets no temperature")
+    return measure.parse_number(found.group(1), str(session.header))
+
+
+def temp_sweep(temp):
+    """A DC sweep from 27 C to temp in two equal steps, each a point that Newton reaches from
+    the one before. One step of 67 C to -40 C failed."""
+    if temp == ANCHOR_TEMP:
+        return f"dc temp {ANCHOR_TEMP:g} {ANCHOR_TEMP:g} 1"
+    return f"dc temp {ANCHOR_TEMP:g} {temp:g} {(temp - ANCHOR_TEMP) / 2:g}"
+
+
+class CodeStates:
+    """Node sets for an operating point at any code, at 27 C."""
+
+    def __init__(self, session, name):
+        self.session = session
+        self.power_up = session.folder / f"{name}_powerup.ic"
+        session.power_up(f"{name}_powerup", fixed_code(8), with_temp(POWER_UP_OPTIONS, ANCHOR_TEMP))
+        self.decoder = {}
+        lines = []
+        for code in CODES:
+            lines += [f"alter {source} dc = {level:g}" for source, level in pin_levels(code).items()]
+            lines += ["op", f"wrnodev {name}_decoder{code}.ic"]
+            self.decoder[code] = session.folder / f"{name}_decoder{code}.ic"
+        session.run(f"{name}_decoder", session.deck(f"{name}, decoder alone",
+                                                   inline_dut(decoder_top(), "hantap_decoder_alone") + held_pins(8),
+                                                   with_temp("\n".join(lines), ANCHOR_TEMP)))
+
+    def nodesets(self, code, every_node=False):
+        circuit = [line for line in nodesets(self.power_up, every_node).splitlines() if not is_decoder_net(line)]
+        decoder = [line for line in nodesets(self.decoder[code], every_node).splitlines() if is_decoder_net(line)]
+        if not decoder:
+            raise RuntimeError(f"the decoder run at code {code} left no decoder nets")
+        return "\n".join(circuit + decoder)
+
+    def sweeps(self, name, codes, control):
+        """Run control, a template of DC sweeps from 27 C whose {code} is the code, at each code.
+
+        control must echo sweep_done_{code} once its last sweep has converged. A code that
+        did not is tried once more with node sets on every net, the devices' inner nodes
+        included. Returns the log in which each code converged.
+        """
+        logs = {}
+        missing = list(codes)
+        for every_node in (False, True):
+            if not missing:
+                break
+            label = f"{name}_every_node" if every_node else name
+            circuits = [(code, fixed_code(code), self.nodesets(code, every_node), control.format(code=code))
+                        for code in missing]
+            log = self.session.newton(label, circuits)
+            for code in missing:
+                if swept(log, code):
+                    logs[code] = log
+            missing = [code for code in missing if code not in logs]
+        if missing:
+            raise RuntimeError(f"no operating point by Newton at codes {missing} (see {self.session.folder / name}_every_node.log)")
+        return logs
+
+
+def swept(log, code):
+    return re.search(rf"^sweep_done_{code} = 1$", log, re.M) is not None
+
+
+def code_points(session, name, temp=None):
+    """Vref and Vdes at every code, at temp or else at the temperature of the header."""
+    temp = header_temp(session) if temp is None else temp
+    states = CodeStates(session, name)
+    states.sweeps(name, CODES, f"""
+set wr_vecnames
+set wr_singlescale
+{temp_sweep(temp)}
+if $sim_status = 0
+echo "sweep_done_{{code}} = 1"
+wrdata {name}_code{{code}}.txt v(vref) v(vdes) v(vdd)
+end
+""")
+    vref, vdes = [], []
+    for code in CODES:
+        table = measure.read_table(session.folder / f"{name}_code{code}.txt",
+                                   ["temp-sweep", "v(vref)", "v(vdes)", "v(vdd)"], least=1)
+        if not abs(table["temp-sweep"][-1] - temp) < 1e-6:
+            raise RuntimeError(f"the sweep at code {code} ended at {table['temp-sweep'][-1]} C, not {temp} C")
+        check_supply(f"vdd_check = {table['v(vdd)'][-1]}")
+        vref.append(float(table["v(vref)"][-1]))
+        vdes.append(float(table["v(vdes)"][-1]))
+    return states, vref, vdes[0]
+
+
 # TRIM
 
-def walk_codes(session, name, temp=None, once=None):
-    """Vref at every code, stepped up through the pins after a power-up.
-
-    At -40 C ngspice sometimes stops within 100 ns of a code edge with a too-small
-    timestep while every node is quiet. A walk that stops is started again with a
-    power-up at the first code that it did not reach, and with the next print step,
-    so each code is still read after its own edge or power-up.
-    """
-    values = {}
-    vdes = None
-    misses = 0
-    for attempt in range(measure.CODES * len(TRAN_STEPS)):
-        codes = [code for code in CODES if code not in values]
-        if not codes:
-            break
-        step = TRAN_STEPS[attempt % len(TRAN_STEPS)]
-        found, walk_vdes, failure = (once or walk_once)(session, f"{name}_{attempt}", codes, temp, step)
-        if failure and failure != TIMESTEP:
-            raise RuntimeError(f"walk {name} failed: {failure}")
-        if not found:
-            misses += 1
-            if misses == len(TRAN_STEPS):
-                raise RuntimeError(f"walk {name} read no code from {codes[0]} on at any print step")
-            continue
-        misses = 0
-        values.update(found)
-        vdes = walk_vdes if vdes is None else vdes
-    if len(values) != measure.CODES:
-        raise RuntimeError(f"walk {name} read only codes {sorted(values)}")
-    return [values[code] for code in CODES], vdes
-
-
-def walk_once(session, name, codes, temp, step):
-    """One walk through codes. Returns the codes read, in order up to the first miss."""
-    stop = FIRST_US + (len(codes) - 1) * WINDOW_US
-    samples = sample_times(len(codes))
-    measures = [f"meas tran vref_code{code} find v(vref) at={at:g}u" for code, at in zip(codes, samples)]
-    control = with_temp(f"""
-tran {step} {stop}u uic
-meas tran vdes_v find v(vdes) at={samples[0]:g}u
-meas tran vdd_check find v(vdd) at={samples[0]:g}u
-{chr(10).join(measures)}
-""", temp)
-    log, failure = session.attempt(name, session.deck(name, code_walk(codes, FIRST_US, WINDOW_US), control))
-    if failure and TIMESTEP in log:
-        failure = TIMESTEP
-    found, vdes = read_walk(log, codes, lambda code: measure.read_figures(log, [f"vref_code{code}"])[f"vref_code{code}"])
-    return found, vdes, failure
-
-
-def read_walk(log, codes, read_code):
-    """Vdes and the codes of a walk read in order up to the first miss, each by read_code.
-
-    A run that stopped early leaves its last measures unprinted, so a miss ends the walk
-    there and the caller starts again from that code.
-    """
-    found = {}
-    try:
-        check_supply(log)
-        vdes = measure.read_figures(log, ["vdes_v"])["vdes_v"]
-    except ValueError:
-        return found, None
-    for code in codes:
-        try:
-            found[code] = read_code(code)
-        except ValueError:
-            break
-    return found, vdes
-
-
 def trim(session):
-    vref, vdes = walk_codes(session, "trim")
+    _, vref, vdes = code_points(session, "trim")
     emit({f"vref_code{code}": value for code, value in zip(CODES, vref)})
     emit(measure.trim_figures(vref, vdes=vdes))
 
 
 # DRIFT
 
-def temperature_curve(session, name, code):
-    control = """
+def temperature_curves(states, codes):
+    """Vref from -40 to 125 C in 1 C steps at each code, swept out from 27 C."""
+    states.sweeps("curves", codes, f"""
 set wr_vecnames
 set wr_singlescale
-dc temp 27 125 1
-wrdata hot.txt v(vref)
-dc temp 27 -40 -1
-wrdata cold.txt v(vref)
-""".replace("hot.txt", f"{name}_hot.txt").replace("cold.txt", f"{name}_cold.txt")
-    operating_point(session, name, code, control, temp=27)
-    curves = [measure.read_table(session.folder / f"{name}_{side}.txt", ["temp-sweep", "v(vref)"])
-              for side in ("hot", "cold")]
-    temps = np.concatenate([curves[0]["temp-sweep"], curves[1]["temp-sweep"][1:]])
-    vref = np.concatenate([curves[0]["v(vref)"], curves[1]["v(vref)"][1:]])
-    if not np.allclose([temps.min(), temps.max()], TEMP_RANGE, atol=1e-3):
-        raise RuntimeError(f"the temperature sweep ran from {temps.min()} to {temps.max()} C")
-    return temps, vref
+dc temp {ANCHOR_TEMP:g} {TEMP_RANGE[1]:g} 1
+if $sim_status = 0
+wrdata curve{{code}}_hot.txt v(vref)
+dc temp {ANCHOR_TEMP:g} {TEMP_RANGE[0]:g} -1
+if $sim_status = 0
+echo "sweep_done_{{code}} = 1"
+wrdata curve{{code}}_cold.txt v(vref)
+end
+end
+""")
+    curves = {}
+    for code in codes:
+        halves = [measure.read_table(states.session.folder / f"curve{code}_{side}.txt", ["temp-sweep", "v(vref)"])
+                  for side in ("hot", "cold")]
+        temps = np.concatenate([halves[0]["temp-sweep"], halves[1]["temp-sweep"][1:]])
+        vref = np.concatenate([halves[0]["v(vref)"], halves[1]["v(vref)"][1:]])
+        if not np.allclose([temps.min(), temps.max()], TEMP_RANGE, atol=1e-3):
+            raise RuntimeError(f"the temperature sweep at code {code} ran from {temps.min()} to {temps.max()} C")
+        curves[code] = (temps, vref)
+    return curves
 
 
 def drift(session):
-    vref, vdes = walk_codes(session, "search", temp=27)
+    states, vref, vdes = code_points(session, "search", temp=ANCHOR_TEMP)
     code, _ = measure.nearest_code(vref, vdes)
-    temps, trimmed = temperature_curve(session, "trimmed", code)
-    figures = {"trim_code": code, "drift_ppm": measure.box_drift_ppm(temps, trimmed)}
-    if code == 8:
-        figures["drift_untrimmed_ppm"] = figures["drift_ppm"]
-    else:
-        temps, untrimmed = temperature_curve(session, "untrimmed", 8)
-        figures["drift_untrimmed_ppm"] = measure.box_drift_ppm(temps, untrimmed)
-    emit(figures)
+    curves = temperature_curves(states, sorted({code, 8}))
+    emit({"trim_code": code, "drift_ppm": measure.box_drift_ppm(*curves[code]),
+          "drift_untrimmed_ppm": measure.box_drift_ppm(*curves[8])})
 
 
 # SUPPLY REJECTION
@@ -557,10 +631,62 @@ def read_logic(log, label):
     return pin_code([values[f"trim{bit}_{label}"] for bit in range(4)], high), -1 if flag is None else flag
 
 
+def walk_codes(session, name, once, temp=None):
+    """Every code, stepped up through the pins after a power-up, each window read by once.
+
+    At -40 C ngspice sometimes stops within 100 ns of a code edge with a too-small
+    timestep while every node is quiet. A walk that stops is started again with a
+    power-up at the first code that it did not reach, and with the next print step,
+    so each code is still read after its own edge or power-up.
+    """
+    values = {}
+    vdes = None
+    misses = 0
+    for attempt in range(measure.CODES * len(TRAN_STEPS)):
+        codes = [code for code in CODES if code not in values]
+        if not codes:
+            break
+        step = TRAN_STEPS[attempt % len(TRAN_STEPS)]
+        found, walk_vdes, failure = once(session, f"{name}_{attempt}", codes, temp, step)
+        if failure and failure != TIMESTEP:
+            raise RuntimeError(f"walk {name} failed: {failure}")
+        if not found:
+            misses += 1
+            if misses == len(TRAN_STEPS):
+                raise RuntimeError(f"walk {name} read no code from {codes[0]} on at any print step")
+            continue
+        misses = 0
+        values.update(found)
+        vdes = walk_vdes if vdes is None else vdes
+    if len(values) != measure.CODES:
+        raise RuntimeError(f"walk {name} read only codes {sorted(values)}")
+    return [values[code] for code in CODES], vdes
+
+
+def read_walk(log, codes, read_code):
+    """Vdes and the codes of a walk read in order up to the first miss, each by read_code.
+
+    A run that stopped early leaves its last measures unprinted, so a miss ends the walk
+    there and the caller starts again from that code.
+    """
+    found = {}
+    try:
+        check_supply(log)
+        vdes = measure.read_figures(log, ["vdes_v"])["vdes_v"]
+    except ValueError:
+        return found, None
+    for code in codes:
+        try:
+            found[code] = read_code(code)
+        except ValueError:
+            break
+    return found, vdes
+
+
 def logic_walk_once(session, name, codes, temp, step):
     """One search through the test port, with codes[0] set from TEST_US on.
 
-    Returns, like walk_once, the codes read in order up to the first miss, each with its
+    Returns the codes read in order up to the first miss, each with its
     Vref, the code seen on the pins and fuse_error.
     """
     stop = FIRST_US + (len(codes) - 1) * WINDOW_US
@@ -604,7 +730,7 @@ def walk(session):
     compile_logic(session.folder)
 
     # Search
-    windows, vdes = walk_codes(session, "walk_search", temp=27, once=logic_walk_once)
+    windows, vdes = walk_codes(session, "walk_search", logic_walk_once, temp=27)
     code, _ = measure.nearest_code([window["vref"] for window in windows], vdes)
     search_mismatch = sum(window["pins"] != searched for searched, window in zip(CODES, windows))
     blank_flagged = all(window["fuse_error"] == 1 for window in windows)

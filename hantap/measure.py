@@ -55,7 +55,7 @@ def as_number(value, name, kind=numbers.Real):
 
 # TABLES AND LOGS
 
-def read_table(path, columns):
+def read_table(path, columns, least=2):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     if isinstance(columns, str):
         columns = [columns]
@@ -78,8 +78,8 @@ def read_table(path, columns):
             raise ValueError(f"{path}: column '{column}' appears {len(hits)} times in the header")
         index[column] = hits[0]
 
-    if len(rows) < 2:
-        raise ValueError(f"{path}: {len(rows)} data row(s), need at least 2")
+    if len(rows) < least:
+        raise ValueError(f"{path}: {len(rows)} data row(s), need at least {least}")
     data = np.empty((len(rows), len(header)))
     for row, (number, words) in enumerate(rows):
         if len(words) != len(header):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hantap import measure, model
-from hantap.benches import emit, vdd, walk_codes
+from hantap.benches import code_points, emit, vdd
 from hantap.spice import Session
 
 NPN_TEMPS = np.arange(-40.0, 126.0, 15.0)
@@ -445,12 +445,8 @@ def mismatch_bench(session, netlist_text, levels, gate):
 # TRANSISTORS
 
 def transistor_codes(session):
-    """The whole circuit's Vref at each code, stepped through the pins after a power-up.
-
-    An operating point for each code from the state of code 8 took minutes a code, as
-    Newton has to flip the decoder's level shifters, so the codes are walked as in trim.
-    """
-    vref, vdes = walk_codes(session, "transistors")
+    """The whole circuit's Vref at each code, each an operating point after one power-up."""
+    _, vref, vdes = code_points(session, "transistors")
     return np.array(vref), vdes
 
 

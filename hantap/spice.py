@@ -12,6 +12,11 @@ TIMESTEP = "Timestep too small"
 TRAN_STEPS = ("50n", "40n", "30n")
 STEP = "@STEP@"
 SAME_STATE_V = 5e-3                 # operating point against the end of its power-up
+# Static runs switch off ngspice's fallbacks (op, gmin and source stepping, transient op), so
+# that every point is found by Newton, the first from its node sets and the next from the
+# point before. Such a run either stays near its node sets or fails. A reltol of 1e-6 there
+# settles Vref to microvolts, where 1e-4 leaves up to 0.1 mV that depends on the start.
+NEWTON_ONLY = ("optran 0 0 0 0 10u 0", "option itl2=200 reltol=1e-6")
 KIT_INTERNAL = {"dt", "t", "s1", "1"}
 # When Newton, gmin and source stepping all fail, ngspice falls back to a transient
 # operating point, which can settle in another state of the core. Such a run fails.
@@ -33,18 +38,10 @@ class Session:
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     def deck(self, title, circuit, control, nodesets=""):
-        return "\n".join([
-            f"hantap {title}",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            circuit.strip(),
-            nodesets,
-            ".control",
-            control.strip(),
-            ".endc",
-            ".end",
-            "",
-        ])
+        lines = [f"hantap {title}", f".include {self.header}", f".include {self.netlist}", circuit.strip(), nodesets]
+        if control is not None:
+            lines += [".control", control.strip(), ".endc"]
+        return "\n".join(lines + [".end", ""])
 
     def run(self, name, text):
         log, failure = self.attempt(name, text)
@@ -87,8 +84,9 @@ wrnodev {state.name}
 
         Node sets on the circuit's own nets serve every locked corner. At two hot crossings
         Newton from them ran into NaN, and node sets on every net, the core's and the
-        devices' inner nodes too, converged. Such a second try is kept only when probe at
-        its operating point matches the end of the power-up, so that it is the same state.
+        devices' inner nodes too, converged for vref8 and psrr (and for loop at one of the
+        two). Such a second try is kept only when probe at its operating point matches the
+        end of the power-up, so that it is the same state.
         """
         first = self.power_up(f"{name}_powerup", circuit, setup)
         log, failure = self.attempt(name, self.deck(name, circuit, control, first))
@@ -104,6 +102,21 @@ wrnodev {state.name}
         if not abs(settled_value - ramp) <= SAME_STATE_V:
             raise RuntimeError(f"run {name} failed ({failure}), and its second try with node sets on every net "
                                f"left {probe} at {settled_value} against {ramp} V at the end of the power-up")
+        return log
+
+    def newton(self, name, circuits):
+        """One ngspice run that loads each circuit in turn and runs its control by Newton alone.
+
+        circuits holds (label, circuit, nodesets, control). The control must begin with a DC
+        sweep, because op does nothing without its fallbacks. Every plot is dropped after
+        each circuit, so that a failed one can't print the figures of the one before.
+        """
+        lines = []
+        for label, circuit, sets, control in circuits:
+            path = self.folder / f"{name}_{label}.cir"
+            path.write_text(self.deck(f"{name} {label}", circuit, None, sets))
+            lines += [f"source {path.name}", *NEWTON_ONLY, control.strip(), "remcirc", "destroy all"]
+        log, _ = self.attempt(name, "\n".join([f"hantap {name}", ".control"] + lines + [".endc", ".end", ""]))
         return log
 
     def transient(self, name, text):

@@ -246,3 +246,115 @@ def test_a_non_finite_power_up_value_fails(tmp_path):
     state.write_text(".ic v(vref) = nan\n")
     with pytest.raises(ValueError, match="non-finite"):
         power_up_value(state, "v(vref)")
+
+
+# STATIC CODES
+
+def test_decoder_top_keeps_the_decoder_and_drops_the_analog_blocks():
+    top = benches.decoder_top()
+    assert ".subckt hantap_decoder_alone VDD VDDD VSS" in top
+    assert ".ends hantap_decoder_alone" in top
+    instances = [line.split()[0].upper() for line in top.splitlines() if line[:1].upper() == "X"]
+    assert "XDECODER" in instances
+    assert not set(benches.ANALOG_BLOCKS) & set(instances)
+    decoder = next(line for line in top.splitlines() if line.startswith("XDECODER"))
+    assert decoder.split()[-1] == "hantap_decoder" and "SELB15" in decoder
+
+
+@pytest.mark.parametrize("line, decoder", [
+    (".nodeset v(xdut.xdecoder.xs0.inb) = 1.2", True),
+    (".nodeset v(xdut.sel13) = 3.3", True),
+    (".nodeset v(xdut.selb4) = 0", True),
+    (".nodeset v(trim2_src) = 0", True),
+    (".nodeset v(trim2) = 0", True),
+    (".nodeset v(xdut.vg) = 2.43", False),
+    (".nodeset v(xdut.xcore.t13) = 0.6", False),
+    (".nodeset v(vref) = 1.2", False),
+    (".nodeset v(xdut.xstart.sense) = 0.4", False),
+])
+def test_decoder_nets(line, decoder):
+    assert benches.is_decoder_net(line) == decoder
+
+
+def test_node_sets_of_a_code_take_the_decoder_from_its_own_run(tmp_path):
+    states = benches.CodeStates.__new__(benches.CodeStates)
+    states.power_up = tmp_path / "powerup.ic"
+    states.power_up.write_text(".ic v(vref) = 1.1986\n.ic v(xdut.sel8) = 3.3\n.ic v(xdut.sel3) = 0\n"
+                               ".ic v(trim3) = 1.2\n.ic v(xdut.xota.xrz.dt) = 0\n")
+    states.decoder = {3: tmp_path / "decoder3.ic"}
+    states.decoder[3].write_text(".ic v(vref) = 0\n.ic v(xdut.sel8) = 0\n.ic v(xdut.sel3) = 3.3\n.ic v(trim3) = 0\n")
+    lines = states.nodesets(3).splitlines()
+    assert lines == [".nodeset v(vref) = 1.1986", ".nodeset v(xdut.sel8) = 0", ".nodeset v(xdut.sel3) = 3.3",
+                     ".nodeset v(trim3) = 0"]
+    assert ".nodeset v(xdut.xota.xrz.dt) = 0" in states.nodesets(3, every_node=True)
+
+
+def test_node_sets_of_a_code_need_its_decoder_nets(tmp_path):
+    states = benches.CodeStates.__new__(benches.CodeStates)
+    states.power_up = tmp_path / "powerup.ic"
+    states.power_up.write_text(".ic v(vref) = 1.1986\n")
+    states.decoder = {3: tmp_path / "decoder3.ic"}
+    states.decoder[3].write_text(".ic v(vref) = 0\n")
+    with pytest.raises(RuntimeError, match="no decoder nets"):
+        states.nodesets(3)
+
+
+def test_newton_runs_each_circuit_and_prints_nothing_where_it_failed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    session = spice.Session(tmp_path, header, netlist)
+    good = "V1 a 0 {volts}\nR1 a b 1k\nR2 b 0 1k\n"
+    # Two sources forced apart across one node: no operating point exists.
+    bad = "V1 a 0 1\nV2 a 0 2\nR1 a 0 1k\n"
+    control = 'dc V1 {volts} {volts} 1\nif $sim_status = 0\necho "done_{label} = 1"\necho "half_{label} = $&v(b)"\nend'
+    circuits = [(label, text.format(volts=volts), "", control.format(label=label, volts=volts))
+                for label, text, volts in (("first", good, 2), ("broken", bad, 1), ("third", good, 3))]
+    log = session.newton("newton", circuits)
+    assert "done_first = 1" in log and "done_third = 1" in log
+    assert "done_broken" not in log and "half_broken" not in log
+    figures = benches.measure.read_figures(log, ["half_first", "half_third"])
+    assert figures == {"half_first": pytest.approx(1.0), "half_third": pytest.approx(1.5)}
+    assert "optran 0 0 0 0 10u 0" in (tmp_path / "newton.sp").read_text()
+
+
+def test_an_op_does_nothing_without_the_fallbacks(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    session = spice.Session(tmp_path, header, netlist)
+    control = 'op\nif $sim_status = 0\necho "done = 1"\nend'
+    log = session.newton("op", [("only", "V1 a 0 1\nR1 a 0 1k\n", "", control)])
+    assert "done = 1" not in log
+
+
+@pytest.mark.parametrize("log, code, done", [
+    ("sweep_done_3 = 1\n", 3, True),
+    ("sweep_done_13 = 1\n", 3, False),
+    ("sweep_done_3 = 1\n", 13, False),
+    ("echo sweep_done_3 = 1\n", 3, False),
+    ("", 3, False),
+])
+def test_swept_reads_its_own_code(log, code, done):
+    assert benches.swept(log, code) == done
+
+
+@pytest.mark.parametrize("temp, sweep", [
+    (27.0, "dc temp 27 27 1"),
+    (-40.0, "dc temp 27 -40 -33.5"),
+    (125.0, "dc temp 27 125 49"),
+])
+def test_temperature_is_reached_from_27_c_in_two_steps(temp, sweep):
+    assert benches.temp_sweep(temp) == sweep
+
+
+def test_header_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models tt\n.temp -40\n.param vdd=3.0\n")
+    session = type("Run", (), {"header": header})()
+    assert benches.header_temp(session) == -40.0
+    header.write_text(".lib models tt\n")
+    with pytest.raises(RuntimeError, match="sets no temperature"):
+        benches.header_temp(session)

@@ -489,3 +489,10 @@ def test_garbled_startup_table_fails():
 def test_bad_startup_input_fails(call, reason):
     with pytest.raises((ValueError, KeyError), match=reason):
         call()
+
+
+def test_one_row_table_where_one_point_is_asked_for():
+    table = read_table(CASES / "table_one_row.txt", ["time", "v(vref)"], least=1)
+    assert table["v(vref)"] == pytest.approx([0.0])
+    with pytest.raises(ValueError, match="no column"):
+        read_table(CASES / "table_one_row.txt", ["time", "v(vdes)"], least=1)
