@@ -12,6 +12,7 @@ Q1_UNITS = 8
 Q2_UNITS = 64
 Q3_UNITS = 8
 TRIM_TEMP = 27.0
+BLOCK_TEMPS = (-40.0, 27.0, 125.0)  # C, of the block runs and of every mismatch draw
 DRIFT_TEMPS = np.linspace(-40.0, 125.0, 34)
 SOLVE_TOLERANCE = 1e-12             # of the starting interval
 SOLVE_STEPS = 60
@@ -176,35 +177,124 @@ def spread_from(record):
     names = {field.name for field in fields(Spread)}
     if not isinstance(record, dict) or set(record) != names:
         raise ValueError(f"spread: expected the keys {sorted(names)}")
-    return Spread(**record)
+    return Spread(**{key: nested_tuple(value) for key, value in record.items()})
+
+
+def nested_tuple(value):
+    return tuple(nested_tuple(item) for item in value) if isinstance(value, list) else value
 
 
 # MISMATCH
 
+TERMS = ("delta_vbe", "vbe3", "r2_rk", "rx_ry", "offset", "ratio_a", "ratio_out")
+VOLTAGE_TERMS = ("delta_vbe", "vbe3", "offset")     # the others are relative
+
+
+def law_temps(temps, where):
+    """The three temperatures of a draw, rising, as a temperature law needs them."""
+    vector = measure.as_vector(temps, f"{where} temperatures")
+    if vector.size != len(BLOCK_TEMPS):
+        raise ValueError(f"{where}: a temperature law needs each draw at {len(BLOCK_TEMPS)} temperatures, "
+                         f"got {vector.size} ({', '.join(f'{temp:g}' for temp in vector)} C)")
+    if np.any(np.diff(vector) <= 0):
+        raise ValueError(f"{where}: temperatures {', '.join(f'{temp:g}' for temp in vector)} C are not in rising order")
+    return tuple(float(temp) for temp in vector)
+
+
+def lagrange(temps, temp_c):
+    """Weights of the quadratic through the three temperatures, at temp_c."""
+    low, middle, high = temps
+    if not low - 1e-9 <= temp_c <= high + 1e-9:
+        raise ValueError(f"{temp_c:g} C lies outside the draws' {low:g} to {high:g} C")
+    return ((temp_c - middle) * (temp_c - high) / ((low - middle) * (low - high)),
+            (temp_c - low) * (temp_c - high) / ((middle - low) * (middle - high)),
+            (temp_c - low) * (temp_c - middle) / ((high - low) * (high - middle)))
+
+
 @dataclass(frozen=True)
 class Spread:
-    """Sigmas from the seeded block runs."""
-    delta_vbe: float    # Q1 against Q2, V
-    vbe3: float         # Q3, V
-    r2_rk: float        # relative, R2 against the code 8 tap
-    rx_ry: float        # relative
-    offset: float       # OTA input, V
-    ratio_a: float      # relative
-    ratio_out: float    # relative
+    """Covariance of each term's deviations at the three temperatures, from the seeded block runs.
+
+    The temperature law of a term lies in its covariance. A draw that grows in
+    proportion to T has fully correlated deviations whose sigma scales with T.
+    """
+    temps: tuple        # C, rising
+    delta_vbe: tuple    # Q1 against Q2, V^2
+    vbe3: tuple         # Q3, V^2
+    r2_rk: tuple        # relative, R2 against the code 8 tap
+    rx_ry: tuple        # relative
+    offset: tuple       # OTA input, V^2
+    ratio_a: tuple      # relative
+    ratio_out: tuple    # relative
     samples: int
 
     def __post_init__(self):
-        checked(self)
-        zero = [field.name for field in fields(self) if field.name != "samples" and not getattr(self, field.name) > 0]
+        law_temps(self.temps, "Spread")
+        measure.as_number(self.samples, "Spread.samples")
+        zero = []
+        for name in TERMS:
+            matrix = covariance(getattr(self, name), f"Spread.{name}")
+            if not np.all(np.diag(matrix) > 0):
+                zero.append(name)
         if zero:
             raise ValueError(f"zero spread in {', '.join(zero)}: the block runs saw no mismatch")
         if self.samples < 2:
             raise ValueError(f"a spread from {self.samples} samples")
 
+    def sigma(self, name):
+        """Sigma of a term at each of the three temperatures."""
+        return np.sqrt(np.diag(np.array(getattr(self, name))))
+
+    def law(self, name):
+        """Deviation at each temperature that goes with a unit deviation at 27 C, by regression over the draws.
+
+        A draw in proportion to T gives T/T0 and a constant one gives 1.
+        """
+        matrix = np.array(getattr(self, name))
+        weights = np.array(lagrange(self.temps, TRIM_TEMP))
+        return matrix @ weights / (weights @ matrix @ weights)
+
+
+def covariance(value, name):
+    size = len(BLOCK_TEMPS)
+    if not isinstance(value, (list, tuple)) or len(value) != size or any(
+            not isinstance(row, (list, tuple)) or len(row) != size for row in value):
+        raise ValueError(f"{name}: expected a {size} by {size} covariance, got {value!r}")
+    matrix = np.array([measure.as_vector(list(row), f"{name}[{index}]") for index, row in enumerate(value)])
+    scale = float(np.max(np.abs(np.diag(matrix)))) or 1.0
+    if not np.allclose(matrix, matrix.T, rtol=0.0, atol=1e-9 * scale):
+        raise ValueError(f"{name}: the covariance is not symmetric")
+    if np.min(np.linalg.eigvalsh(matrix)) < -1e-9 * scale:
+        raise ValueError(f"{name}: the covariance has a negative eigenvalue")
+    return matrix
+
+
+def spread_from_draws(temps, draws):
+    """Spread from each term's values over the draws, one row a draw and one column a temperature.
+
+    Voltages deviate from the mean of the draws and ratios by their share of it.
+    """
+    temps = law_temps(temps, "draws")
+    if not isinstance(draws, dict) or set(draws) != set(TERMS):
+        raise ValueError(f"draws: expected the terms {sorted(TERMS)}")
+    matrices, counts = {}, set()
+    for name in TERMS:
+        rows = [measure.as_vector(list(row), f"draws of {name}") for row in draws[name]]
+        if any(row.size != len(temps) for row in rows):
+            raise ValueError(f"draws of {name}: every draw needs a value at each of {len(temps)} temperatures")
+        values = np.array(rows)
+        mean = values.mean(axis=0)
+        deviation = values - mean if name in VOLTAGE_TERMS else values / mean - 1.0
+        matrices[name] = tuple(tuple(float(item) for item in row) for row in np.cov(deviation, rowvar=False))
+        counts.add(len(rows))
+    if len(counts) != 1:
+        raise ValueError(f"draws: the terms have different numbers of draws, {sorted(counts)}")
+    return Spread(temps=temps, samples=counts.pop(), **matrices)
+
 
 @dataclass(frozen=True)
-class Part:
-    """One part's deviations from the nominal blocks, in the units of Spread."""
+class Deviation:
+    """One part's deviations at one temperature, in the units of Spread."""
     delta_vbe: float = 0.0
     vbe3: float = 0.0
     r2_rk: float = 0.0
@@ -214,14 +304,52 @@ class Part:
     ratio_out: float = 0.0
 
 
+@dataclass(frozen=True)
+class Part:
+    """One part's deviations from the nominal blocks at the three temperatures of the draws.
+
+    Between them each term follows the quadratic through its three values, which is
+    exact for a deviation that is constant or in proportion to T.
+    """
+    temps: tuple = BLOCK_TEMPS
+    delta_vbe: tuple = (0.0, 0.0, 0.0)
+    vbe3: tuple = (0.0, 0.0, 0.0)
+    r2_rk: tuple = (0.0, 0.0, 0.0)
+    rx_ry: tuple = (0.0, 0.0, 0.0)
+    offset: tuple = (0.0, 0.0, 0.0)
+    ratio_a: tuple = (0.0, 0.0, 0.0)
+    ratio_out: tuple = (0.0, 0.0, 0.0)
+
+    def __post_init__(self):
+        law_temps(self.temps, "Part")
+        for name in TERMS:
+            values = getattr(self, name)
+            if measure.as_vector(list(values), f"Part.{name}").size != len(self.temps):
+                raise ValueError(f"Part.{name}: {len(values)} values for {len(self.temps)} temperatures")
+
+    def at(self, temp_c):
+        weights = lagrange(self.temps, temp_c)
+        return Deviation(**{name: sum(weight * value for weight, value in zip(weights, getattr(self, name)))
+                            for name in TERMS})
+
+
 NOMINAL = Part()
 
 
 def draw_parts(spread, count, seed):
+    """Parts drawn from each term's covariance, with every term independent of the others."""
     rng = np.random.default_rng(seed)
-    names = [field.name for field in fields(Part)]
-    draws = rng.standard_normal((count, len(names)))
-    return [Part(**{name: float(row[i]) * getattr(spread, name) for i, name in enumerate(names)}) for row in draws]
+    factors = []
+    for name in TERMS:
+        values, vectors = np.linalg.eigh(np.array(getattr(spread, name)))
+        # Rounding leaves a fully correlated term with tiny eigenvalues of either sign, which
+        # would bend its law, so they are dropped.
+        values[values < 1e-12 * values.max()] = 0.0
+        factors.append(vectors * np.sqrt(values))
+    normals = rng.standard_normal((count, len(TERMS), len(spread.temps)))
+    return [Part(temps=spread.temps, **{name: tuple(float(value) for value in factor @ normals[index, term])
+                                        for term, (name, factor) in enumerate(zip(TERMS, factors))})
+            for index in range(count)]
 
 
 # CORE SOLUTION
@@ -250,15 +378,16 @@ def branch_current(parameters, code, temp_c, part=NOMINAL):
     change of VG that another current needs, over the gain.
     """
     npn, mirror, ota = parameters.npn, parameters.mirror, parameters.ota
-    rk = parameters.resistors.tap(code, temp_c) * (1.0 + part.r2_rk)
-    ratio_a = mirror.at("ratio_a", temp_c) * (1.0 + part.ratio_a)
-    offset = ota.at("offset", temp_c) + part.offset
+    deviation = part.at(temp_c)
+    rk = parameters.resistors.tap(code, temp_c) * (1.0 + deviation.r2_rk)
+    ratio_a = mirror.at("ratio_a", temp_c) * (1.0 + deviation.ratio_a)
+    offset = ota.at("offset", temp_c) + deviation.offset
     gain = ota.at("gain", temp_c)
 
     def loop_error(current):
         vin = offset + mirror.vg_slope * (current - mirror.current_ref) / gain
         delta_vbe = npn.vbe(ratio_a * current / Q1_UNITS, temp_c) - npn.vbe(current / Q2_UNITS, temp_c)
-        return current * rk - (delta_vbe + part.delta_vbe + vin)
+        return current * rk - (delta_vbe + deviation.delta_vbe + vin)
 
     return bisect(loop_error, 1e-9, 1e-4)
 
@@ -269,13 +398,14 @@ def output_stack(parameters, current_out, temp_c, part=NOMINAL):
     Q3 takes IE3 = I3 - VBE3/Ry, never the whole I3, and its base current runs through Rx.
     """
     npn, resistors = parameters.npn, parameters.resistors
+    deviation = part.at(temp_c)
     r2 = quadratic(resistors.r2, temp_c)
-    rx = quadratic(resistors.rx, temp_c) * (1.0 + part.rx_ry)
+    rx = quadratic(resistors.rx, temp_c) * (1.0 + deviation.rx_ry)
     ry = quadratic(resistors.ry, temp_c)
 
     def stack_error(vbe3):
         emitter = current_out - vbe3 / ry
-        return vbe3 - (npn.vbe(emitter / Q3_UNITS, temp_c) + part.vbe3)
+        return vbe3 - (npn.vbe(emitter / Q3_UNITS, temp_c) + deviation.vbe3)
 
     high = current_out * ry * (1 - 1e-9)
     vbe3 = bisect(stack_error, 0.05, min(high, 1.2))
@@ -288,7 +418,7 @@ def output_stack(parameters, current_out, temp_c, part=NOMINAL):
 def vref(parameters, code, temp_c, part=NOMINAL):
     current = branch_current(parameters, code, temp_c, part)
     mirror = parameters.mirror
-    ratio_out = mirror.at("ratio_out", temp_c) * (1.0 + part.ratio_out)
+    ratio_out = mirror.at("ratio_out", temp_c) * (1.0 + part.at(temp_c).ratio_out)
     # The output source's ratio moves with its drain, which is Vref itself.
     value = mirror.vref_ref
     for _ in range(20):

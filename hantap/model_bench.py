@@ -13,7 +13,7 @@ from hantap.benches import code_points, emit, vdd
 from hantap.spice import Session
 
 NPN_TEMPS = np.arange(-40.0, 126.0, 15.0)
-BLOCK_TEMPS = (-40.0, 27.0, 125.0)
+BLOCK_TEMPS = model.BLOCK_TEMPS
 VBE_SWEEP = (0.35, 0.85, 0.005)
 FIT_CURRENTS = (5e-9, 2e-6)         # per unit, around the core's 25 nA to 0.6 uA
 BETA_CURRENT = 0.4e-6               # per unit, near Q3
@@ -23,6 +23,8 @@ SEED = 1
 SPREAD_PARTS = 200
 SPREAD_SEED = 7
 OFFSET_SWEEP = (-5e-3, 5e-3, 1e-5)  # V
+OFFSET_WINDOW = 1e-3                # V either side of the 27 C offset, at the other temperatures
+OTA_COLUMNS = ["i(VG0)", "i(VA0)", "i(VB0)", "i(VR0)"]
 GAIN_STEP = 0.02                    # V at the OTA output
 MISMATCH_LIBS = ("cornerMOSlv", "cornerMOShv", "cornerRES", "cornerCAP", "cornerHBT")
 STRING_NODES = ["b"] + [f"t{code}" for code in range(1, measure.CODES)]
@@ -231,8 +233,10 @@ def first_pass(npn, resistors):
     levels = {}
     for temp in BLOCK_TEMPS:
         current = model.branch_current(ideal, 8, temp)
+        vbe3 = float(npn.vbe(2 * current / model.Q3_UNITS, temp))
         levels[temp] = {"current": current, "va": float(npn.vbe(current / model.Q1_UNITS, temp)),
-                        "vref": model.vref(ideal, 8, temp)}
+                        "vref": model.vref(ideal, 8, temp),
+                        "emitter3": 2 * current - vbe3 / model.quadratic(resistors.ry, temp)}
     return levels
 
 
@@ -378,68 +382,132 @@ wrdata ota_noise.txt inoise_spectrum
 
 
 # MISMATCH
+# Every draw is taken at each block temperature. The kit draws its mismatch when ngspice
+# reads the netlist, so runs of one netlist and seed, and the analyses of one run, all
+# see the same draw.
 
-def mismatch_bench(session, netlist_text, levels, gate):
-    """Fixed-seed draws of the blocks that set the spread, SAMPLES copies each in one run."""
+def mismatch_bench(session, netlist_text, levels, mirror):
+    """Fixed-seed draws of the blocks that set the spread, SAMPLES of each at every block temperature."""
     header = session.folder / "mismatch_header.spice"
     header.write_text(mismatch_header(session.header.read_text(), SEED))
     seeded = Session(session.folder, header, session.netlist)
-    level = levels[27.0]
-    current = level["current"]
-    emitter3 = 2 * current - 0.65 / 1e6
+    draws = npn_draws(seeded, levels)
+    draws.update(resistor_draws(seeded, netlist_text, levels))
+    draws.update(ota_draws(session, levels, mirror))
+    return model.spread_from_draws(BLOCK_TEMPS, draws)
 
-    lines = []
-    for copy in range(SAMPLES):
-        lines.append(f"I1_{copy} 0 a{copy} {current / 1.0:.6e}")
-        lines += [f"XQ1_{copy}_{unit} a{copy} a{copy} 0 0 npn13G2 Nx=1 selft=0" for unit in range(model.Q1_UNITS)]
-        lines.append(f"I2_{copy} 0 e{copy} {current:.6e}")
-        lines += [f"XQ2_{copy}_{unit} e{copy} e{copy} 0 0 npn13G2 Nx=1 selft=0" for unit in range(model.Q2_UNITS)]
-        lines.append(f"I3_{copy} 0 q{copy} {emitter3:.6e}")
-        lines += [f"XQ3_{copy}_{unit} q{copy} q{copy} 0 0 npn13G2 Nx=1 selft=0" for unit in range(model.Q3_UNITS)]
-    prints = "\n".join(f"print v(a{copy}) v(e{copy}) v(q{copy})" for copy in range(SAMPLES))
-    log = seeded.run("mismatch_npn", seeded.deck("npn pair mismatch", "\n".join(lines), "op\n" + prints))
-    npn_values = measure.read_figures(log, [f"v({kind}{copy})" for copy in range(SAMPLES) for kind in "aeq"])
-    delta = np.array([npn_values[f"v(a{c})"] - npn_values[f"v(e{c})"] for c in range(SAMPLES)])
-    vbe3 = np.array([npn_values[f"v(q{c})"] for c in range(SAMPLES)])
 
-    lines = [core_resistors(netlist_text)]
-    for copy in range(SAMPLES):
-        nodes = " ".join(f"{node}_{copy}" for node in ["vref", "n", "bq3"] + STRING_NODES + ["f1", "e2"])
-        lines += [f"XR{copy} {nodes} 0 core_resistors",
-                  f"IB{copy} 0 b_{copy} {current:.6e}", f"VE{copy} e2_{copy} 0 0.6",
-                  f"VR{copy} vref_{copy} 0 1.2", f"VN{copy} n_{copy} 0 0.75", f"VQ{copy} bq3_{copy} 0 0.65"]
-    prints = "\n".join(f"print v(t8_{c}) i(VR{c}) i(VN{c}) i(VQ{c})" for c in range(SAMPLES))
-    log = seeded.run("mismatch_resistors", seeded.deck("resistor mismatch", "\n".join(lines), "op\n" + prints))
-    names = [f"{kind}{c})" for c in range(SAMPLES) for kind in ("v(t8_", "i(vr", "i(vn", "i(vq")]
-    values = measure.read_figures(log, names)
+def each_temperature(session, name, title, circuit, analysis):
+    """The log of one run at each block temperature, of the circuit that circuit(temp) gives.
+
+    In a deck of fifty copies a second analysis of the same run took several times as long
+    as a run of its own, so each temperature gets its own run.
+    """
+    return [session.run(f"{name}_{temp_tag(temp)}",
+                        session.deck(title, circuit(temp), f"option temp = {temp:g}\n{analysis}"))
+            for temp in BLOCK_TEMPS]
+
+
+def temp_tag(temp):
+    return f"{temp:g}".replace("-", "m")
+
+
+def npn_draws(seeded, levels):
+    """Q1 (8 units) against Q2 (64 units) and Q3 (8 units) as diodes, at the core's currents."""
+    def circuit(temp):
+        current, emitter3 = levels[temp]["current"], levels[temp]["emitter3"]
+        lines = []
+        for copy in range(SAMPLES):
+            lines.append(f"I1_{copy} 0 a{copy} {current:.6e}")
+            lines += [f"XQ1_{copy}_{unit} a{copy} a{copy} 0 0 npn13G2 Nx=1 selft=0" for unit in range(model.Q1_UNITS)]
+            lines.append(f"I2_{copy} 0 e{copy} {current:.6e}")
+            lines += [f"XQ2_{copy}_{unit} e{copy} e{copy} 0 0 npn13G2 Nx=1 selft=0" for unit in range(model.Q2_UNITS)]
+            lines.append(f"I3_{copy} 0 q{copy} {emitter3:.6e}")
+            lines += [f"XQ3_{copy}_{unit} q{copy} q{copy} 0 0 npn13G2 Nx=1 selft=0" for unit in range(model.Q3_UNITS)]
+        return "\n".join(lines)
+
+    prints = "op\n" + "\n".join(f"print v(a{copy}) v(e{copy}) v(q{copy})" for copy in range(SAMPLES))
+    delta, vbe3 = [], []
+    for log in each_temperature(seeded, "mismatch_npn", "npn pair mismatch", circuit, prints):
+        values = measure.read_figures(log, [f"v({kind}{copy})" for copy in range(SAMPLES) for kind in "aeq"])
+        delta.append([values[f"v(a{copy})"] - values[f"v(e{copy})"] for copy in range(SAMPLES)])
+        vbe3.append([values[f"v(q{copy})"] for copy in range(SAMPLES)])
+    return {"delta_vbe": np.transpose(delta), "vbe3": np.transpose(vbe3)}
+
+
+def resistor_draws(seeded, netlist_text, levels):
+    """R2 against the code 8 tap, and Rx against Ry, in copies of the core's resistors."""
+    def circuit(temp):
+        lines = [core_resistors(netlist_text)]
+        for copy in range(SAMPLES):
+            nodes = " ".join(f"{node}_{copy}" for node in ["vref", "n", "bq3"] + STRING_NODES + ["f1", "e2"])
+            lines += [f"XR{copy} {nodes} 0 core_resistors",
+                      f"IB{copy} 0 b_{copy} {levels[temp]['current']:.6e}", f"VE{copy} e2_{copy} 0 0.6",
+                      f"VR{copy} vref_{copy} 0 1.2", f"VN{copy} n_{copy} 0 0.75", f"VQ{copy} bq3_{copy} 0 0.65"]
+        return "\n".join(lines)
+
+    prints = "op\n" + "\n".join(f"print v(t8_{copy}) i(VR{copy}) i(VN{copy}) i(VQ{copy})" for copy in range(SAMPLES))
+    logs = each_temperature(seeded, "mismatch_resistors", "resistor mismatch", circuit, prints)
     r2_rk, rx_ry = [], []
-    for c in range(SAMPLES):
-        rk8 = (values[f"v(t8_{c})"] - 0.6) / current
-        i_r2 = -values[f"i(vr{c})"]
-        i_rx = i_r2 - values[f"i(vn{c})"]
-        i_ry = i_rx - values[f"i(vq{c})"]
-        r2_rk.append((0.45 / i_r2) / rk8)
-        rx_ry.append((0.1 / i_rx) / (0.65 / i_ry))
+    for temp, log in zip(BLOCK_TEMPS, logs):
+        names = [f"{kind}{copy})" for copy in range(SAMPLES) for kind in ("v(t8_", "i(vr", "i(vn", "i(vq")]
+        values = measure.read_figures(log, names)
+        current = levels[temp]["current"]
+        r2_rk.append([]), rx_ry.append([])
+        for copy in range(SAMPLES):
+            rk8 = (values[f"v(t8_{copy})"] - 0.6) / current
+            i_r2 = -values[f"i(vr{copy})"]
+            i_rx = i_r2 - values[f"i(vn{copy})"]
+            i_ry = i_rx - values[f"i(vq{copy})"]
+            r2_rk[-1].append((0.45 / i_r2) / rk8)
+            rx_ry[-1].append((0.1 / i_rx) / (0.65 / i_ry))
+    return {"r2_rk": np.transpose(r2_rk), "rx_ry": np.transpose(rx_ry)}
 
-    # One sweep over fifty copies ran for minutes where fifty runs of one copy take seconds.
+
+def ota_draws(session, levels, mirror):
+    """OTA offset and mirror ratios, one run a draw with the seed of its own.
+
+    One sweep over fifty copies ran for minutes where fifty runs of one copy take seconds.
+    The 27 C sweep covers the whole input range, and the other temperatures sweep a window
+    around its crossing, so that a run at three temperatures costs about what one did.
+    """
+    level = levels[model.TRIM_TEMP]
+    circuit = "VVDD vdd 0 {vdd}\nVIN vin 0 DC 0\n" + ota_circuit(0, level, mirror.at("vg", model.TRIM_TEMP))
     offset, ratio_a, ratio_out = [], [], []
-    circuit = "VVDD vdd 0 {vdd}\nVIN vin 0 DC 0\n" + ota_circuit(0, level, gate)
     for copy in range(SAMPLES):
         header = session.folder / f"mismatch_header_{copy}.spice"
         header.write_text(mismatch_header(session.header.read_text(), SEED + copy))
         drawn = Session(session.folder, header, session.netlist)
-        control = input_sweep(1).replace("@FILE@", f"mismatch_ota_{copy}.txt") + "op\nprint i(VA0) i(VB0) i(VR0)"
-        log = drawn.run(f"mismatch_ota_{copy}", drawn.deck("OTA and mirror mismatch", circuit, control))
-        table = measure.read_table(session.folder / f"mismatch_ota_{copy}.txt", ["v-sweep", "i(VG0)"])
-        offset.append(zero_crossing(table["v-sweep"], table["i(VG0)"], f"OTA draw {copy}"))
-        values = measure.read_figures(log, ["i(va0)", "i(vb0)", "i(vr0)"])
-        ratio_a.append(values["i(va0)"] / values["i(vb0)"])
-        ratio_out.append(values["i(vr0)"] / values["i(vb0)"])
+        name = f"mismatch_ota_{copy}"
+        drawn.run(name, drawn.deck("OTA and mirror mismatch", circuit, ota_draw_control(levels, mirror, name)))
+        offset.append([]), ratio_a.append([]), ratio_out.append([])
+        for temp in BLOCK_TEMPS:
+            table = measure.read_table(session.folder / f"{name}_{temp_tag(temp)}.txt", ["v-sweep"] + OTA_COLUMNS)
+            crossing = zero_crossing(table["v-sweep"], table["i(VG0)"], f"OTA draw {copy} at {temp:g} C")
+            at = {column: float(np.interp(crossing, table["v-sweep"], table[column])) for column in OTA_COLUMNS[1:]}
+            offset[-1].append(crossing)
+            ratio_a[-1].append(at["i(VA0)"] / at["i(VB0)"])
+            ratio_out[-1].append(at["i(VR0)"] / at["i(VB0)"])
+    return {"offset": offset, "ratio_a": ratio_a, "ratio_out": ratio_out}
 
-    relative = lambda data: float(np.std(data, ddof=1) / abs(np.mean(data)))
-    return model.Spread(delta_vbe=float(np.std(delta, ddof=1)), vbe3=float(np.std(vbe3, ddof=1)),
-                        r2_rk=relative(r2_rk), rx_ry=relative(rx_ry), offset=float(np.std(offset, ddof=1)),
-                        ratio_a=relative(ratio_a), ratio_out=relative(ratio_out), samples=SAMPLES)
+
+def ota_draw_control(levels, mirror, name):
+    """27 C over the whole input sweep, then the other temperatures within OFFSET_WINDOW of its crossing."""
+    start, stop, step = OFFSET_SWEEP
+    control = ["set wr_vecnames", "set wr_singlescale"]
+    for temp in sorted(BLOCK_TEMPS, key=lambda temp: temp != model.TRIM_TEMP):
+        level = levels[temp]
+        control += [f"option temp = {temp:g}",
+                    f"alter VA0 dc = {level['va']:.6f}", f"alter VB0 dc = {level['va']:.6f}",
+                    f"alter VR0 dc = {level['vref']:.6f}", f"alter VG0 dc = {mirror.at('vg', temp):.6f}"]
+        if temp == model.TRIM_TEMP:
+            control += [f"dc VIN {start:g} {stop:g} {step:g}", "meas dc crossing when i(VG0)=0",
+                        f"let low = crossing - {OFFSET_WINDOW:g}", f"let high = crossing + {OFFSET_WINDOW:g}",
+                        'set low = "$&low"', 'set high = "$&high"']
+        else:
+            control.append(f"dc VIN $low $high {step:g}")
+        control.append(f"wrdata {name}_{temp_tag(temp)}.txt {' '.join(OTA_COLUMNS)}")
+    return "\n".join(control)
 
 
 # TRANSISTORS
@@ -469,7 +537,7 @@ def model_bench(session):
     mirror = mirror_bench(session, levels)
     ota = ota_bench(session, levels, mirror, temp)
     parameters = model.Parameters(npn=npn, resistors=resistors, mirror=mirror, ota=ota)
-    spread = mismatch_bench(session, netlist_text, levels, mirror.at("vg", 27.0))
+    spread = mismatch_bench(session, netlist_text, levels, mirror)
     transistors, vdes = transistor_codes(session)
     (session.folder / "parameters.json").write_text(json.dumps(
         {"parameters": asdict(parameters), "spread": asdict(spread), "vdes": vdes, "corner_temp": temp}, indent=1))
@@ -487,14 +555,18 @@ def model_bench(session):
         "drift_ppm": drift,
         "spread_mv": 1e3 * float(np.std(parts["untrimmed_v"], ddof=1)),
         "trim_error_worst_mv": float(np.max(np.abs(parts["trim_error_mv"]))),
+        "drift_median_ppm": float(np.median(parts["drift_ppm"])),
         "drift_worst_ppm": float(np.max(parts["drift_ppm"])),
         "noise_1k_uv": 1e6 * model.noise_density(parameters, 8, temp),
         "mirror_ratio_out": mirror.at("ratio_out", temp),
         "ota_offset_uv": 1e6 * ota.at("offset", temp),
         "ota_gain_db": 20 * math.log10(ota.at("gain", temp)),
-        "sigma_delta_vbe_uv": 1e6 * spread.delta_vbe,
-        "sigma_offset_uv": 1e6 * spread.offset,
+        "sigma_delta_vbe_uv": 1e6 * spread.sigma("delta_vbe")[BLOCK_TEMPS.index(model.TRIM_TEMP)],
+        "sigma_offset_uv": 1e6 * spread.sigma("offset")[BLOCK_TEMPS.index(model.TRIM_TEMP)],
     })
+    # Deviation at each end per unit deviation at 27 C, which is T/T0 for a term in proportion to T
+    emit({f"law_{name}_{end}": spread.law(name)[index] for name in model.TERMS
+          for end, index in (("cold", 0), ("hot", -1))})
 
 
 def main(argv=None):

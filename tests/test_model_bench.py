@@ -94,3 +94,42 @@ def test_zero_crossing_must_be_single():
         model_bench.zero_crossing(vin, np.ones_like(vin), "case")
     with pytest.raises(ValueError, match="changes sign 2 times"):
         model_bench.zero_crossing(vin, vin ** 2 - 1e-7, "case")
+
+
+# MISMATCH RUNS
+
+class RecordingSession:
+    def __init__(self):
+        self.runs = []
+
+    def deck(self, title, circuit, control):
+        return f"{title}\n{circuit}\n.control\n{control}\n.endc"
+
+    def run(self, name, text):
+        self.runs.append((name, text))
+        return f"log of {name}"
+
+
+def test_each_temperature_runs_its_own_deck_in_rising_order():
+    session = RecordingSession()
+    logs = model_bench.each_temperature(session, "mismatch_npn", "npn", lambda temp: f"I1 0 a {temp:g}u", "op")
+    assert logs == ["log of mismatch_npn_m40", "log of mismatch_npn_27", "log of mismatch_npn_125"]
+    for (_, text), temp in zip(session.runs, (-40, 27, 125)):
+        assert f"I1 0 a {temp}u" in text
+        assert f".control\noption temp = {temp}\nop" in text
+
+
+def test_ota_draw_sweeps_27_c_whole_and_the_ends_in_its_window():
+    levels = {temp: {"va": 0.6 + temp * 1e-4, "vref": 1.2} for temp in model.BLOCK_TEMPS}
+    mirror = model.Mirror(temps=model.BLOCK_TEMPS, ratio_a=(1.0,) * 3, ratio_out=(2.0,) * 3, out_slope=0.0,
+                          vref_ref=1.2, vg=(2.41, 2.43, 2.47), vg_slope=0.0, current_ref=2e-6)
+    lines = model_bench.ota_draw_control(levels, mirror, "draw").splitlines()
+    temps = [line.split("=")[1].strip() for line in lines if line.startswith("option temp")]
+    assert temps == ["27", "-40", "125"]
+    sweeps = [line for line in lines if line.startswith("dc VIN")]
+    assert sweeps == ["dc VIN -0.005 0.005 1e-05", "dc VIN $low $high 1e-05", "dc VIN $low $high 1e-05"]
+    assert "let low = crossing - 0.001" in lines and "let high = crossing + 0.001" in lines
+    assert lines.index("meas dc crossing when i(VG0)=0") < lines.index(sweeps[1])
+    assert "alter VG0 dc = 2.410000" in lines and "alter VA0 dc = 0.612500" in lines
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == \
+        ["draw_27.txt", "draw_m40.txt", "draw_125.txt"]
