@@ -1,7 +1,15 @@
-PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/hantap.toml
 CORE_CONFIG = signoff/hantap_core.toml
+
+# PYTHON
+# The project's own venv, built on first use from requirements.txt. Its bin leads the PATH,
+# so that the benches that signoff starts as python3 find its packages too.
+BASE_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.7/bin/python3) /usr/bin/python3)
+VENV = build/venv
+PYTHON = $(VENV)/bin/python3
+PACKAGES = $(VENV)/installed
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all gmid sizes core gds extracted layout-png test unit signoff corners flow yield plots clean
 
@@ -9,7 +17,12 @@ CORE_CONFIG = signoff/hantap_core.toml
 all: extracted
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
-gmid:
+$(PACKAGES): requirements.txt
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+gmid: $(PACKAGES)
 	$(PYTHON) sizing/gmid.py
 
 sizes: gmid
@@ -18,11 +31,11 @@ sizes: gmid
 	$(PYTHON) sizing/size_mirror.py
 
 # Regrades the string taps and rewrites ip/hantap_core.spice
-core:
+core: $(PACKAGES)
 	$(PYTHON) sizing/core.py
 
 # PYTHON needs gdstk and KLAYOUT_PYTHON the klayout module
-gds:
+gds: $(PACKAGES)
 	$(PYTHON) layout/hantap_core.py
 
 # The core's extraction, with the schematic's selft=0 on each npn13G2, for the whole circuit
@@ -35,11 +48,11 @@ layout-png: gds
 
 test: unit extracted signoff
 
-unit:
+unit: $(PACKAGES)
 	$(PYTHON) -m pytest -q
 
 # The drawn core first, then the whole circuit on its extraction; both run even if one fails
-signoff:
+signoff: $(PACKAGES)
 	status=0; \
 	signoff run $(CORE_CONFIG) || status=1; \
 	signoff run $(CONFIG) || status=1; \
@@ -55,7 +68,7 @@ corners: extracted
 
 # Each block's shortest bench at the crossings of the ranges, one folder a run, two runs at a time unless CROSSING_JOBS says otherwise
 CROSSINGS = tt slow_cold_high fast_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
-BENCHES = vref8 trim loop psrr flip startup
+BENCHES = vref8 trim loop loop_step psrr flip startup
 CROSSING_JOBS ?= 2
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(addprefix build/crossings/$(crossing)-,$(BENCHES)))
 
@@ -63,41 +76,39 @@ CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(addprefix build/crossings/$(cr
 crossings:
 	$(MAKE) -k -j$(CROSSING_JOBS) $(CROSSING_RUNS)
 
-$(CROSSING_RUNS): build/crossings/%:
+$(CROSSING_RUNS): build/crossings/%: | $(PACKAGES)
 	mkdir -p build/crossings
 	signoff sim benches/crossings/crossings.toml $(lastword $(subst -, ,$*)) --corner $(firstword $(subst -, ,$*)) \
 	  --samples 0 -j 1 --out $@ > $@.log 2>&1 || (cat $@.log; exit 1)
 	cat $@.log
 
 # The trim logic through the OpenROAD flow: slack at both corners and routing violations
-flow:
+flow: $(PACKAGES)
 	$(PYTHON) -m hantap.flow build/flow
 
-# Trim-yield sweeps on the model, several thousand parts a corner, recorded in doc/yield.md
-yield: extracted
-	$(PYTHON) -m hantap.yield_sweep
+# Trim-yield sweeps on the model, several thousand parts a corner, set beside the transistors'
+# 20 drift seeds at tt and recorded in doc/yield.md
+DRIFT_SEEDS = build/drift_seeds
+yield: extracted $(DRIFT_SEEDS)/spec/values.csv
+	$(PYTHON) -m hantap.yield_sweep --seeds $(DRIFT_SEEDS)
+
+$(DRIFT_SEEDS)/spec/values.csv: | extracted
+	signoff sim $(CONFIG) drift --corner tt --samples 20 --out $(DRIFT_SEEDS)
 
 # Datasheet plots from the whole circuit on the extracted core, two runs at a time unless PLOT_JOBS says otherwise
-PLOT_PYTHON ?= build/venv/bin/python3
 PLOT_JOBS ?= 2
 PLOT_RUNS = $(addprefix build/plots/,trim-tt trim-slow trim-fast drift-tt startup-tt noise-tt)
 
 .PHONY: $(PLOT_RUNS)
-plots: extracted layout-png $(PLOT_PYTHON)
+plots: extracted layout-png
 	$(MAKE) -j$(PLOT_JOBS) $(PLOT_RUNS)
-	$(PLOT_PYTHON) -m pip install -q matplotlib
-	$(PLOT_PYTHON) -m hantap.plots build/plots doc/plots
+	$(PYTHON) -m hantap.plots build/plots doc/plots
 
 $(PLOT_RUNS): build/plots/%:
 	mkdir -p build/plots
 	signoff sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
 	  --samples 0 -j 1 --out $@ > $@.log 2>&1 || (cat $@.log; exit 1)
 	cat $@.log
-
-# matplotlib goes into the project's own venv, never into the system Python
-build/venv/bin/python3:
-	/root/.pyenv/versions/3.11.7/bin/python3 -m venv build/venv
-	build/venv/bin/python3 -m pip install -q numpy pytest gdstk matplotlib
 
 clean:
 	rm -rf build
