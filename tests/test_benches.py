@@ -299,12 +299,17 @@ def test_node_sets_of_a_code_need_its_decoder_nets(tmp_path):
         states.nodesets(3)
 
 
-def test_newton_runs_each_circuit_and_prints_nothing_where_it_failed(tmp_path):
-    header = tmp_path / "header.spice"
+def bare_session(folder):
+    """A session whose header and netlist load nothing, for circuits of plain R and V."""
+    header = folder / "header.spice"
     header.write_text("* no models\n")
-    netlist = tmp_path / "cells.spice"
+    netlist = folder / "cells.spice"
     netlist.write_text("* no cells\n")
-    session = spice.Session(tmp_path, header, netlist)
+    return spice.Session(folder, header, netlist)
+
+
+def test_newton_runs_each_circuit_and_prints_nothing_where_it_failed(tmp_path):
+    session = bare_session(tmp_path)
     good = "V1 a 0 {volts}\nR1 a b 1k\nR2 b 0 1k\n"
     # Two sources forced apart across one node: no operating point exists.
     bad = "V1 a 0 1\nV2 a 0 2\nR1 a 0 1k\n"
@@ -320,11 +325,7 @@ def test_newton_runs_each_circuit_and_prints_nothing_where_it_failed(tmp_path):
 
 
 def test_an_op_does_nothing_without_the_fallbacks(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    session = spice.Session(tmp_path, header, netlist)
+    session = bare_session(tmp_path)
     control = 'op\nif $sim_status = 0\necho "done = 1"\nend'
     log = session.newton("op", [("only", "V1 a 0 1\nR1 a 0 1k\n", "", control)])
     assert "done = 1" not in log
