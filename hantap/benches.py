@@ -373,13 +373,20 @@ let gain_db = db(gain)
 let phase = 180/pi*cph(gain)
 meas ac dc_gain_db find gain_db at={start}
 meas ac crossover_hz when gain_db=0
+meas ac last_crossover_hz when gain_db=0 cross=last
 meas ac phase_at_crossover find phase when gain_db=0
 meas ac gain_at_180 find gain_db when phase=-180
 """
 
 
 def loop_figures(log):
-    values = measure.read_figures(log, ["dc_gain_db", "crossover_hz", "phase_at_crossover", "gain_at_180"])
+    """Phase and gain margins at the loop gain's one 0 dB crossing. A gain that crosses
+    0 dB again would give its margin at the first crossing only, so it is refused."""
+    values = measure.read_figures(log, ["dc_gain_db", "crossover_hz", "last_crossover_hz",
+                                        "phase_at_crossover", "gain_at_180"])
+    if abs(values["last_crossover_hz"] - values["crossover_hz"]) > 1e-3 * values["crossover_hz"]:
+        raise ValueError(f"the loop gain crosses 0 dB at {values['crossover_hz']:.4g} Hz and again "
+                         f"up to {values['last_crossover_hz']:.4g} Hz")
     return {"pm_deg": 180 + values["phase_at_crossover"], "crossover_hz": values["crossover_hz"],
             "gain_margin_db": -values["gain_at_180"], "loop_gain_db": values["dc_gain_db"]}
 
