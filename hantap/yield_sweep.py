@@ -21,6 +21,7 @@ TRIM_ERROR_LIMIT_MV = 4.75      # Vref at the chosen code minus Vdes, per part
 CONFIG = "signoff/hantap.toml"
 SEED_RUN = "build/drift_seeds"
 SEED_ROW = "drift_mismatch"
+NOMINAL_ROW = "drift"
 SEED_CORNER = "tt"
 SEEDS = 20
 MEDIAN_PLACES = (6, 15)         # sorted places, from 1, that hold the median of twenty seeds 96% of the time
@@ -76,6 +77,7 @@ def sweep(parameters, spread, vdes, parts, seed):
         "drift_misses": int(np.sum(drift > DRIFT_LIMIT_PPM)),
         "stretch_misses": int(np.sum(drift > DRIFT_STRETCH_PPM)),
         "yield_pct": 100.0 * float(np.mean(good)),
+        "drift_nominal_ppm": float(model.trimmed(parameters, vdes, temps=DRIFT_TEMPS)[2]),
         "drift_ppm": drift,
     }
 
@@ -95,6 +97,31 @@ def trim_reach_mv(vref, vdes):
 
 # TRANSISTOR SEEDS
 
+def value_rows(path):
+    """Line number, row, where, value and unit of each line of a signoff values.csv."""
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    with path.open(newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise ValueError(f"{path}: expected the header {','.join(VALUES_HEADER)}")
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
+        yield (number, *fields[:4])
+
+
+def nominal_drift(folder):
+    """The drift after trim of the run's part without mismatch, row drift at tt."""
+    path = Path(folder) / "spec" / "values.csv"
+    found = [measure.parse_number(value, f"{path}:{number}")
+             for number, row, where, value, unit in value_rows(path)
+             if row == NOMINAL_ROW and where == SEED_CORNER and unit == "ppm/C"]
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} values of {NOMINAL_ROW} at {SEED_CORNER} in ppm/C, expected 1")
+    return found[0]
+
+
 def seed_command(folder):
     return f"signoff sim {CONFIG} drift --corner {SEED_CORNER} --samples {SEEDS} --out {folder}"
 
@@ -106,17 +133,8 @@ def seed_drifts(folder):
     log that printed it, so the two must agree.
     """
     path = Path(folder) / "spec" / "values.csv"
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
     values = {}
-    with path.open(newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise ValueError(f"{path}: expected the header {','.join(VALUES_HEADER)}")
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(VALUES_HEADER):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
-        row, where, value, unit, _ = fields
+    for number, row, where, value, unit in value_rows(path):
         if row != SEED_ROW:
             continue
         found = re.fullmatch(r"(\S+) sample (\d+)", where)
@@ -160,6 +178,8 @@ def placement(model_drifts, seed_values):
         "percentiles": 100.0 * np.searchsorted(drifts, seeds, side="right") / drifts.size,
         "seeds_ppm": seeds,
         "above_p99": int(np.sum(seeds > np.percentile(drifts, 99))),
+        "below_p1": int(np.sum(seeds < np.percentile(drifts, 1))),
+        "model_lowest_ppm": float(drifts[0]),
     }
 
 
@@ -206,10 +226,20 @@ def comparison_lines(comparison, folder, parts):
               in enumerate(zip(comparison["seeds_ppm"], comparison["percentiles"]), start=1)]
     lines += [
         "",
-        f"{comparison['above_p99']} of the twenty seeds lie above the model's 99th percentile. Were the two "
-        f"distributions the same, at least one of twenty seeds would lie there with a chance of "
-        f"{100 * (1 - 0.99 ** SEEDS):.0f}%.",
+        f"{comparison['above_p99']} of the twenty seeds lie above the model's 99th percentile and "
+        f"{comparison['below_p1']} below its 1st. Were the two distributions the same, at least one of twenty "
+        f"seeds would lie beyond each of them with a chance of {100 * (1 - 0.99 ** SEEDS):.0f}%.",
     ]
+    if "nominal_ppm" in comparison:
+        model_nominal, transistor_nominal = comparison["nominal_ppm"]
+        lines += [
+            "",
+            f"The parts without mismatch drift {model_nominal:.1f} ppm/C after trim in the model (over its "
+            f"{DRIFT_TEMPS.size} temperatures) and {transistor_nominal:.1f} ppm/C in the transistors (row "
+            f"{NOMINAL_ROW} at {SEED_CORNER}, in 1 C steps). The model's lowest part drifts "
+            f"{comparison['model_lowest_ppm']:.1f} ppm/C and the transistors' lowest seed "
+            f"{comparison['seeds_ppm'][0]:.1f} ppm/C.",
+        ]
     return lines
 
 
@@ -277,11 +307,13 @@ def report(results, spreads, runs, parts, seed, comparison, folder, sweeps):
         "",
     ]
     lines += comparison_lines(comparison, folder, parts)
+    sweeps_note = (", on the model bench runs above (`make yield` runs them first and then the sweeps)"
+                   if "--reuse-benches" in sweeps.split() else ", as `make yield` runs it")
     lines += ["", "## Runs", ""]
     lines += [f"- Model bench, {corner}: `{command}`{written(command.split()[-1], 'spec/model/*/parameters.json')}"
               for corner, command in runs.items()]
     lines += [
-        f"- Sweeps: `{sweeps}` (`make yield` runs it without options)",
+        f"- Sweeps: `{sweeps}`{sweeps_note}",
         f"- Transistor seeds: `{seed_command(folder)}`, read from {folder}/spec/values.csv"
         f"{written(folder, 'spec/values.csv')}",
         "",
@@ -333,6 +365,7 @@ def main(argv=None):
 
     try:
         comparison = placement(results[SEED_CORNER]["drift_ppm"], list(seed_drifts(args.seeds).values()))
+        comparison["nominal_ppm"] = (results[SEED_CORNER]["drift_nominal_ppm"], nominal_drift(args.seeds))
     except ValueError as error:
         comparison = str(error)
     sweeps = " ".join(["python3 -m hantap.yield_sweep"] + (argv if argv is not None else sys.argv[1:]))

@@ -382,6 +382,17 @@ def test_seeds_in_the_tail_are_counted():
     drifts = np.arange(1, 1001) / 20.0
     seeds = [15.0 + k for k in range(18)] + [49.9, 60.0]
     assert yield_sweep.placement(drifts, seeds)["above_p99"] == 2
+    low = [0.2, 0.45] + [15.0 + k for k in range(18)]
+    placed = yield_sweep.placement(drifts, low)
+    assert placed["below_p1"] == 2 and placed["above_p99"] == 0
+    assert placed["model_lowest_ppm"] == pytest.approx(0.05)
+
+
+def test_nominal_drift_of_a_seed_run(tmp_path):
+    assert yield_sweep.nominal_drift(seed_run(tmp_path / "run")) == pytest.approx(8.10453)
+    text = (CASES / "drift_seeds_values.csv").read_text().replace("drift,tt,", "drift,slow,")
+    with pytest.raises(ValueError, match="0 values of drift at tt"):
+        yield_sweep.nominal_drift(seed_run(tmp_path / "no_tt", csv_text=text))
 
 
 @pytest.mark.parametrize("seeds, message", [
