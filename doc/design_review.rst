@@ -5,7 +5,9 @@ Three reviews read the plan against the specification and worked concrete
 cases through it by hand, with the kit's model cards and no simulation. A second
 reading added two cases, on the trim pins and on start-up. The first cut was
 then read as netlists and waveforms (R12 to R14), and the plan for start-up, the
-drawn core and the model was reviewed once more (R15 to R18). Every finding is listed below with the run
+drawn core and the model was reviewed once more (R15 to R18). The finished
+macro was then run as a new user would, and the plan for its model spread was
+read again (R19 and R26 to R28). Every finding is listed below with the run
 that covers it. The rows named here are rows of ``signoff run
 signoff/hantap.toml``, with the core simulated from its extracted layout and the
 other blocks from their schematics, and the README gives their figures and the
@@ -176,6 +178,60 @@ run that made them.
      - tests/test_model.py (test_zero_spread_is_refused); the model bench prints
        spread_mv, sigma_delta_vbe_uv and sigma_offset_uv beside the
        transistors' reach_mismatch row
+   * - R19
+     - The model bench drew its npn, resistor, OTA and mirror mismatch at 27 C
+       only and applied each draw as a constant over temperature. An npn13G2
+       draws its mismatch mostly in IS, so its error grows with absolute
+       temperature and the PTAT trim takes it out. The model's median drift
+       after trim at tt came to 21.3 ppm/C against 13.9 for the transistors'
+       20 seeds.
+     - serious
+     - The model bench takes each draw (the Q1 and Q2 pair, Q3, R2 against Rk,
+       Rx against Ry, the OTA offset and the mirror ratios) at -40, 27 and
+       125 C with the same seed, and the model carries each part's terms
+       between those three values. The measured laws are near T for the npn
+       terms, constant for the resistor ratios and the offset, and falling
+       with temperature for the mirror ratios. The model's median drift after
+       trim at tt is now 14.9 ppm/C.
+     - tests/test_model.py (a draw in proportion to T leaves the trimmed drift
+       unchanged, a constant one adds its slope, and draws at two temperatures
+       or out of order are refused); the model bench's law_* figures;
+       doc/yield.md
+   * - R26
+     - A CI run held to two cores took 96.1 minutes, 80% of a landing's
+       limit, because the trim and drift benches walked the codes in
+       transients (about 9,400 of 10,700 CPU-seconds) to read static values.
+     - serious
+     - The trim, drift and model benches take each code as an operating point
+       after one power-up, by Newton alone from node sets, and reach -40 C and
+       125 C by a DC sweep of the temperature from 27 C. The two methods were
+       compared once at the three corners and three seeds, and agree within
+       0.01 mV on every step, 0.0002 LSB on the DNL and 0.001 ppm/C on the drift
+       (Static rows from operating points).
+     - ``python3 -m hantap.compare_methods`` on the two runs named there; the
+       CI times in the README
+   * - R27
+     - Twenty seeds of the transistors bound the model's median drift, not
+       its tail, and a seed of a block bench is not the same part as that seed
+       of the whole circuit.
+     - minor
+     - The model is compared with the transistors as distributions. Its median
+       drift after trim at tt must lie between the 6th and 15th of the 20
+       values of drift_mismatch, and each of those values is placed on the
+       model's distribution. The model's tail is stated as unchecked by the
+       transistors.
+     - ``make yield`` (section Against the transistors in doc/yield.md);
+       tests/test_model.py
+   * - R28
+     - In a fresh clone with an empty HOME, ``make`` stopped with no module
+       gdstk and ``make test`` with no module pytest, because only
+       ``.ci/run`` built the venv.
+     - serious
+     - The Makefile builds the venv from ``requirements.txt`` before any target
+       that runs Python and puts its bin first on the PATH that the benches
+       see. ``.ci/run`` only adds system packages and runs ``make test``.
+     - ``make`` and ``make test``, each alone in a fresh clone with an empty
+       HOME (README)
    * - Layout rules
      - The specification asks for a script of our own that measures LU.b and
        the wide-metal spacing rules.

@@ -53,7 +53,7 @@ In every whole-circuit row the core is simulated from the extraction of its draw
 
 The last eleven rows are our own. The start-up rows run four power-ups at every corner: VDDD with VDD, VDDD absent, VDDD 100 us late, and a start from the zero-current state (VDD up, VG at VDD, the OTA output device off), which only the start-up circuit can leave. The walk rows check that hantap_trim puts each code of the search on the pins, flags the blank fuse word, and loads the good word of the chosen code. The model row holds the model's own Vref at code 8 to the same 25 mV as the transistors' row at typical, at every corner.
 
-Four planted faults were caught in that run: codes 4 and 5 exchanged at the decoder's outputs fail the monotonic row, the start-up sense copy with its gate on VSS fails the start-up row, XMP3B at half width in the mirror moves the model's Vref at code 8 118 to 129 mV below Vdes, and the fuse parity taken over three code bits gives 14309 testbench failures. `signoff/pending` holds no signoff row. It keeps one item of our own, the operating point of the loop bench at one hot crossing outside the locked corners (see the note Crossings).
+Four planted faults were caught in that run: codes 4 and 5 exchanged at the decoder's outputs fail the monotonic row, the start-up sense copy with its gate on VSS fails the start-up row, XMP3B at half width in the mirror moves the model's Vref at code 8 118 to 129 mV below Vdes, and the fuse parity taken over three code bits gives 14309 testbench failures. `signoff/pending` is empty. At the one hot crossing outside the locked corners where the loop bench finds no operating point, the loop's stability is shown from a step response instead (see the note Crossings, section Loop stability from a step response).
 
 ```
  VDD ──┬──────────┬──────────┬─────────────┬──────────────┐
@@ -110,7 +110,9 @@ The specification's rules LU.b and the wide-metal spacing rules are checked by t
 
 ## Tools and commands
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog (also inside ngspice through d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest, gdstk and matplotlib, the klayout Python module for the layout picture, and `signoff`, the sign-off command installed on the machine. signoff runs the benches at the typical, slow and fast corners with a fixed-seed mismatch run, and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog (also inside ngspice through d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME`, the klayout Python module for the layout picture, and `signoff`, the sign-off command installed on the machine. signoff runs the benches at the typical, slow and fast corners with a fixed-seed mismatch run, and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
+
+The Makefile builds the project's own Python (NumPy, pytest, gdstk and matplotlib, pinned in `requirements.txt`) into `build/venv` before the first target that needs it, and puts its `bin` first on the PATH that the benches see, so `make` and `make test` each work alone in a fresh clone.
 
 | Command | What it does |
 |---|---|
@@ -124,7 +126,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus V
 | `make sizes` | builds the gm/ID tables and prints the OTA and decoder sizes |
 | `make core` | regrades the string taps and rewrites `ip/hantap_core.spice` |
 | `make flow` | runs hantap_trim through the OpenROAD flow and prints its slack and routing violations |
-| `make yield` | runs the model bench at each corner and the trim-yield sweeps, and rewrites `doc/yield.md` |
-| `make plots` | simulates the datasheet's curves and rewrites `doc/plots/` (matplotlib in `build/venv`) |
+| `make yield` | runs the 20-seed drift bench at tt once, the model bench at each corner and the trim-yield sweeps, and rewrites `doc/yield.md` |
+| `make plots` | simulates the datasheet's curves and rewrites `doc/plots/` |
 
-CI runs `.ci/run`, which installs what it uses and then runs `make test`.
+CI runs `.ci/run`, which installs the system packages that it uses and then runs `make test`.

@@ -21,7 +21,7 @@ The passive crossings keep the supply that their MOS corner has in the sign-off 
 | Block | Bench | Figures |
 |---|---|---|
 | Core and mirror | vref8, trim | Vref at code 8, span at 27 C, smallest and largest step, DNL and monotonic at the crossing's temperature |
-| OTA and loop | loop | phase margin and loop gain at DC |
+| OTA and loop | loop, loop_step | phase margin and loop gain at DC; phase margin estimated from a current step into VG (section Loop stability from a step response) |
 | Level shifters and decoder | flip | codes 8, 7 and 8 through the pins |
 | Start-up | startup | settling, final level, settled current, overshoot and largest VCE over three power-up orders and a run from the zero-current state |
 | Supply rejection | psrr | PSRR at DC |
@@ -42,6 +42,8 @@ The figures come from `make crossings CROSSING_JOBS=4` on commit 00f756c, 42 run
 | ss_bcs_hot | 1.1907 | 90.292 | 7.995 | 8.076 | 0.0051 | 1 | n/m | n/m | n/m | 1 |
 | ff_wcs_cold | 1.2025 | 89.855 | 4.615 | 4.663 | 0.0057 | 1 | 84.2 | 93.7 | 75.8 | 1 |
 | ff_wcs_hot | 1.2068 (trim) | 89.855 | 7.969 | 8.051 | 0.0056 | 1 | n/m | n/m | n/m | 1 |
+
+The trim bench now takes each code as an operating point (Static rows from operating points). We ran it once more at every crossing on commit eae9806, with `signoff sim benches/crossings/crossings.toml trim --corner tt,slow_cold_high,fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0 -j 4 --out build/crossings_trim`. Every code converged at every crossing, the two hot ones included, and every trim figure above came out again within 0.001 mV and 0.0003 LSB.
 
 | Crossing | Settling (us) | Level error (mV) | Least settled current (uA) | Overshoot (%) | Largest VCE (V) | TAP minus A (mV) |
 |---|---|---|---|---|---|---|
@@ -69,7 +71,71 @@ The benches now try once more with node sets on every net of the power-up, the c
 | ff_wcs_hot | 6.81 mV | 83.6 deg | 58.98 dB |
 | ss_bcs_hot | -9.30 mV | not converged | 73.58 dB |
 
-The loop bench at ss_bcs_hot is still open. Its circuit differs from vref8's only by the 0 V probe and the zero current source at VG, yet every try fell back to the transient operating point with VDD at 0 V. We tried node sets on the circuit's nets, on every net, on every net but the devices' inner nodes, and on every net but the core's, and then with every net set, `itl1=3000`, gmin stepping alone (`gminsteps=20`, no source stepping), and `gmin=1e-14`. None converged. The phase margin at the neighbouring hot corners is 72.6 deg (fast_hot_low) and 83.6 deg (ff_wcs_hot).
+The loop bench at ss_bcs_hot is still open. Its circuit differs from vref8's only by the 0 V probe and the zero current source at VG, yet every try fell back to the transient operating point with VDD at 0 V. We tried node sets on the circuit's nets, on every net, on every net but the devices' inner nodes, and on every net but the core's, and then with every net set, `itl1=3000`, gmin stepping alone (`gminsteps=20`, no source stepping), and `gmin=1e-14`. None converged. The phase margin at the neighbouring hot corners is 72.6 deg (fast_hot_low) and 83.6 deg (ff_wcs_hot). A rerun of the loop bench at ss_bcs_hot with `signoff sim benches/crossings/crossings.toml loop --corner ss_bcs_hot --samples 0 -j 1` failed the same way in its second try. The next section shows the loop's stability there from a transient instead.
+
+## Loop stability from a step response
+
+The bench loop_step (`python3 -m hantap.loop_step`) needs no operating point. It ramps VDD and VDDD from zero in 10 us with code 8 on the TRIM pins, as the start-up bench does. At 80 us, once the power-up has settled, a bench current source steps 50 nA into VG with a 0.1 us edge, and at 100 us it steps back to zero with the same edge. The run ends at 120 us. VG is brought out of a copy of the top as one more pin for the source, and the circuit is otherwise the one that the other benches simulate.
+
+The step is 2.5% of the 2 uA in the OTA's output stage. VG moves by 2.1 to 2.4 mV, Vref by 5.0 to 5.6 mV and TAP against A by about 1 mV, so the loop stays linear. The step up and the step down give margins within 0.9 deg of each other. In scratch runs at tt with a 20 ns time step, a 25 nA step moved the estimate by 0.1 deg and a 0.3 us edge by 0.3 deg.
+
+### Method
+
+We read the response at OUT1, the gate of the output device XMNO. The loop brings VG back to its level, so OUT1 settles at the step current over the gm of XMNO (6.3 to 7.1 mV) and carries the closed loop's response. Each response is set to 0 before its step and to 1 at its mean over the last 5 us of its window. The overshoot OS then gives the damping of a second-order step response, and the damping gives the phase margin of the two-pole loop T(s) = wn^2 / (s (s + 2 zeta wn)) whose closed loop has that damping:
+
+```
+zeta = -ln(OS) / sqrt(pi^2 + ln(OS)^2)
+PM   = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2))
+```
+
+The bench prints the lower margin of the two steps as `pm_deg`. A response that does not settle within 1% of its step by the end of its window takes its damping from the decay of its own successive peaks, so a loop that keeps ringing gives a margin near zero, and a growing one a negative margin. A response without overshoot stops the run with an error, because its damping cannot be read.
+
+The response is not a clean second-order one, and the estimate is therefore calibrated against the loop bench rather than taken as the margin:
+
+- OUT1 jumps to about 27% of its step within 0.2 us, through the Miller capacitor, before the loop acts.
+- The first undershoot is 4.8 to 7.3%, where a second-order response with the same overshoot would undershoot by its square (0.2 to 2.0%). At slow the undershoot is larger than the overshoot, so the decay of successive peaks cannot give the damping there, and the bench uses the overshoot.
+- The loop gain has a resonant pole-zero pair near its crossover. In the loop bench's AC sweep at tt, written out point by point, the phase falls to -104.5 deg at 316 kHz and recovers to -81 deg at 790 kHz, and the crossover at 431 kHz lies between.
+
+### Comparison with the loop bench
+
+The step runs were made with `signoff sim benches/crossings/crossings.toml loop_step --corner <corner> --samples 0 -j 1`, and the AC figures with the same command for the bench loop (Tian's two injections at VG). The crossings configuration now also holds the sign-off corners slow and fast as the locked limits give them, and simulates every block from its schematic. For the extracted core, the bench loop_step was added to a scratch copy of `signoff/hantap.toml` outside the repository, and both benches were run through that copy in the same way. Its core is the extraction of the drawn layout.
+
+| Corner | Netlist | Step estimate (deg) | Loop bench (deg) | Difference (deg) |
+|---|---|---|---|---|
+| tt | schematic | 59.7 | 80.7 | -21.0 |
+| slow | schematic | 65.2 | 88.2 | -23.0 |
+| fast | schematic | 54.1 | 72.7 | -18.5 |
+| tt | core extracted | 59.4 | 80.4 | -20.9 |
+| slow | core extracted | 64.9 | 87.9 | -22.9 |
+| fast | core extracted | 53.8 | 72.2 | -18.4 |
+| ff_wcs_hot | schematic | 61.3 | 83.6 | -22.3 |
+
+At the three sign-off corners the step estimate reads 18.5 to 23.0 deg below the loop bench on the schematic, 20.8 deg on average, and 18.4 to 22.9 deg below it on the extracted core. We take 20.8 deg as its systematic error near this design's margins, with a spread of 2.3 deg either way. At ff_wcs_hot, where the loop bench converges in its second try, that correction gives 82.1 deg against the bench's 83.6 deg. The error shrinks as the margin falls (3.4 deg on the copy with half the Miller capacitor, below), and in every run of a stable loop the step estimate lay below the loop bench.
+
+### At ss_bcs_hot
+
+| Figure | ss_bcs_hot |
+|---|---|
+| Step estimate, lower of the two steps | 57.6 deg |
+| Step up, step down | 58.0 deg, 57.6 deg |
+| Overshoot, first undershoot | 10.9%, 6.3% |
+| Estimate with the 20.8 deg correction | 78.5 deg (76.1 to 80.6) |
+| TAP minus A before the step | 0.4 uV |
+| Vref before the step | 1.1907 V |
+
+The figures come from `signoff sim benches/crossings/crossings.toml loop_step --corner ss_bcs_hot --samples 0 -j 1`, on the schematic. Both responses settled, and the uncorrected estimate already meets the specification's 50 deg. VG, Vref, OUT1 and TAP against A at ss_bcs_hot lie between those at tt and fast, and their ringing has died within 6 us. We read this as a stable loop at ss_bcs_hot with a phase margin near 78 deg. The loop bench's own operating point there is still not found.
+
+### Broken copies
+
+To see that the estimate can fail, the bench was run at tt on three copies of the OTA, kept outside the repository and simulated from their schematics through a copy of the crossings configuration that points hantap_ota at them.
+
+| OTA copy | Step estimate | Loop bench |
+|---|---|---|
+| XCC removed | -0.01 deg, oscillating (VG swings by up to 317 mV, Vref by 505 mV) | not run |
+| XCC at a quarter of its area (15 by 15 um) | -0.02 deg, oscillating (VG swings by up to 120 mV, Vref by 202 mV) | -18.5 deg |
+| XCC at half its area (21.2 by 21.2 um) | 31.3 deg | 34.6 deg |
+
+Where the loop oscillates, both rows of the bench fail, because the estimate is near zero and TAP against A is 46 to 276 mV. The broken copies were run at tt only.
 
 ## Earlier run
 

@@ -77,37 +77,41 @@ The four planted faults were caught in the same run: codes 4 and 5 exchanged at 
 
 ## Trim, offset and drift
 
-Before trim, Vref at code 8 lies within 6 mV of Vdes at every corner of the models, and mismatch spreads it further. The model bench draws the blocks that set that spread (the Q1 and Q2 pair, Q3, R2 against Rk, Rx against Ry, the OTA offset and the mirror ratios) with the kit's mismatch sections and fixed seeds, and gives a sigma of 9.63 mV at code 8 and 27 C before trim (model, typical corner). The trim reaches from about -48 to +42 mV around code 8 in steps of 6 mV, which covers more than four sigma.
+Before trim, Vref at code 8 lies within 6 mV of Vdes at every corner of the models, and mismatch spreads it further. The model bench draws the blocks that set that spread (the Q1 and Q2 pair, Q3, R2 against Rk, Rx against Ry, the OTA offset and the mirror ratios) 50 times with the kit's mismatch sections and fixed seeds, takes every draw at -40, 27 and 125 C, and gives the model each term's measured temperature law. The npn13G2 terms grow with absolute temperature (a deviation at 125 C is 1.35 times that at 27 C, against 1.33 for a PTAT term), so the trim at 27 C takes them out. The OTA offset is nearly constant (0.99 of its 27 C value at 125 C) and leaves a slope after trim, and the mirror ratios spread less as the die heats (0.72 to 0.75 of their 27 C value at 125 C). The resistor ratios keep their deviation at every temperature. These laws come from the model bench (run B below).
 
-After trim at 27 C, the error left is at most half a step plus the step's own error. The drift after trim is that of the chosen code, since the trim moves value and PTAT weight together.
+The model puts the sigma of Vref at code 8 and 27 C before trim at 9.5 mV at every corner (run C). The trim reaches from about -48 to +42 mV around code 8 in steps of 6 mV, so a part can read 4.2 to 5.3 sigma low or 4.7 to 6.0 sigma high and still be trimmed to within half a step, depending on the corner (model, run C). After trim at 27 C, the error left is at most half a step plus the step's own error. The drift after trim is that of the chosen code, since the trim moves value and PTAT weight together.
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Vref at code 8, 27 C, minus Vdes | -1.37 mV | +5.69 mV | -5.85 mV | extracted |
-| Vref at code 8, 27 C, minus Vdes, magnitude | 0.99 mV | 6.10 mV | 5.49 mV | model |
-| Code nearest Vdes at 27 C | 8 | 7 | 9 | extracted |
-| Trim error at that code | 1.37 mV | 0.26 mV | 0.18 mV | extracted |
-| Drift at code 8 (before trim) | 8.10 ppm/C | 23.55 ppm/C | 19.50 ppm/C | extracted |
-| Drift at the chosen code (after trim) | 8.10 ppm/C | 10.25 ppm/C | 8.12 ppm/C | extracted |
-| Drift after trim, nominal part | 10.20 ppm/C | 13.67 ppm/C | 10.87 ppm/C | model |
-| Spread at code 8 before trim, sigma | 9.63 mV | 8.25 mV | 12.16 mV | model, 50 draws of each block |
-| Spread at code 8 before trim, sigma | 10.60 mV | | | extracted, 20 seeds |
-| Worst trim error over 200 drawn parts | 3.07 mV | 3.02 mV | 3.06 mV | model |
-| Worst drift after trim over 200 drawn parts | 72.3 ppm/C | 66.5 ppm/C | 87.6 ppm/C | model |
+| Vref at code 8, 27 C, minus Vdes | -1.37 mV | +5.69 mV | -5.85 mV | extracted, run A |
+| Vref at code 8, 27 C, minus Vdes, magnitude | 0.99 mV | 6.10 mV | 5.49 mV | model, run B |
+| Code nearest Vdes at 27 C | 8 | 7 | 9 | extracted, run A |
+| Trim error at that code | 1.37 mV | 0.26 mV | 0.18 mV | extracted, run A |
+| Drift at code 8 (before trim) | 8.10 ppm/C | 23.55 ppm/C | 19.50 ppm/C | extracted, run A |
+| Drift at the chosen code (after trim) | 8.10 ppm/C | 10.25 ppm/C | 8.12 ppm/C | extracted, run A |
+| Drift after trim, nominal part | 10.20 ppm/C | 13.67 ppm/C | 10.87 ppm/C | model, run B |
+| Spread at code 8 before trim, sigma | 9.51 mV | 9.54 mV | 9.48 mV | model, 3000 parts, run C |
+| Spread at code 8 before trim, sigma | 10.60 mV | | | extracted, 20 seeds, run A |
 
-The 20-seed spread of the transistors comes from the trim runs at 27 C of the same CI run, and agrees with the model's within a millivolt.
+The runs are:
+
+- Run A: `.ci/run` in a clean clone of commit 3266343, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C.
+- Run B: the model bench at each corner, `signoff sim signoff/hantap.toml model --corner CORNER --samples 0 --out build/yield/CORNER`, on commit 0e74324 with local changes.
+- Run C: the trim-yield sweeps on the parameters of run B, `python3 -m hantap.yield_sweep` as `make yield` runs it, on the same commit. Its report [yield.md](yield.md) was written again from the same runs with `--reuse-benches`.
 
 ![Vref against temperature](plots/vref_temp.png)
 
-The long trim-yield sweeps run on the model (`make yield`, recorded in [yield.md](yield.md)). They draw 3000 parts a corner from the measured mismatch, trim each at 27 C, and judge it on drift and trim error.
+The trim-yield sweeps draw 3000 parts a corner from the measured mismatch and its temperature laws, trim each at 27 C, and judge it on drift and trim error. Every figure in this table comes from the model (run C).
 
-| Corner | Parts | Codes chosen | Worst trim error | Trim error misses | Median drift | Drift over 60 ppm/C | Yield |
-|---|---|---|---|---|---|---|---|
-| tt | 3000 | 2 to 15 | 3.08 mV | 0 | 21.3 ppm/C | 107 | 96.4% |
-| slow | 3000 | 2 to 12 | 3.11 mV | 0 | 19.1 ppm/C | 48 | 98.4% |
-| fast | 3000 | 2 to 15 | 9.94 mV | 3 | 25.4 ppm/C | 286 | 90.5% |
+| Corner | Parts | Codes chosen | Parts at code 0 or 15 | Worst trim error | Trim error misses | Median drift | 99th percentile drift | Worst drift | Drift over 60 ppm/C | Yield |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3000 | 3 to 14 | 0 | 3.07 mV | 0 | 14.9 ppm/C | 36.7 ppm/C | 60.3 ppm/C | 1 | 99.97% |
+| slow | 3000 | 2 to 12 | 0 | 3.05 mV | 0 | 15.2 ppm/C | 41.1 ppm/C | 68.6 ppm/C | 1 | 99.97% |
+| fast | 3000 | 4 to 14 | 0 | 3.12 mV | 0 | 15.0 ppm/C | 35.0 ppm/C | 50.8 ppm/C | 0 | 100.00% |
 
-The specification's drift limit of 60 ppm/C is written for the nominal part at each corner, which meets it with margin. Judged part by part it is missed by 1.6 to 9.5% of the drawn parts, because a mismatch that moves the value also moves the PTAT weight at the chosen code. The stretch bar of 100 ppm/C is missed by 3 parts at tt, none at slow and 19 at fast. At the fast corner, 14 parts run out of trim range at code 15 and 3 of them miss the trim error limit, since code 8 sits 5.5 mV below Vdes there and the upper reach is only about 42 mV.
+The specification's drift limit of 60 ppm/C is written for the nominal part at each corner, which meets it with margin. Judged part by part it is missed by one drawn part in 3000 at tt and at slow and by none at fast, and no part comes near the stretch bar of 100 ppm/C or needs an end code.
+
+The model's per-part drift is checked against the transistors as a distribution. The twenty seeds of the drift bench at tt bound the median only (between their 6th and 15th sorted values), so the model's tail is not checked by the transistors. That comparison was not made for this revision, because no 20-seed drift run of it was available, so the model's median of 14.9 ppm/C at tt stands unchecked until [yield.md](yield.md) is made again with that run.
 
 ## Noise
 

@@ -12,13 +12,33 @@ Each entry gives what failed, its cause and the fix that is in the design now.
 
 - **Seen:** a DC sweep of the code solved code 0 and then fell into the zero-current state at code 1 (Vref near 0 V at 27 C and -40 C).
 - **Cause:** a code step flips level-shifter latches, which is a jump in a DC sweep, and Newton lands on the other stable state of the core.
-- **Fix:** the trim, drift and model benches step the code through the pins in a transient, with 0.1 us edges through 1 kOhm, and read Vref at the end of each 20 us window. The walk bench steps it the same way through hantap_trim (see Co-simulation of the trim logic). The code sources are PWL sources per pin, because a behavioural source with floor() gave the integrator a true step and it stopped at a code edge.
+- **Fix:** the code was first stepped through the pins in a transient, with 0.1 us edges through 1 kOhm, and Vref read at the end of each 20 us window. The walk bench still steps it that way through hantap_trim (see Co-simulation of the trim logic). The trim, drift and model benches now take each code as an operating point of its own (see Operating points of every code).
+
+## Operating points of every code
+
+Met while the static rows moved from the transient walk to operating points, in ngspice runs of the decks that `signoff sim signoff/hantap.toml trim --corner CORNER --samples 0` writes, on the extracted core.
+
+- **Seen:** with node sets from the power-up at code 8 on every net but the decoder's, and the code sources altered for each code in turn, Newton, gmin stepping and source stepping failed at codes 0, 3, 6 and 13 at tt and 27 C, which fell back to the transient operating point, and the sixteen codes took 5 minutes.
+- **Cause:** the decoder's nets started from zero, and Newton had to flip the shifters' latches from there while the analog nets were held.
+- **Fix:** a run of the decoder alone gives its nets at each code, and each code is loaded with those node sets. All sixteen codes then converge by Newton in about 20 iterations each.
+
+- **Seen:** a DC sweep along a Gray-code path through all sixteen codes, with each pin ramped between its levels, stopped at the step from code 5 to code 4 where TRIM0 stood at 0.6 V, half of VDDD. With the pins stepped at once instead, it stopped at the same step.
+- **Cause:** not found. A pin at half of VDDD holds a shifter near its balance point, and the step from 5 to 4 is the only one of the path that failed in three tries.
+- **Fix:** not used. Each code is loaded as a circuit of its own (above).
+
+- **Seen:** at 125 C, Newton from the power-up's node sets failed at every code at tt, slow and fast, even at code 8 and with node sets on every net, while at 27 C and -40 C it converged in about 20 iterations. More iterations (`itl1=400`), a larger gmin, KLU, `rshunt=1e10` and `nodedamping` did not help. Source stepping converged, in 3,500 iterations and about 10 s a code.
+- **Cause:** not found. The nets that do not settle are joints of the long rppd strings of the output stack (next to N), which swing by up to a volt from one iteration to the next in ngspice's last-iteration dump.
+- **Fix:** every code is solved at 27 C and carried to its temperature by a DC sweep of the temperature, whose points after the first start from the point before. Two equal steps reach -40 C and 125 C in 30 to 40 iterations a code.
+
+- **Seen:** a DC sweep from 27 C to -40 C in one step of 67 C failed, and in four steps of 16.75 C its last point fell to ngspice's own operating-point fallback and then failed. An operating point at -40 C from node sets of 27 C settled in the zero-current state through the transient operating point.
+- **Cause:** a point of a DC sweep that needs more than `itl2` iterations (50 by default) is started again from scratch.
+- **Fix:** the static runs set `itl2=200` and switch every fallback off, so a point either follows from the one before or the run fails. The power-up that gives the node sets runs at 27 C, the temperature of the first point.
 
 ## Too-small timestep at -40 C
 
 - **Seen:** transient runs at -40 C, and a few at 27 C on the fast corner, stopped with a too-small timestep, most often within 100 ns of a code edge and once during a power-up ramp. ngspice named Q1 or node A. At the failing time point every analog node was still to within a microvolt, and the same deck ran through when its print step or almost any option was changed. About one run in four of the mismatch seeds at -40 C stopped this way.
 - **Cause:** not found. Changing the integration method, the Gear order, the Newton iteration limits, the pivot tolerances or the epitaxial charge of the npn13G2 model moved the failure to another time point without removing it, so we take it for a stall in the step control rather than an event in the circuit.
-- **Fix:** the thermal nodes of the kit's rppd (146 of them, with a conductance near 1e-12 S) get `rshunt=1e12`, and `abstol` is 10 pA. A run that still stops with a too-small timestep is repeated with the next print step (50, 40, then 30 ns), and a code walk that stops is started again by a power-up at the first code it did not reach. Any other simulator error fails the bench at once. With `rshunt=1e10` Vref moved by 5 mV through the Ry string, so the shunt stays at 1e12, where it leaks 1 pA per volt.
+- **Fix:** the thermal nodes of the kit's rppd (146 of them, with a conductance near 1e-12 S) get `rshunt=1e12`, and `abstol` is 10 pA. A run that still stops with a too-small timestep is repeated with the next print step (50, 40, then 30 ns), and the walk bench's code walk that stops is started again by a power-up at the first code it did not reach. Any other simulator error fails the bench at once. With `rshunt=1e10` Vref moved by 5 mV through the Ry string, so the shunt stays at 1e12, where it leaks 1 pA per volt.
 
 ## OTA bias loop
 
@@ -116,7 +136,7 @@ These were met while the supply detector, the hold and the zero-state run were a
 
 - **Seen:** at ff MOS, 125 C, 3.6 V with wcs passives and at ss MOS, 125 C, 3.0 V with bcs passives, vref8, loop and psrr lost their operating point (singular matrix, or Newton, gmin and source stepping failing), on the circuits of commits 277507d, 31a5205 and 00f756c. Once, at ss_bcs_hot, ngspice's transient fallback settled in another state and psrr printed 42.0 dB.
 - **Cause:** not found. Copies of the decks with vntol=1e-5 or reltol=1e-3 did not converge either at 00f756c's ss_bcs_hot. The transient benches show the circuit in regulation at both crossings.
-- **Fix:** the benches now fail a run in which ngspice falls back to its transient operating point, so no figure comes from another state. The operating point at these two crossings is still open and listed in the pending list.
+- **Fix:** the benches now fail a run in which ngspice falls back to its transient operating point, so no figure comes from another state. A second try with node sets on every net converges at ff_wcs_hot, and for psrr and vref8 at ss_bcs_hot. The loop bench at ss_bcs_hot still finds no operating point, so the loop's stability there is shown by a current step into VG (Crossings, section Loop stability from a step response).
 
 ### Power-up overshoot at the crossings
 
@@ -143,7 +163,7 @@ Met while the model's block benches were written, in `signoff sim signoff/hantap
 
 - **Seen:** an operating point for each code, started from the state of code 8 with the code sources altered, ran for 9 minutes without finishing the first code.
 - **Cause:** a new code flips level-shifter latches in the decoder, which Newton has to find from the old state.
-- **Fix:** the model bench walks the codes through the pins in a transient, as the trim bench does.
+- **Fix:** the model bench first walked the codes through the pins in a transient, as the trim bench did. It now takes them as operating points in the same way as the trim bench (see Operating points of every code).
 
 ## Co-simulation of the trim logic
 

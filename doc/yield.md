@@ -4,16 +4,69 @@
 
 We drew 3000 parts at each corner from the mismatch spread that the model bench measures (seed 2026), trimmed each one at 27 C to the code nearest Vdes, and judged it on the box drift over 23 temperatures from -40 to 125 C (at most 60 ppm/C) and on its trim error (at most 4.75 mV). Every figure here comes from the model, with its parameters taken from the block benches of that corner (schematic blocks, extracted core).
 
-| Corner | Spread before trim, sigma (mV) | Codes chosen | Parts at code 0 or 15 | Worst trim error (mV) | Trim error misses | Median drift (ppm/C) | 99th percentile drift (ppm/C) | Worst drift (ppm/C) | Drift misses | Over the 100 ppm/C stretch | Yield (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.79 | 2 to 15 | 1 | 3.08 | 0 | 21.3 | 73.5 | 111.6 | 107 | 3 | 96.43 |
-| slow | 8.25 | 2 to 12 | 0 | 3.11 | 0 | 19.1 | 63.6 | 83.6 | 48 | 0 | 98.40 |
-| fast | 12.52 | 2 to 15 | 14 | 9.94 | 3 | 25.4 | 92.2 | 123.6 | 286 | 19 | 90.47 |
+| Corner | Spread before trim, sigma (mV) | Trim reach, low and high (sigma) | Codes chosen | Parts at code 0 or 15 | Worst trim error (mV) | Trim error misses | Median drift (ppm/C) | 99th percentile drift (ppm/C) | Worst drift (ppm/C) | Drift misses | Over the 100 ppm/C stretch | Yield (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.51 | 4.63 and 5.47 | 3 to 14 | 0 | 3.07 | 0 | 14.9 | 36.7 | 60.3 | 1 | 0 | 99.97 |
+| slow | 9.54 | 5.35 and 4.70 | 2 to 12 | 0 | 3.05 | 0 | 15.2 | 41.1 | 68.6 | 1 | 0 | 99.97 |
+| fast | 9.48 | 4.19 and 5.97 | 4 to 14 | 0 | 3.12 | 0 | 15.0 | 35.0 | 50.8 | 0 | 0 | 100.00 |
 
-Runs:
+The trim reach is how far the part's Vref at code 8 may lie below (low) or above (high) the nominal part's and still come within half a mean step of Vdes, in sigmas of the spread before trim. It is taken from the nominal part's codes at 27 C, while the column of parts at code 0 or 15 counts the drawn parts that needed an end code.
 
-- tt: `signoff sim signoff/hantap.toml model --corner tt --samples 0 --out build/yield/tt`
-- slow: `signoff sim signoff/hantap.toml model --corner slow --samples 0 --out build/yield/slow`
-- fast: `signoff sim signoff/hantap.toml model --corner fast --samples 0 --out build/yield/fast`
+## Mismatch and its temperature law
 
-Made on 2026-12-25 from commit 33d6f24 with local changes.
+The model bench draws each block that sets the spread 50 times with fixed seeds (the npn13G2 pair, Q3, R2 against Rk, Rx against Ry, the OTA offset and the mirror ratios). Every draw is simulated at -40, 27 and 125 C with the same seed, so that the same mismatch is seen at the three temperatures (one ngspice run a temperature for the copies of the npn13G2 units and the resistors, and one run at the three temperatures for each draw of the OTA and mirror). The model keeps the covariance of each term's deviations over the three temperatures and draws its parts from it, and each part's term follows the quadratic through its three values.
+
+The table gives each term's sigma at 27 C and its law, the deviation at -40 and 125 C that goes with a unit deviation at 27 C (by regression over the draws). A term in proportion to T reads 0.777 and 1.327, which the trim at 27 C takes out, and a constant term reads 1 at both ends, which leaves a slope after trim.
+
+| Term | Unit | Sigma at 27 C (tt, slow, fast) | Law at -40 C (tt, slow, fast) | Law at 125 C (tt, slow, fast) |
+|---|---|---|---|---|
+| Q1 against Q2, delta VBE | uV | 960, 960, 960 | 0.768, 0.768, 0.768 | 1.349, 1.349, 1.349 |
+| Q3, VBE | uV | 858, 858, 858 | 0.768, 0.768, 0.768 | 1.349, 1.349, 1.349 |
+| R2 against Rk at code 8 | % | 0.167, 0.167, 0.167 | 0.999, 0.999, 0.999 | 1.001, 1.001, 1.001 |
+| Rx against Ry | % | 0.0746, 0.0747, 0.0745 | 0.999, 1.000, 0.999 | 1.001, 1.001, 1.001 |
+| OTA input offset | uV | 453, 456, 451 | 0.985, 0.984, 0.985 | 0.993, 0.993, 0.991 |
+| Mirror, I(A) against I(B) | % | 0.376, 0.383, 0.369 | 1.277, 1.277, 1.276 | 0.748, 0.748, 0.749 |
+| Mirror, I(VREF) against I(B) | % | 0.278, 0.283, 0.272 | 1.306, 1.306, 1.306 | 0.721, 0.721, 0.721 |
+
+## Against the transistors
+
+The transistors' drift bench gives twenty per-seed values of the drift after trim at tt (the row drift_mismatch, fixed seeds). A seed of the whole circuit is not the same part as any draw of the block benches, because the kit draws each instance in netlist order, so the two are compared as distributions. Twenty seeds bound the median only, between their 6th and 15th sorted values (which hold the median 96% of the time), and the model's tail (its 99th percentile and worst part) is not checked by the transistors.
+
+The model's median drift after trim at tt is 14.9 ppm/C, against 13.9 ppm/C for the twenty seeds. The 6th and 15th of the sorted seed values are 10.7 and 15.3 ppm/C, and the model's median lies inside that band.
+
+Each seed value is placed on the model's 3000 parts at tt below, as the share of parts that drift no more than it.
+
+| Place | Seed drift (ppm/C) | Model percentile |
+|---|---|---|
+| 1 | 7.16 | 0.0 |
+| 2 | 8.36 | 0.0 |
+| 3 | 9.29 | 0.1 |
+| 4 | 9.46 | 0.3 |
+| 5 | 9.93 | 3.6 |
+| 6 | 10.67 | 11.0 |
+| 7 | 11.48 | 19.7 |
+| 8 | 12.33 | 28.5 |
+| 9 | 12.46 | 29.4 |
+| 10 | 13.24 | 36.4 |
+| 11 | 14.51 | 46.7 |
+| 12 | 14.66 | 48.1 |
+| 13 | 14.83 | 49.5 |
+| 14 | 15.07 | 50.9 |
+| 15 | 15.26 | 52.5 |
+| 16 | 15.46 | 53.9 |
+| 17 | 18.54 | 73.0 |
+| 18 | 19.59 | 78.1 |
+| 19 | 19.86 | 78.7 |
+| 20 | 29.77 | 96.6 |
+
+0 of the twenty seeds lie above the model's 99th percentile. Were the two distributions the same, at least one of twenty seeds would lie there with a chance of 18%.
+
+## Runs
+
+- Model bench, tt: `signoff sim signoff/hantap.toml model --corner tt --samples 0 --out build/yield/tt`, parameters.json written on 2026-12-26 05:38 UTC
+- Model bench, slow: `signoff sim signoff/hantap.toml model --corner slow --samples 0 --out build/yield/slow`, parameters.json written on 2026-12-26 05:44 UTC
+- Model bench, fast: `signoff sim signoff/hantap.toml model --corner fast --samples 0 --out build/yield/fast`, parameters.json written on 2026-12-26 05:51 UTC
+- Sweeps: `python3 -m hantap.yield_sweep --seeds build/drift_seeds` (`make yield` runs it without options)
+- Transistor seeds: `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, read from build/drift_seeds/spec/values.csv, values.csv written on 2026-12-26 05:35 UTC
+
+Made on 2026-12-26 from commit dfbfab2 with local changes.
