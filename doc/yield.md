@@ -59,14 +59,16 @@ Each seed value is placed on the model's 3000 parts at tt below, as the share of
 | 19 | 19.86 | 78.7 |
 | 20 | 29.77 | 96.6 |
 
-0 of the twenty seeds lie above the model's 99th percentile. Were the two distributions the same, at least one of twenty seeds would lie there with a chance of 18%.
+0 of the twenty seeds lie above the model's 99th percentile and 4 below its 1st. Were the two distributions the same, at least one of twenty seeds would lie beyond each of them with a chance of 18%.
+
+The parts without mismatch drift 10.2 ppm/C after trim in the model (over its 23 temperatures) and 8.1 ppm/C in the transistors (row drift at tt, in 1 C steps). The model's lowest part drifts 9.2 ppm/C and the transistors' lowest seed 7.2 ppm/C.
 
 ## Runs
 
 - Model bench, tt: `signoff sim signoff/hantap.toml model --corner tt --samples 0 --out build/yield/tt`, parameters.json written on 2026-12-26 05:38 UTC
 - Model bench, slow: `signoff sim signoff/hantap.toml model --corner slow --samples 0 --out build/yield/slow`, parameters.json written on 2026-12-26 05:44 UTC
 - Model bench, fast: `signoff sim signoff/hantap.toml model --corner fast --samples 0 --out build/yield/fast`, parameters.json written on 2026-12-26 05:51 UTC
-- Sweeps: `python3 -m hantap.yield_sweep --seeds build/drift_seeds` (`make yield` runs it without options)
+- Sweeps: `python3 -m hantap.yield_sweep --seeds build/drift_seeds --reuse-benches`, on the model bench runs above (`make yield` runs them first and then the sweeps)
 - Transistor seeds: `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, read from build/drift_seeds/spec/values.csv, values.csv written on 2026-12-26 05:35 UTC
 
-Made on 2026-12-26 from commit dfbfab2 with local changes.
+Made on 2026-12-26 from commit 7290a44.
