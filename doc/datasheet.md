@@ -96,8 +96,9 @@ The model puts the sigma of Vref at code 8 and 27 C before trim at 9.5 mV at eve
 The runs are:
 
 - Run A: `.ci/run` in a clean clone of commit 3266343, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C.
-- Run B: the model bench at each corner, `signoff sim signoff/hantap.toml model --corner CORNER --samples 0 --out build/yield/CORNER`, on commit 0e74324 with local changes.
-- Run C: the trim-yield sweeps on the parameters of run B, `python3 -m hantap.yield_sweep` as `make yield` runs it, on the same commit. Its report [yield.md](yield.md) was written again from the same runs with `--reuse-benches`.
+- Run B: the model bench at each corner, `signoff sim signoff/hantap.toml model --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` runs it, on commit dfbfab2 with changes to documents only.
+- Run C: the trim-yield sweeps on the parameters of run B, `python3 -m hantap.yield_sweep --seeds build/drift_seeds --reuse-benches` on commit 7290a44. `make yield` had run the same sweeps on run B's commit without `--reuse-benches`, with the same figures. Its report is [yield.md](yield.md).
+- Run D: the drift bench at tt with twenty mismatch seeds, `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, as `make yield` runs it, on the commit of run B.
 
 ![Vref against temperature](plots/vref_temp.png)
 
@@ -111,7 +112,7 @@ The trim-yield sweeps draw 3000 parts a corner from the measured mismatch and it
 
 The specification's drift limit of 60 ppm/C is written for the nominal part at each corner, which meets it with margin. Judged part by part it is missed by one drawn part in 3000 at tt and at slow and by none at fast, and no part comes near the stretch bar of 100 ppm/C or needs an end code.
 
-The model's per-part drift is checked against the transistors as a distribution. The twenty seeds of the drift bench at tt bound the median only (between their 6th and 15th sorted values), so the model's tail is not checked by the transistors. That comparison was not made for this revision, because no 20-seed drift run of it was available, so the model's median of 14.9 ppm/C at tt stands unchecked until [yield.md](yield.md) is made again with that run.
+The model's per-part drift is checked against the transistors as a distribution (run C against run D). The twenty seeds of the drift bench at tt bound the median only, so the model's tail is not checked by the transistors. The model's median drift after trim at tt is 14.9 ppm/C, against 13.9 ppm/C for the twenty seeds, and lies between their 6th and 15th sorted values (10.7 and 15.3 ppm/C), which is the test. No seed lies above the model's 99th percentile, but 4 of the 20 lie below its 1st: the model's lowest part drifts 9.2 ppm/C and the transistors' lowest seed 7.2 ppm/C. The parts without mismatch differ by about as much (10.2 ppm/C in the model, 8.1 ppm/C in the transistors), so the model reads about 2 ppm/C high at the low end of the distribution, where no limit is near.
 
 ## Noise
 
