@@ -135,6 +135,9 @@ ANCHOR_TEMP = 27.0
 # them, so it runs at a reltol of 1e-3, which takes it in about half the time. At 3e-3 it
 # had not started the core by 80 us at slow.
 POWER_UP_OPTIONS = "option reltol=1e-3"
+# At 40 us the power-up at tt has Vref within 0.7 mV of its final value and the start-up
+# circuit's slow nets within 80 mV, near enough for Newton, in 65% of the time of 80 us.
+STATIC_POWER_UP_US = 40
 
 
 def decoder_top():
@@ -189,7 +192,8 @@ class CodeStates:
     def __init__(self, session, name):
         self.session = session
         self.power_up = session.folder / f"{name}_powerup.ic"
-        session.power_up(f"{name}_powerup", fixed_code(8), with_temp(POWER_UP_OPTIONS, ANCHOR_TEMP))
+        session.power_up(f"{name}_powerup", fixed_code(8), with_temp(POWER_UP_OPTIONS, ANCHOR_TEMP),
+                         length_us=STATIC_POWER_UP_US)
         self.decoder = {}
         lines = []
         for code in CODES:

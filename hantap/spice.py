@@ -64,8 +64,8 @@ class Session:
             return log, f"exit {result.returncode}"
         return log, None
 
-    def power_up(self, name, circuit, setup=""):
-        """Ramp the supplies from zero and return the settled node voltages as nodesets.
+    def power_up(self, name, circuit, setup="", length_us=POWER_UP_US):
+        """Ramp the supplies from zero and return the node voltages at length_us as nodesets.
 
         The core has a zero-current state and a high loop gain, so Newton iteration from a
         cold start fails. A power-up reaches the working state instead.
@@ -73,7 +73,7 @@ class Session:
         state = self.folder / f"{name}.ic"
         control = f"""
 {setup}
-tran {STEP} {POWER_UP_US}u uic
+tran {STEP} {length_us:g}u uic
 wrnodev {state.name}
 """
         self.transient(name, self.deck(f"{name} power-up", circuit, control))
