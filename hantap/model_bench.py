@@ -528,7 +528,13 @@ def corner_temp(header):
     return float(found.group(1))
 
 
-def model_bench(session):
+def model_bench(session, spread=False):
+    """The model's parameters from the block benches, against the transistors' Vref at each code.
+
+    With spread, it also draws the blocks' mismatch at each block temperature and prints the
+    spread of the model's parts. Those draws take two thirds of the run and serve the
+    trim-yield sweeps only, so the bench model leaves them out and model_spread runs them.
+    """
     netlist_text = session.netlist.read_text()
     temp = corner_temp(session.header)
     npn = npn_bench(session)
@@ -537,14 +543,14 @@ def model_bench(session):
     mirror = mirror_bench(session, levels)
     ota = ota_bench(session, levels, mirror, temp)
     parameters = model.Parameters(npn=npn, resistors=resistors, mirror=mirror, ota=ota)
-    spread = mismatch_bench(session, netlist_text, levels, mirror)
+    drawn = mismatch_bench(session, netlist_text, levels, mirror) if spread else None
     transistors, vdes = transistor_codes(session)
-    (session.folder / "parameters.json").write_text(json.dumps(
-        {"parameters": asdict(parameters), "spread": asdict(spread), "vdes": vdes, "corner_temp": temp}, indent=1))
+    record = {"parameters": asdict(parameters), "vdes": vdes, "corner_temp": temp}
+    if drawn is not None:
+        record["spread"] = asdict(drawn)
+    (session.folder / "parameters.json").write_text(json.dumps(record, indent=1))
     predicted = model.vref_codes(parameters, temp)
     code, _, drift = model.trimmed(parameters, vdes)
-    parts = model.spread_figures(parameters, spread, vdes, SPREAD_PARTS, SPREAD_SEED,
-                                 temps=np.linspace(-40.0, 125.0, 12))
     emit({f"model_code{c}_v": predicted[c] for c in range(measure.CODES)})
     emit({f"transistor_code{c}_v": transistors[c] for c in range(measure.CODES)})
     emit({
@@ -553,27 +559,41 @@ def model_bench(session):
         "vref8_27c_error_mv": abs(1e3 * (model.vref(parameters, 8, model.TRIM_TEMP) - vdes)),
         "trim_code": code,
         "drift_ppm": drift,
-        "spread_mv": 1e3 * float(np.std(parts["untrimmed_v"], ddof=1)),
-        "trim_error_worst_mv": float(np.max(np.abs(parts["trim_error_mv"]))),
-        "drift_median_ppm": float(np.median(parts["drift_ppm"])),
-        "drift_worst_ppm": float(np.max(parts["drift_ppm"])),
         "noise_1k_uv": 1e6 * model.noise_density(parameters, 8, temp),
         "mirror_ratio_out": mirror.at("ratio_out", temp),
         "ota_offset_uv": 1e6 * ota.at("offset", temp),
         "ota_gain_db": 20 * math.log10(ota.at("gain", temp)),
-        "sigma_delta_vbe_uv": 1e6 * spread.sigma("delta_vbe")[BLOCK_TEMPS.index(model.TRIM_TEMP)],
-        "sigma_offset_uv": 1e6 * spread.sigma("offset")[BLOCK_TEMPS.index(model.TRIM_TEMP)],
     })
+    if drawn is not None:
+        emit(spread_figures(parameters, drawn, vdes))
+
+
+def spread_figures(parameters, drawn, vdes):
+    """The spread of SPREAD_PARTS drawn parts, and each term's sigma and temperature law."""
+    parts = model.spread_figures(parameters, drawn, vdes, SPREAD_PARTS, SPREAD_SEED,
+                                 temps=np.linspace(-40.0, 125.0, 12))
+    middle = BLOCK_TEMPS.index(model.TRIM_TEMP)
+    figures = {
+        "spread_mv": 1e3 * float(np.std(parts["untrimmed_v"], ddof=1)),
+        "trim_error_worst_mv": float(np.max(np.abs(parts["trim_error_mv"]))),
+        "drift_median_ppm": float(np.median(parts["drift_ppm"])),
+        "drift_worst_ppm": float(np.max(parts["drift_ppm"])),
+        "sigma_delta_vbe_uv": 1e6 * drawn.sigma("delta_vbe")[middle],
+        "sigma_offset_uv": 1e6 * drawn.sigma("offset")[middle],
+    }
     # Deviation at each end per unit deviation at 27 C, which is T/T0 for a term in proportion to T
-    emit({f"law_{name}_{end}": spread.law(name)[index] for name in model.TERMS
-          for end, index in (("cold", 0), ("hot", -1))})
+    figures.update({f"law_{name}_{end}": drawn.law(name)[index] for name in model.TERMS
+                    for end, index in (("cold", 0), ("hot", -1))})
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The model's block benches and its agreement with the transistors.")
-    parser.parse_args(argv)
+    parser.add_argument("--spread", action="store_true",
+                        help="also draw the mismatch of the blocks that set the spread, for the trim-yield sweeps")
+    args = parser.parse_args(argv)
     try:
-        model_bench(Session())
+        model_bench(Session(), spread=args.spread)
     except (RuntimeError, ValueError) as error:
         sys.exit(f"model: {error}")
 

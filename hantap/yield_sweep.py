@@ -19,6 +19,7 @@ DRIFT_LIMIT_PPM = 60.0          # drift after trim, every process and supply cor
 DRIFT_STRETCH_PPM = 100.0       # stretch, per part
 TRIM_ERROR_LIMIT_MV = 4.75      # Vref at the chosen code minus Vdes, per part
 CONFIG = "signoff/hantap.toml"
+BENCH = "model_spread"           # the model bench with its mismatch draws
 SEED_RUN = "build/drift_seeds"
 SEED_ROW = "drift_mismatch"
 NOMINAL_ROW = "drift"
@@ -40,9 +41,9 @@ TERM_NAMES = {
 # MODEL RUNS
 
 def parameters_file(folder):
-    found = sorted(Path(folder).glob("spec/model/*/parameters.json"))
+    found = sorted(Path(folder).glob(f"spec/{BENCH}/*/parameters.json"))
     if len(found) != 1:
-        raise RuntimeError(f"expected one parameters.json under {folder}/spec/model, found {len(found)}")
+        raise RuntimeError(f"expected one parameters.json under {folder}/spec/{BENCH}, found {len(found)}")
     return found[0]
 
 
@@ -251,8 +252,8 @@ def report(results, spreads, runs, parts, seed, comparison, folder, sweeps):
         "",
         "# Trim yield on the model",
         "",
-        f"We drew {parts} parts at each corner from the mismatch spread that the model bench measures "
-        f"(seed {seed}), trimmed each one at 27 C to the code nearest Vdes, and judged it on the box drift "
+        f"We drew {parts} parts at each corner (seed {seed}) from the mismatch spread that the bench {BENCH} "
+        f"measures, trimmed each one at 27 C to the code nearest Vdes, and judged it on the box drift "
         f"over {DRIFT_TEMPS.size} temperatures from -40 to 125 C (at most {DRIFT_LIMIT_PPM:g} ppm/C) and on its "
         f"trim error (at most {TRIM_ERROR_LIMIT_MV:g} mV). Every figure here comes from the model, with its "
         "parameters taken from the block benches of that corner (schematic blocks, extracted core).",
@@ -279,7 +280,7 @@ def report(results, spreads, runs, parts, seed, comparison, folder, sweeps):
         "",
         "## Mismatch and its temperature law",
         "",
-        f"The model bench draws each block that sets the spread {samples} times with fixed seeds (the npn13G2 "
+        f"The bench {BENCH} draws each block that sets the spread {samples} times with fixed seeds (the npn13G2 "
         "pair, Q3, R2 against Rk, Rx against Ry, the OTA offset and the mirror ratios). Every draw is simulated "
         "at -40, 27 and 125 C with the same seed, so that the same mismatch is seen at the three temperatures "
         "(one ngspice run a temperature for the copies of the npn13G2 units and the resistors, and one run "
@@ -310,7 +311,7 @@ def report(results, spreads, runs, parts, seed, comparison, folder, sweeps):
     sweeps_note = (", on the model bench runs above (`make yield` runs them first and then the sweeps)"
                    if "--reuse-benches" in sweeps.split() else ", as `make yield` runs it")
     lines += ["", "## Runs", ""]
-    lines += [f"- Model bench, {corner}: `{command}`{written(command.split()[-1], 'spec/model/*/parameters.json')}"
+    lines += [f"- {BENCH}, {corner}: `{command}`{written(command.split()[-1], f'spec/{BENCH}/*/parameters.json')}"
               for corner, command in runs.items()]
     lines += [
         f"- Sweeps: `{sweeps}`{sweeps_note}",
@@ -352,12 +353,12 @@ def main(argv=None):
     results, spreads, runs = {}, {}, {}
     for corner in CORNERS:
         folder = Path(args.out) / corner
-        command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "--out", str(folder)]
+        command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0", "--out", str(folder)]
         runs[corner] = " ".join(command)
         if not args.reuse_benches:
             done = subprocess.run(command, capture_output=True, text=True)
             (Path(args.out) / f"{corner}.log").write_text(done.stdout + done.stderr)
-            if done.returncode != 0 and not list(folder.glob("spec/model/*/parameters.json")):
+            if done.returncode != 0 and not list(folder.glob(f"spec/{BENCH}/*/parameters.json")):
                 sys.exit(f"yield: the model bench failed at {corner}; see {args.out}/{corner}.log")
         parameters, spreads[corner], vdes = load(parameters_file(folder))
         results[corner] = sweep(parameters, spreads[corner], vdes, args.parts, SEED)
