@@ -175,9 +175,11 @@ run that made them.
        50 copies of the core's resistor network in one run, and 50 runs of the
        OTA with the mirror, one seed each. A spread with any zero sigma is
        refused.
-     - tests/test_model.py (test_zero_spread_is_refused); the model bench prints
-       spread_mv, sigma_delta_vbe_uv and sigma_offset_uv beside the
-       transistors' reach_mismatch row
+     - tests/test_model.py (test_zero_spread_is_refused); the bench
+       model_spread, which ``make yield`` runs, prints spread_mv,
+       sigma_delta_vbe_uv and sigma_offset_uv. Since R26 the draws are not
+       part of the CI run, so these figures no longer stand beside the
+       transistors' reach_mismatch row there
    * - R19
      - The model bench drew its npn, resistor, OTA and mirror mismatch at 27 C
        only and applied each draw as a constant over temperature. An npn13G2
@@ -186,7 +188,7 @@ run that made them.
        after trim at tt came to 21.3 ppm/C against 13.9 for the transistors'
        20 seeds.
      - serious
-     - The model bench takes each draw (the Q1 and Q2 pair, Q3, R2 against Rk,
+     - The bench model_spread takes each draw (the Q1 and Q2 pair, Q3, R2 against Rk,
        Rx against Ry, the OTA offset and the mirror ratios) at -40, 27 and
        125 C with the same seed, and the model carries each part's terms
        between those three values. The measured laws are near T for the npn
@@ -195,7 +197,7 @@ run that made them.
        trim at tt is now 14.9 ppm/C.
      - tests/test_model.py (a draw in proportion to T leaves the trimmed drift
        unchanged, a constant one adds its slope, and draws at two temperatures
-       or out of order are refused); the model bench's law_* figures;
+       or out of order are refused); the law_* figures of model_spread;
        doc/yield.md
    * - R26
      - A CI run held to two cores took 96.1 minutes, 80% of a landing's
@@ -207,7 +209,10 @@ run that made them.
        125 C by a DC sweep of the temperature from 27 C. The two methods were
        compared once at the three corners and three seeds, and agree within
        0.01 mV on every step, 0.0002 LSB on the DNL and 0.001 ppm/C on the drift
-       (Static rows from operating points).
+       (Static rows from operating points). The power-up that gives the
+       node sets runs 40 us instead of 80 us. The model bench leaves out the
+       mismatch draws, which no row reads and which took two thirds of its
+       run, and the bench model_spread, which ``make yield`` runs, keeps them.
      - ``python3 -m hantap.compare_methods`` on the two runs named there; the
        CI times in the README
    * - R27

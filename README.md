@@ -102,10 +102,10 @@ The specification's rules LU.b and the wide-metal spacing rules are checked by t
 | flow/ | the OpenROAD flow settings and constraints of hantap_trim |
 | layout/ | the gdstk script of the drawn core, the selft=0 step for its extraction and the layout picture |
 | benches/ | the pins and load of the whole circuit, block benches of the OTA and decoder, the drawn core's DNL deck, the crossings configuration, the testbenches of hantap_trim and its d_cosim wrapper |
-| hantap/ | the measurement code, the whole-circuit benches, the model and its bench, the logic and flow benches, the yield sweep and the plots |
+| hantap/ | the measurement code, the whole-circuit benches, the loop's step response, the model and its bench, the logic and flow benches, the yield sweep, the plots, and the comparison of the code walk with the operating points |
 | sizing/ | gm/ID tables, the tap grading and the sizes of each block |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, their locked limits and the pending list |
-| doc/ | datasheet, design review, design failures, the crossings, the trim yield, the plots and the layout picture |
+| doc/ | datasheet, design review, design failures, the crossings, the static rows, the trim yield, the plots and the layout picture |
 | tests/ | unit tests, their cases and the planted faults |
 
 ## Tools and commands
@@ -126,7 +126,7 @@ The Makefile builds the project's own Python (NumPy, pytest, gdstk and matplotli
 | `make sizes` | builds the gm/ID tables and prints the OTA and decoder sizes |
 | `make core` | regrades the string taps and rewrites `ip/hantap_core.spice` |
 | `make flow` | runs hantap_trim through the OpenROAD flow and prints its slack and routing violations |
-| `make yield` | runs the 20-seed drift bench at tt once, the model bench at each corner and the trim-yield sweeps, and rewrites `doc/yield.md` |
+| `make yield` | runs the 20-seed drift bench at tt once, the model bench with its mismatch draws (model_spread) at each corner and the trim-yield sweeps, and rewrites `doc/yield.md` |
 | `make plots` | simulates the datasheet's curves and rewrites `doc/plots/` |
 
 CI runs `.ci/run`, which installs the system packages that it uses and then runs `make test`.

@@ -43,7 +43,7 @@ The figures come from `make crossings CROSSING_JOBS=4` on commit 00f756c, 42 run
 | ff_wcs_cold | 1.2025 | 89.855 | 4.615 | 4.663 | 0.0057 | 1 | 84.2 | 93.7 | 75.8 | 1 |
 | ff_wcs_hot | 1.2068 (trim) | 89.855 | 7.969 | 8.051 | 0.0056 | 1 | n/m | n/m | n/m | 1 |
 
-The trim bench now takes each code as an operating point (Static rows from operating points). We ran it once more at every crossing on commit eae9806, with `signoff sim benches/crossings/crossings.toml trim --corner tt,slow_cold_high,fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0 -j 4 --out build/crossings_trim`. Every code converged at every crossing, the two hot ones included, and every trim figure above came out again within 0.001 mV and 0.0003 LSB.
+The trim bench now takes each code as an operating point (Static rows from operating points). We ran it once more at every crossing on commit eae9806, with `signoff sim benches/crossings/crossings.toml trim --corner tt,slow_cold_high,fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0 -j 4 --out build/crossings_trim`. Every code converged at every crossing, the two hot ones included, and every trim figure above came out again within 0.001 mV and 0.0003 LSB. The same command with `-j 6`, on commit b32304f, where the power-up that gives the node sets runs 40 us instead of 80 us, gave the same result.
 
 | Crossing | Settling (us) | Level error (mV) | Least settled current (uA) | Overshoot (%) | Largest VCE (V) | TAP minus A (mV) |
 |---|---|---|---|---|---|---|

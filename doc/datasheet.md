@@ -77,7 +77,7 @@ The four planted faults were caught in the same run: codes 4 and 5 exchanged at 
 
 ## Trim, offset and drift
 
-Before trim, Vref at code 8 lies within 6 mV of Vdes at every corner of the models, and mismatch spreads it further. The model bench draws the blocks that set that spread (the Q1 and Q2 pair, Q3, R2 against Rk, Rx against Ry, the OTA offset and the mirror ratios) 50 times with the kit's mismatch sections and fixed seeds, takes every draw at -40, 27 and 125 C, and gives the model each term's measured temperature law. The npn13G2 terms grow with absolute temperature (a deviation at 125 C is 1.35 times that at 27 C, against 1.33 for a PTAT term), so the trim at 27 C takes them out. The OTA offset is nearly constant (0.99 of its 27 C value at 125 C) and leaves a slope after trim, and the mirror ratios spread less as the die heats (0.72 to 0.75 of their 27 C value at 125 C). The resistor ratios keep their deviation at every temperature. These laws come from the model bench (run B below).
+Before trim, Vref at code 8 lies within 6 mV of Vdes at every corner of the models, and mismatch spreads it further. The model's spread bench (model_spread) draws the blocks that set that spread (the Q1 and Q2 pair, Q3, R2 against Rk, Rx against Ry, the OTA offset and the mirror ratios) 50 times with the kit's mismatch sections and fixed seeds, takes every draw at -40, 27 and 125 C, and gives the model each term's measured temperature law. The npn13G2 terms grow with absolute temperature (a deviation at 125 C is 1.35 times that at 27 C, against 1.33 for a PTAT term), so the trim at 27 C takes them out. The OTA offset is nearly constant (0.99 of its 27 C value at 125 C) and leaves a slope after trim, and the mirror ratios spread less as the die heats (0.72 to 0.75 of their 27 C value at 125 C). The resistor ratios keep their deviation at every temperature. These laws come from that bench (run B below).
 
 The model puts the sigma of Vref at code 8 and 27 C before trim at 9.5 mV at every corner (run C). The trim reaches from about -48 to +42 mV around code 8 in steps of 6 mV, so a part can read 4.2 to 5.3 sigma low or 4.7 to 6.0 sigma high and still be trimmed to within half a step, depending on the corner (model, run C). After trim at 27 C, the error left is at most half a step plus the step's own error. The drift after trim is that of the chosen code, since the trim moves value and PTAT weight together.
 
@@ -96,7 +96,7 @@ The model puts the sigma of Vref at code 8 and 27 C before trim at 9.5 mV at eve
 The runs are:
 
 - Run A: `.ci/run` in a clean clone of commit 3266343, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C.
-- Run B: the model bench at each corner, `signoff sim signoff/hantap.toml model --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` runs it, on commit dfbfab2 with changes to documents only.
+- Run B: the model bench with its mismatch draws at each corner, `signoff sim signoff/hantap.toml model --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` ran it, on commit dfbfab2 with changes to documents only. The same bench is now named model_spread, and the bench model leaves the draws out.
 - Run C: the trim-yield sweeps on the parameters of run B, `python3 -m hantap.yield_sweep --seeds build/drift_seeds --reuse-benches` on commit 7290a44. `make yield` had run the same sweeps on run B's commit without `--reuse-benches`, with the same figures. Its report is [yield.md](yield.md).
 - Run D: the drift bench at tt with twenty mismatch seeds, `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, as `make yield` runs it, on the commit of run B.
 
