@@ -91,4 +91,4 @@ Two more changes came after the comparison, on commits b32304f and 9bd2c43:
 - The power-up that gives the node sets runs 40 us instead of 80 us. At tt it then leaves Vref within 0.7 mV of its value at 80 us and the start-up circuit's slow nets within 80 mV, which Newton takes in its stride, and it takes 6.7 s instead of 10.4 s. A whole-circuit run with this change gave every figure of the run before it within 4e-5 of its value (the DNL within 2e-7 LSB), and the trim bench at the seven crossings (Crossings, section Results) converged at every code.
 - The model bench spent two thirds of its run on mismatch draws that no row reads. They now run in the bench model_spread, which `make yield` runs, and the bench model keeps the block benches and the transistors' Vref at each code. In the CI run, signoff starts the model runs last, because it starts runs in the order of the rows that they serve, and the planted fault in the mirror runs the model bench at three corners on two cores.
 
-In a trial of `signoff run signoff/hantap.toml` with both changes, in a scratch clone on eight cores with nothing else running, the whole-circuit rows took 612 s against 786 s before, and the planted faults 101 s against 336 s. The README gives the times of `.ci/run` in clean clones.
+In a trial of `signoff run signoff/hantap.toml` with both changes, in a scratch clone on eight cores with nothing else running, the whole-circuit rows took 612 s and the planted faults 101 s, against 786 s and 336 s in the clean-clone run of commit 360b6f6 before them. The README gives the times of `.ci/run` in clean clones.
