@@ -8,7 +8,7 @@ The trim picks one of sixteen taps on the PTAT resistor string. The picked tap d
 
 The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electrical table, offsets and drift before and after trim, noise, start-up and the trim procedure, with plots.
 
-The figures below come from `.ci/run` in a clean clone of commit 3266343, with an empty HOME. The run took 26.4 minutes on 8 cores (21.3 minutes of whole-circuit rows and 4.5 of planted faults), and both `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml` ended in SIGNOFF PASS. The run on commit a412220 gave the same figures in 29.7 minutes, with the benches in their earlier order and the yield sweeps running beside it. The runs on commit 6087363 (one shared reader for the two walks) and on commit 1eb8236 (the second operating-point try reads its probe as a figure, and the mirror bench refuses a target at the end of its sweep) gave the same figures in 26.1 and 26.7 minutes, and the commits after 1eb8236 change documents only.
+The figures below come from `.ci/run` in a clean clone of commit 7ebe29b, with an empty HOME. The run took 12.2 minutes on 8 cores (9.8 minutes of whole-circuit rows and 1.8 of planted faults), and both `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml` ended in SIGNOFF PASS. Held to two cores (`taskset -c 0,1 bash .ci/run`) in another clean clone of the same commit, with an empty HOME and nothing else running, it took 47.1 minutes (41.2 of whole-circuit rows and 4.9 of planted faults), with SIGNOFF PASS for both configurations. The static rows (trim, drift and the model's transistor codes) come from operating points at each code after one power-up (note Static rows from operating points). Before that change, the clean-clone run took 26.4 minutes on 8 cores (commit 3266343) and 96.1 minutes held to two cores (commit 0e74324), and the operating points gave the same figures to within 0.01 mV, 0.0002 LSB and 0.001 ppm/C in a comparison at the three corners and three seeds. `.ci/run` only checks the system packages and runs `make test`, so these runs are also runs of `make test` alone in a fresh clone. `make` alone, in a fresh clone of the same commit with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s.
 
 In every whole-circuit row the core is simulated from the extraction of its drawn layout (capacitance only, with the schematic's selft=0 on each npn13G2), and the mirror, OTA, start-up circuit and decoder from their schematics with estimated wire loads between the blocks. The walk drives the TRIM pins from hantap_trim in Icarus through d_cosim. The logic rows run the RTL in Icarus, and the flow rows come from the OpenROAD flow at the slow and fast Liberty corners. Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers, and Where names that run.
 
@@ -17,13 +17,13 @@ In every whole-circuit row the core is simulated from the extraction of its draw
 | Declared design value Vdes | at least 1.18, at most 1.26 V | 1.2 | tt | met, core extracted |
 | Vref at code 8 minus Vdes, typical, 27 C | at least -25, at most 25 mV | -1.37 | tt | met, core extracted |
 | Trim span, code 0 to code 15, at 27 C | at least 70 mV | 89.829 | slow temp=27 | met, core extracted |
-| Smallest step, at -40 and 125 C | at least 3.5 mV | 4.615 | slow temp=-40 | met, core extracted |
-| Largest step, at -40 and 125 C | at most 9.5 mV | 8.081 | fast temp=125 | met, core extracted |
-| Largest step DNL magnitude, LSB = mean step, at -40 and 125 C | at most 0.3 LSB | 0.005809 | slow temp=125 | met, core extracted |
+| Smallest step, at -40 and 125 C | at least 3.5 mV | 4.6147 | slow temp=-40 | met, core extracted |
+| Largest step, at -40 and 125 C | at most 9.5 mV | 8.0803 | fast temp=125 | met, core extracted |
+| Largest step DNL magnitude, LSB = mean step, at -40 and 125 C | at most 0.3 LSB | 0.0057547 | slow temp=125 | met, core extracted |
 | All 15 steps rise (1) or not (0), at -40 and 125 C | at least 1 | 1 | tt temp=-40 | met, core extracted |
-| Step DNL magnitude per mismatch seed, at -40 and 125 C | at most 0.3 LSB | 0.013351 | tt temp=-40 sample 19 | met, core extracted |
+| Step DNL magnitude per mismatch seed, at -40 and 125 C | at most 0.3 LSB | 0.013241 | tt temp=-40 sample 19 | met, core extracted |
 | Monotonic per mismatch seed, at -40 and 125 C | at least 1 | 1 | tt temp=-40 sample 1 | met, core extracted |
-| Vref at the code nearest Vdes minus Vdes, magnitude, per mismatch seed, 27 C | at most 4.75 mV | 2.847 | tt temp=27 sample 16 | met, core extracted |
+| Vref at the code nearest Vdes minus Vdes, magnitude, per mismatch seed, 27 C | at most 4.75 mV | 2.8468 | tt temp=27 sample 16 | met, core extracted |
 | Box-method drift after trim at 27 C, -40 to 125 C | at most 60 ppm/C | 10.251 | slow | met, core extracted |
 | Box-method drift after trim, per mismatch seed | at most 100 ppm/C | 29.766 | tt sample 16 | met, core extracted (stretch) |
 | Supply rejection at DC | at least 48 dB | 61.634 | fast | met, core extracted |
@@ -33,7 +33,7 @@ In every whole-circuit row the core is simulated from the extraction of its draw
 | Output noise density at 1 kHz, from .noise | at most 1 uV/rtHz | 0.91843 | fast | met, core extracted (stretch) |
 | Transient trim walk through the TRIM pins, Vref at the chosen code minus Vdes, magnitude, typical | at most 4.75 mV | 1.371 | tt temp=27 | met, core extracted |
 | Transient trim walk through the TRIM pins, Vref at the chosen code minus Vdes, magnitude | at most 4.75 mV | 1.371 | tt temp=27 | met, core extracted |
-| Largest model error against the transistors' Vref over the 16 codes | at most 2 mV | 0.39396 | tt | met, model against core extracted |
+| Largest model error against the transistors' Vref over the 16 codes | at most 2 mV | 0.39415 | tt | met, model against core extracted |
 | Self-checking bench failures of the trim logic | at most 0 | 0 | tt | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | met |
 | Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 ns | 12.729 | tt | met |

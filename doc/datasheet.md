@@ -46,16 +46,16 @@ Vdes is declared once, in `benches/vdes.spice`, near the core's zero-TC point.
 
 ## Electrical characteristics
 
-All figures in this section come from one run: `.ci/run` in a clean clone of commit 3266343 with an empty HOME, which ended in SIGNOFF PASS for both configurations in 26.4 minutes. The run on commit a412220 gave the same figures. The corners are typical (tt MOS, typical passives, 3.3 V, 27 C), slow (ss MOS, worst-case passives, 3.0 V, -40 C) and fast (ff MOS, best-case passives, 3.6 V, 125 C). Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers. In the Source column, "extracted" means the whole circuit in ngspice with the core taken from the extraction of its layout and the other blocks from their schematics, and "model" means the Python model with its parameters from block benches of the same corner.
+All figures in this section come from one run: `.ci/run` in a clean clone of commit 7ebe29b with an empty HOME, which ended in SIGNOFF PASS for both configurations in 12.2 minutes on 8 cores. The static rows come from operating points at each code; the earlier runs, which walked the codes in a transient (commit 3266343), gave the same figures to the digits shown here except the smallest step (4.62 mV then, 4.6147 mV now) and the step DNL per seed (0.0134 LSB then). The corners are typical (tt MOS, typical passives, 3.3 V, 27 C), slow (ss MOS, worst-case passives, 3.0 V, -40 C) and fast (ff MOS, best-case passives, 3.6 V, 125 C). Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers. In the Source column, "extracted" means the whole circuit in ngspice with the core taken from the extraction of its layout and the other blocks from their schematics, and "model" means the Python model with its parameters from block benches of the same corner.
 
 | Parameter | Conditions | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
 | Vref at code 8 minus Vdes | tt, 27 C | within 25 mV | -1.37 mV | tt | extracted |
 | Trim span, code 0 to 15 | 27 C, every corner | at least 70 mV | 89.83 mV | slow | extracted |
-| Smallest step | -40 and 125 C, every corner | at least 3.5 mV | 4.62 mV | slow, -40 C | extracted |
+| Smallest step | -40 and 125 C, every corner | at least 3.5 mV | 4.61 mV | slow, -40 C | extracted |
 | Largest step | -40 and 125 C, every corner | at most 9.5 mV | 8.08 mV | fast, 125 C | extracted |
 | Step DNL, LSB = mean step | -40 and 125 C, every corner | at most 0.3 LSB | 0.0058 LSB | slow, 125 C | extracted |
-| Step DNL per mismatch seed | 20 seeds, tt, -40 and 125 C | at most 0.3 LSB | 0.0134 LSB | seed 19, -40 C | extracted |
+| Step DNL per mismatch seed | 20 seeds, tt, -40 and 125 C | at most 0.3 LSB | 0.0132 LSB | seed 19, -40 C | extracted |
 | Monotonic over 16 codes | every corner and seed, -40 and 125 C | every step rising | all rising | | extracted |
 | Trim error, code nearest Vdes | 20 seeds, tt, 27 C | at most 4.75 mV | 2.85 mV | seed 16 | extracted |
 | Drift after trim, box method | -40 to 125 C, every corner | at most 60 ppm/C | 10.25 ppm/C | slow | extracted |
@@ -95,7 +95,7 @@ The model puts the sigma of Vref at code 8 and 27 C before trim at 9.5 mV at eve
 
 The runs are:
 
-- Run A: `.ci/run` in a clean clone of commit 3266343, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C.
+- Run A: `.ci/run` in a clean clone of commit 7ebe29b, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C.
 - Run B: the model bench with its mismatch draws at each corner, `signoff sim signoff/hantap.toml model --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` ran it, on commit dfbfab2 with changes to documents only. The same bench is now named model_spread, and the bench model leaves the draws out.
 - Run C: the trim-yield sweeps on the parameters of run B, `python3 -m hantap.yield_sweep --seeds build/drift_seeds --reuse-benches` on commit 7290a44. `make yield` had run the same sweeps on run B's commit without `--reuse-benches`, with the same figures. Its report is [yield.md](yield.md).
 - Run D: the drift bench at tt with twenty mismatch seeds, `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, as `make yield` runs it, on the commit of run B.
@@ -164,7 +164,7 @@ The core (the npn13G2 array in common centroid with dummies, the resistor string
 
 | Source | Made by | Run |
 |---|---|---|
-| Electrical table, trim and drift tables, start-up, noise | `.ci/run` (`signoff run signoff/hantap.toml`) | clean clone of commit 3266343, 26.4 minutes (same figures on a412220) |
+| Electrical table, trim and drift tables, start-up, noise | `.ci/run` (`signoff run signoff/hantap.toml`) | clean clone of commit 7ebe29b, 12.2 minutes on 8 cores |
 | Yield table | `make yield` | see [yield.md](yield.md) |
 | Plots | `make plots` | see [plots/runs.md](plots/runs.md) |
 | Layout picture | `make layout-png` | the committed layout script |
