@@ -96,9 +96,9 @@ The model puts the sigma of Vref at code 8 and 27 C before trim at 9.5 mV at eve
 The runs are:
 
 - Run A: `.ci/run` in a clean clone of commit 7ebe29b, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C.
-- Run B: the model bench with its mismatch draws at each corner, `signoff sim signoff/hantap.toml model --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` ran it, on commit dfbfab2 with changes to documents only. The same bench is now named model_spread, and the bench model leaves the draws out.
-- Run C: the trim-yield sweeps on the parameters of run B, `python3 -m hantap.yield_sweep --seeds build/drift_seeds --reuse-benches` on commit 7290a44. `make yield` had run the same sweeps on run B's commit without `--reuse-benches`, with the same figures. Its report is [yield.md](yield.md).
-- Run D: the drift bench at tt with twenty mismatch seeds, `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, as `make yield` runs it, on the commit of run B.
+- Run B: the model bench with its mismatch draws at each corner, `signoff sim signoff/hantap.toml model_spread --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` runs it, on commit 5a8f20a.
+- Run C: the trim-yield sweeps on the parameters of run B, `python3 -m hantap.yield_sweep --seeds build/drift_seeds`, as `make yield` runs it, on the same commit. Its report is [yield.md](yield.md).
+- Run D: the drift bench at tt with twenty mismatch seeds, `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, as `make yield` runs it, on the same commit.
 
 ![Vref against temperature](plots/vref_temp.png)
 

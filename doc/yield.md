@@ -2,7 +2,7 @@
 
 # Trim yield on the model
 
-We drew 3000 parts at each corner from the mismatch spread that the model bench measures (seed 2026), trimmed each one at 27 C to the code nearest Vdes, and judged it on the box drift over 23 temperatures from -40 to 125 C (at most 60 ppm/C) and on its trim error (at most 4.75 mV). Every figure here comes from the model, with its parameters taken from the block benches of that corner (schematic blocks, extracted core).
+We drew 3000 parts at each corner (seed 2026) from the mismatch spread that the bench model_spread measures, trimmed each one at 27 C to the code nearest Vdes, and judged it on the box drift over 23 temperatures from -40 to 125 C (at most 60 ppm/C) and on its trim error (at most 4.75 mV). Every figure here comes from the model, with its parameters taken from the block benches of that corner (schematic blocks, extracted core).
 
 | Corner | Spread before trim, sigma (mV) | Trim reach, low and high (sigma) | Codes chosen | Parts at code 0 or 15 | Worst trim error (mV) | Trim error misses | Median drift (ppm/C) | 99th percentile drift (ppm/C) | Worst drift (ppm/C) | Drift misses | Over the 100 ppm/C stretch | Yield (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -14,7 +14,7 @@ The trim reach is how far the part's Vref at code 8 may lie below (low) or above
 
 ## Mismatch and its temperature law
 
-The model bench draws each block that sets the spread 50 times with fixed seeds (the npn13G2 pair, Q3, R2 against Rk, Rx against Ry, the OTA offset and the mirror ratios). Every draw is simulated at -40, 27 and 125 C with the same seed, so that the same mismatch is seen at the three temperatures (one ngspice run a temperature for the copies of the npn13G2 units and the resistors, and one run at the three temperatures for each draw of the OTA and mirror). The model keeps the covariance of each term's deviations over the three temperatures and draws its parts from it, and each part's term follows the quadratic through its three values.
+The bench model_spread draws each block that sets the spread 50 times with fixed seeds (the npn13G2 pair, Q3, R2 against Rk, Rx against Ry, the OTA offset and the mirror ratios). Every draw is simulated at -40, 27 and 125 C with the same seed, so that the same mismatch is seen at the three temperatures (one ngspice run a temperature for the copies of the npn13G2 units and the resistors, and one run at the three temperatures for each draw of the OTA and mirror). The model keeps the covariance of each term's deviations over the three temperatures and draws its parts from it, and each part's term follows the quadratic through its three values.
 
 The table gives each term's sigma at 27 C and its law, the deviation at -40 and 125 C that goes with a unit deviation at 27 C (by regression over the draws). A term in proportion to T reads 0.777 and 1.327, which the trim at 27 C takes out, and a constant term reads 1 at both ends, which leaves a slope after trim.
 
@@ -65,10 +65,10 @@ The parts without mismatch drift 10.2 ppm/C after trim in the model (over its 23
 
 ## Runs
 
-- Model bench, tt: `signoff sim signoff/hantap.toml model --corner tt --samples 0 --out build/yield/tt`, parameters.json written on 2026-12-26 05:38 UTC
-- Model bench, slow: `signoff sim signoff/hantap.toml model --corner slow --samples 0 --out build/yield/slow`, parameters.json written on 2026-12-26 05:44 UTC
-- Model bench, fast: `signoff sim signoff/hantap.toml model --corner fast --samples 0 --out build/yield/fast`, parameters.json written on 2026-12-26 05:51 UTC
-- Sweeps: `python3 -m hantap.yield_sweep --seeds build/drift_seeds --reuse-benches`, on the model bench runs above (`make yield` runs them first and then the sweeps)
-- Transistor seeds: `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, read from build/drift_seeds/spec/values.csv, values.csv written on 2026-12-26 05:35 UTC
+- model_spread, tt: `signoff sim signoff/hantap.toml model_spread --corner tt --samples 0 --out build/yield/tt`, parameters.json written on 2026-12-26 08:22 UTC
+- model_spread, slow: `signoff sim signoff/hantap.toml model_spread --corner slow --samples 0 --out build/yield/slow`, parameters.json written on 2026-12-26 08:29 UTC
+- model_spread, fast: `signoff sim signoff/hantap.toml model_spread --corner fast --samples 0 --out build/yield/fast`, parameters.json written on 2026-12-26 08:36 UTC
+- Sweeps: `python3 -m hantap.yield_sweep --seeds build/drift_seeds`, as `make yield` runs it
+- Transistor seeds: `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, read from build/drift_seeds/spec/values.csv, values.csv written on 2026-12-26 08:20 UTC
 
-Made on 2026-12-26 from commit 7290a44.
+Made on 2026-12-26 from commit 5a8f20a.
