@@ -148,16 +148,18 @@ def drift_curves(run):
         raise ValueError(f"{run.folder}: trim_code {code} is not a code")
     code = int(code)
 
-    trimmed = temperature_curve(run, "trimmed")
+    # The drift bench writes curve<code>_hot.txt and curve<code>_cold.txt for the chosen code and code 8.
+    kept = {f"curve{code}_hot.txt", f"curve{UNTRIMMED_CODE}_hot.txt"}
+    others = sorted(path.name for path in run.folder.glob("curve*_hot.txt") if path.name not in kept)
+    if others:
+        raise ValueError(f"{run.folder}: code {code} was chosen, yet the folder holds {', '.join(others)}")
+    trimmed = temperature_curve(run, f"curve{code}")
     agrees(measure.box_drift_ppm(*trimmed), figures["drift_ppm"], "drift_ppm", run.folder)
-    leftover = [name for name in ("untrimmed_hot.txt", "untrimmed_cold.txt") if (run.folder / name).exists()]
     if code == UNTRIMMED_CODE:
-        if leftover:
-            raise ValueError(f"{run.folder}: code {code} was chosen, yet the folder holds {', '.join(leftover)}")
         untrimmed = None
         agrees(figures["drift_ppm"], figures["drift_untrimmed_ppm"], "drift_untrimmed_ppm", run.folder)
     else:
-        untrimmed = temperature_curve(run, "untrimmed")
+        untrimmed = temperature_curve(run, f"curve{UNTRIMMED_CODE}")
         agrees(measure.box_drift_ppm(*untrimmed), figures["drift_untrimmed_ppm"], "drift_untrimmed_ppm",
                run.folder)
     return code, trimmed, untrimmed

@@ -37,11 +37,12 @@ def make_trim(runs, corner):
                     logs={-40: cold, 125: cold})
 
 
-DRIFT_CODE9 = {"command.log": "drift_code9.log", "trimmed_hot.txt": "trimmed_hot.txt",
-               "trimmed_cold.txt": "trimmed_cold.txt", "untrimmed_hot.txt": "untrimmed_hot.txt",
-               "untrimmed_cold.txt": "untrimmed_cold.txt"}
-DRIFT_CODE8 = {"command.log": "drift_code8.log", "trimmed_hot.txt": "trimmed_hot.txt",
-               "trimmed_cold.txt": "trimmed_cold.txt"}
+# The drift bench's curves of the chosen code and of code 8, by the names that it writes
+DRIFT_CODE9 = {"command.log": "drift_code9.log", "curve9_hot.txt": "trimmed_hot.txt",
+               "curve9_cold.txt": "trimmed_cold.txt", "curve8_hot.txt": "untrimmed_hot.txt",
+               "curve8_cold.txt": "untrimmed_cold.txt"}
+DRIFT_CODE8 = {"command.log": "drift_code8.log", "curve8_hot.txt": "trimmed_hot.txt",
+               "curve8_cold.txt": "trimmed_cold.txt"}
 STARTUP = {"command.log": "startup.log", "together.txt": "together.txt"}
 NOISE = {"command.log": "noise.log", "noise.txt": "noise.txt"}
 
@@ -140,15 +141,15 @@ def test_missing_figure(tmp_path):
 
 
 def test_chosen_code_without_its_untrimmed_curve(tmp_path):
-    files = {target: case for target, case in DRIFT_CODE9.items() if not target.startswith("untrimmed")}
+    files = {target: case for target, case in DRIFT_CODE9.items() if not target.startswith("curve8")}
     make_run(tmp_path, "drift", "tt", files)
-    with pytest.raises(ValueError, match="untrimmed_hot.txt: no such file"):
+    with pytest.raises(ValueError, match="curve8_hot.txt: no such file"):
         plots.drift_curves(plots.Run(tmp_path, "drift", "tt"))
 
 
-def test_code_8_with_an_untrimmed_curve(tmp_path):
+def test_code_8_with_the_curve_of_another_code(tmp_path):
     make_run(tmp_path, "drift", "tt", {**DRIFT_CODE9, "command.log": "drift_code8.log"})
-    with pytest.raises(ValueError, match="code 8 was chosen"):
+    with pytest.raises(ValueError, match="code 8 was chosen, yet the folder holds curve9_hot.txt"):
         plots.drift_curves(plots.Run(tmp_path, "drift", "tt"))
 
 
