@@ -4,7 +4,7 @@ The trim, drift and model benches read Vref at each of the sixteen codes. Until 
 
 ## Method
 
-- One power-up at code 8 and 27 C, a transient of 80 us from zero as before, gives node sets for the circuit's own nets.
+- One power-up at code 8 and 27 C, a transient from zero of 40 us (80 us in the comparison below, see Run time), gives node sets for the circuit's own nets.
 - The level shifters are latches, and Newton cannot flip one against node sets of another code. A short run of the decoder alone (the top with the mirror, OTA, start-up circuit and core taken out) finds the decoder's nets at each of the sixteen codes, and those replace the power-up's values on the decoder's nets.
 - One ngspice run then loads the circuit at each code in turn with its node sets and solves it by Newton alone. The operating point's fallbacks (gmin stepping, source stepping and ngspice's transient operating point) are switched off, so a code either converges near its node sets or fails, and a run can never settle in the core's zero-current state. A code that fails is tried once more with node sets on every net.
 - Newton from node sets converges at 27 C and at -40 C, but not at 125 C, where joints of the long rppd strings of the output stack swing by up to a volt from one iteration to the next. Every code is therefore solved at 27 C and carried to the run's temperature by a DC sweep of the temperature in two equal steps, each point found by Newton from the one before. A single step of 67 C to -40 C failed.
@@ -88,7 +88,7 @@ In the same runs, four at a time on eight cores that other work shared, the mean
 
 Two more changes came after the comparison, on commits b32304f and 9bd2c43:
 
-- The power-up that gives the node sets runs 40 us instead of 80 us. At tt it then leaves Vref within 0.7 mV of its value at 80 us and the start-up circuit's slow nets within 80 mV, which Newton takes in its stride, and it takes 6.7 s instead of 10.4 s. A whole-circuit run with this change gave every figure of the run before it within 4e-5 of its value (the DNL within 2e-7 LSB), and the trim bench at the seven crossings (Crossings, section Results) converged at every code.
+- The power-up that gives the node sets runs 40 us instead of 80 us. At tt it then leaves Vref within 0.7 mV of its value at 80 us and the start-up circuit's slow nets within 80 mV, and in the clean-clone run of commit 7ebe29b held to two cores, and in the trim runs at the crossings below, Newton converged from these node sets at every code without the second try on every net. It takes 6.7 s instead of 10.4 s. A whole-circuit run with this change gave every figure of the run before it within 4e-5 of its value (the DNL within 2e-7 LSB), and the trim bench at the seven crossings (Crossings, section Results) converged at every code.
 - The model bench spent two thirds of its run on mismatch draws that no row reads. They now run in the bench model_spread, which `make yield` runs, and the bench model keeps the block benches and the transistors' Vref at each code. In the CI run, signoff starts the model runs last, because it starts runs in the order of the rows that they serve, and the planted fault in the mirror runs the model bench at three corners on two cores.
 
 In a trial of `signoff run signoff/hantap.toml` with both changes, in a scratch clone on eight cores with nothing else running, the whole-circuit rows took 612 s and the planted faults 101 s, against 786 s and 336 s in the clean-clone run of commit 360b6f6 before them. The README gives the times of `.ci/run` in clean clones.
