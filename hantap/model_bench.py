@@ -565,10 +565,10 @@ def model_bench(session, spread=False):
         "ota_gain_db": 20 * math.log10(ota.at("gain", temp)),
     })
     if drawn is not None:
-        emit(spread_figures(parameters, drawn, vdes))
+        emit(drawn_figures(parameters, drawn, vdes))
 
 
-def spread_figures(parameters, drawn, vdes):
+def drawn_figures(parameters, drawn, vdes):
     """The spread of SPREAD_PARTS drawn parts, and each term's sigma and temperature law."""
     parts = model.spread_figures(parameters, drawn, vdes, SPREAD_PARTS, SPREAD_SEED,
                                  temps=np.linspace(-40.0, 125.0, 12))

@@ -100,7 +100,6 @@ def test_tian_loop_gain_of_a_known_loop(tmp_path):
     assert figures["gain_margin_db"] == pytest.approx(-20 * np.log10(np.abs(gain[inversion])), abs=0.2)
 
 
-
 def test_a_loop_gain_that_crosses_0_db_twice_is_refused():
     log = ("dc_gain_db = 40\ncrossover_hz = 1e5\nlast_crossover_hz = 3e6\n"
            "phase_at_crossover = -120\ngain_at_180 = -12\n")
