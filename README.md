@@ -8,7 +8,7 @@ The trim picks one of sixteen taps on the PTAT resistor string. The picked tap d
 
 The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electrical table, offsets and drift before and after trim, noise, start-up and the trim procedure, with plots.
 
-The figures below come from `.ci/run` in a clean clone of commit 7ebe29b, with an empty HOME. The run took 12.2 minutes on 8 cores (9.8 minutes of whole-circuit rows and 1.8 of planted faults), and both `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml` ended in SIGNOFF PASS. Held to two cores (`taskset -c 0,1 bash .ci/run`) in another clean clone of the same commit, with an empty HOME and nothing else running, it took 47.1 minutes (41.2 of whole-circuit rows and 4.9 of planted faults), with SIGNOFF PASS for both configurations. The static rows (trim, drift and the model's transistor codes) come from operating points at each code after one power-up (note Static rows from operating points). Before that change, and before the model bench's mismatch draws, which no row reads, moved to the bench model_spread that `make yield` runs, the clean-clone run took 26.4 minutes on 8 cores (commit 3266343) and 96.1 minutes held to two cores (commit 0e74324), and the operating points gave the same figures to within 0.01 mV, 0.0002 LSB and 0.001 ppm/C in a comparison at the three corners and three seeds. `.ci/run` only checks the system packages and runs `make test`, so these runs are also runs of `make test` alone in a fresh clone. `make` alone, in a fresh clone of the same commit with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s. The later commit b5d9778, whose plot script reads the drift bench's curve files by their new names, gave the same figures in a clean-clone run of 13.5 minutes on 8 cores, and the commits after it change documents only.
+The figures below come from `.ci/run` in a clean clone of commit 7ebe29b, with an empty HOME. The run took 12.2 minutes on 8 cores (9.8 minutes of whole-circuit rows and 1.8 of planted faults), and both `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml` ended in SIGNOFF PASS. Held to two cores (`taskset -c 0,1 bash .ci/run`) in another clean clone of the same commit, with an empty HOME and nothing else running, it took 47.1 minutes (41.2 of whole-circuit rows and 4.9 of planted faults), with SIGNOFF PASS for both configurations. The static rows (trim, drift and the model's transistor codes) come from operating points at each code after one power-up (note Static rows from operating points). Before that change, and before the model bench's mismatch draws, which no row reads, moved to the bench model_spread that `make yield` runs, the clean-clone run took 26.4 minutes on 8 cores (commit 3266343) and 96.1 minutes held to two cores (commit 0e74324), and the operating points gave the same figures to within 0.01 mV, 0.0002 LSB and 0.001 ppm/C in a comparison at the three corners and three seeds. `.ci/run` only checks the system packages and runs `make test`, so these runs are also runs of `make test` alone in a fresh clone. `make` alone, in a fresh clone of the same commit with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s. The later commit b5d9778, whose plot script reads the drift bench's curve files by their new names, gave the same figures in a clean-clone run of 13.5 minutes on 8 cores. Commit 3eccff8, which renames one function of the model bench, passed `.ci/run` held to two cores in a clean clone in 48.7 minutes (42.6 of whole-circuit rows and 5.0 of planted faults), with SIGNOFF PASS for both configurations, and the commits after it change documents only.
 
 In every whole-circuit row the core is simulated from the extraction of its drawn layout (capacitance only, with the schematic's selft=0 on each npn13G2), and the mirror, OTA, start-up circuit and decoder from their schematics with estimated wire loads between the blocks. The walk drives the TRIM pins from hantap_trim in Icarus through d_cosim. The logic rows run the RTL in Icarus, and the flow rows come from the OpenROAD flow at the slow and fast Liberty corners. Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers, and Where names that run.
 
