@@ -247,6 +247,63 @@ def psrr_db(dvref, dvdd):
     return 20 * math.log10(abs(dvdd / dvref))
 
 
+PSRR_COLUMNS = ("frequency", "vdb(vref)")
+PSRR_POINTS = {"psrr_db": 1.0, "psrr_10k": 1e4, "psrr_100k": 1e5, "psrr_1meg": 1e6}
+PSRR_BAND = (1.0, 1e7)
+PSRR_LEAST_PER_DECADE = 20
+# ngspice writes ten digits, so a sweep end may sit a few parts in 1e10 off its nominal frequency.
+END_DECADES = 1e-6
+
+
+def psrr_sweep(frequency, gain_db, points=PSRR_POINTS, band=PSRR_BAND, per_decade=PSRR_LEAST_PER_DECADE):
+    """Supply rejection figures from the gain of Vref from VDD, in dB, over an AC sweep.
+
+    points maps each figure to its frequency, where the rejection is interpolated in log
+    frequency. psrr_worst is the least rejection over band, at psrr_worst_hz. The sweep must
+    cover every point and the band with at least per_decade points a decade.
+    """
+    frequency, gain_db = paired(frequency, gain_db, "frequency", "gain_db", 2)
+    if frequency[0] <= 0:
+        raise ValueError(f"frequency {frequency[0]} is not positive")
+    decades = np.log10(frequency)
+    steps = np.diff(decades)
+    if np.any(steps <= 0):
+        raise ValueError(f"frequency does not rise after {frequency[np.flatnonzero(steps <= 0)[0]]} Hz")
+    widest = int(np.argmax(steps))
+    if steps[widest] > (1 + 1e-6) / per_decade:
+        raise ValueError(f"too few points: {1 / steps[widest]:.3g} a decade above {frequency[widest]:.4g} Hz, "
+                         f"need {per_decade}")
+
+    def inside(hz, name):
+        hz = float(as_number(hz, name))
+        if hz <= 0:
+            raise ValueError(f"{name}: frequency {hz} is not positive")
+        at = math.log10(hz)
+        if not decades[0] - END_DECADES <= at <= decades[-1] + END_DECADES:
+            raise ValueError(f"{name}: {hz:g} Hz outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+        return min(max(at, decades[0]), decades[-1])
+
+    figures = {name: -float(np.interp(inside(hz, name), decades, gain_db)) for name, hz in points.items()}
+
+    # BAND, WITH ITS ENDS INTERPOLATED
+    low, high = inside(band[0], "band start"), inside(band[1], "band stop")
+    if low >= high:
+        raise ValueError(f"band {band[0]:g} to {band[1]:g} Hz is empty")
+    within = (decades > low) & (decades < high)
+    grid = np.concatenate(([low], decades[within], [high]))
+    gain = np.interp(grid, decades, gain_db)
+    worst = int(np.argmax(gain))
+    figures["psrr_worst"] = -float(gain[worst])
+    figures["psrr_worst_hz"] = float(10 ** grid[worst])
+    return figures
+
+
+def read_psrr(path):
+    """Frequency and Vref's gain from VDD in dB from a psrr sweep file."""
+    table = read_table(path, PSRR_COLUMNS)
+    return table["frequency"], table["vdb(vref)"]
+
+
 # START-UP
 
 def record(time, v):

@@ -9,6 +9,8 @@ from hantap.measure import (
     nearest_code,
     overshoot_pct,
     psrr_db,
+    psrr_sweep,
+    read_psrr,
     read_figures,
     read_table,
     settle_time,
@@ -324,6 +326,108 @@ def test_psrr(dvref, dvdd, expected):
 def test_bad_psrr_input_fails(dvref, dvdd, reason):
     with pytest.raises(ValueError, match=reason):
         psrr_db(dvref, dvdd)
+
+
+# PSRR SWEEP
+
+def decades(start, stop, per_decade):
+    count = round((math.log10(stop) - math.log10(start)) * per_decade)
+    return start * 10 ** (np.arange(count + 1) / per_decade)
+
+
+def one_pole(frequency, dc_db=88.0, pole_hz=10.0):
+    """Vref's gain from VDD in dB when the rejection falls 20 dB a decade above the pole."""
+    return -dc_db + 10 * np.log10(1 + (frequency / pole_hz) ** 2)
+
+
+def one_pole_rejection(hz):
+    return 88.0 - 10 * math.log10(1 + (hz / 10.0) ** 2)
+
+
+def test_one_pole_from_table():
+    figures = psrr_sweep(*read_psrr(CASES / "psrr_one_pole.txt"))
+    assert figures["psrr_db"] == pytest.approx(88.0 - 10 * math.log10(1.01), abs=1e-8)
+    assert figures["psrr_10k"] == pytest.approx(28.0, abs=1e-4)
+    assert figures["psrr_100k"] == pytest.approx(8.0, abs=1e-4)
+    assert figures["psrr_1meg"] == pytest.approx(-12.0, abs=1e-4)
+    # least at the top of the band
+    assert figures["psrr_worst"] == pytest.approx(-32.0, abs=1e-4)
+    assert figures["psrr_worst_hz"] == pytest.approx(1e7, rel=1e-9)
+
+
+def test_one_pole_between_points():
+    # 25 points a decade from 0.8 Hz leaves 1 Hz, 10 kHz and the band ends between points
+    frequency = decades(0.8, 12.5e6, 25)
+    figures = psrr_sweep(frequency, one_pole(frequency))
+    assert figures["psrr_10k"] == pytest.approx(one_pole_rejection(1e4), abs=1e-5)
+    assert figures["psrr_1meg"] == pytest.approx(-12.0, abs=1e-5)
+    assert figures["psrr_worst"] == pytest.approx(one_pole_rejection(1e7), abs=1e-5)
+    assert figures["psrr_worst_hz"] == pytest.approx(1e7, rel=1e-9)
+    # the DC figure lies on the flat part, where the curve is not linear in log frequency
+    assert figures["psrr_db"] == pytest.approx(one_pole_rejection(1.0), abs=1e-3)
+
+
+def test_interpolation_is_in_log_frequency():
+    figures = psrr_sweep([1.0, 1e7], [-80.0, -10.0], per_decade=1 / 7,
+                         points={"psrr_10k": 1e4}, band=(1.0, 1e7))
+    assert figures["psrr_10k"] == pytest.approx(40.0, abs=1e-9)
+
+
+def dips(frequency, first_hz, first_db, second_hz, second_db, flat_db=60.0, width=0.1):
+    """Gain of a flat rejection with two dips, each Gaussian in log frequency."""
+    rejection = np.full(frequency.size, flat_db)
+    for hz, least in ((first_hz, first_db), (second_hz, second_db)):
+        rejection -= (flat_db - least) * np.exp(-(((np.log10(frequency) - math.log10(hz)) / width) ** 2))
+    return -rejection
+
+
+@pytest.mark.parametrize("first_hz, first_db, second_hz, second_db, least_hz, least_db", [
+    (1.2e3, 20.0, 1.5e6, 25.0, 1.2e3, 20.0),    # deepest dip first
+    (1.2e3, 25.0, 1.5e6, 20.0, 1.5e6, 20.0),    # deepest dip second
+    (3e2, -3.0, 3e5, -1.0, 3e2, -3.0),        # ripple passed with gain, first
+    (3e2, -1.0, 3e5, -3.0, 3e5, -3.0),        # ripple passed with gain, second
+])
+def test_least_rejection_in_both_orders(first_hz, first_db, second_hz, second_db, least_hz, least_db):
+    frequency = np.unique(np.concatenate((decades(1.0, 1e7, 20), [first_hz, second_hz])))
+    figures = psrr_sweep(frequency, dips(frequency, first_hz, first_db, second_hz, second_db))
+    assert figures["psrr_worst"] == pytest.approx(least_db, abs=1e-9)
+    assert figures["psrr_worst_hz"] == pytest.approx(least_hz, rel=1e-9)
+
+
+def test_least_outside_the_band_is_left_out():
+    frequency = decades(0.1, 1e8, 20)
+    figures = psrr_sweep(frequency, dips(frequency, 3e7, 5.0, 1e5, 40.0))
+    assert figures["psrr_worst"] == pytest.approx(40.0, abs=1e-9)
+    assert figures["psrr_worst_hz"] == pytest.approx(1e5, rel=1e-9)
+
+
+FULL = decades(1.0, 1e7, 20)
+
+
+@pytest.mark.parametrize("frequency, gain_db, reason", [
+    (decades(1.0, 1e6, 20), one_pole(decades(1.0, 1e6, 20)), r"band stop: 1e\+07 Hz outside the sweep"),
+    (decades(2.0, 1e7, 20), one_pole(decades(2.0, 1e7, 20)), "psrr_db: 1 Hz outside the sweep"),
+    (FULL[::-1], one_pole(FULL[::-1]), "does not rise"),
+    (np.concatenate((FULL[:50], FULL[49:])), one_pole(np.concatenate((FULL[:50], FULL[49:]))), "does not rise"),
+    (FULL, np.where(FULL == FULL[70], math.nan, one_pole(FULL)), "non-finite"),
+    (np.where(FULL == FULL[70], math.inf, FULL), one_pole(FULL), "non-finite"),
+    (FULL, one_pole(FULL)[:-1], "against"),
+    ([1.0], [-80.0], "1 frequency points, need at least 2"),
+    (decades(1.0, 1e7, 10), one_pole(decades(1.0, 1e7, 10)), "too few points"),
+    (np.delete(FULL, 80), one_pole(np.delete(FULL, 80)), "too few points"),
+    (np.concatenate(([0.0], FULL)), one_pole(np.concatenate(([1.0], FULL))), "not positive"),
+    (FULL, ["x"] * FULL.size, "not a number"),
+])
+def test_bad_psrr_sweep_fails(frequency, gain_db, reason):
+    with pytest.raises(ValueError, match=reason):
+        psrr_sweep(frequency, gain_db)
+
+
+def test_psrr_sweep_without_its_gain_column_fails():
+    with pytest.raises(ValueError, match="no column 'vdb\\(vref\\)'"):
+        read_psrr(CASES / "psrr_no_gain.txt")
+    with pytest.raises(ValueError, match="no such file"):
+        read_psrr(CASES / "no_such_psrr.txt")
 
 
 # TABLES
