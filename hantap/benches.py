@@ -312,13 +312,29 @@ def drift(session):
 
 # SUPPLY REJECTION
 
+# At 20 points a decade the sweep read the least rejection at tt 0.17 dB too high.
+PSRR_SWEEP_PER_DECADE = 50
+
+
 def psrr(session):
-    log = operating_point(session, "psrr", 8, """
+    """Supply rejection swept from 1 Hz to 10 MHz, with its value at 1 Hz as the DC figure."""
+    start, stop = measure.PSRR_BAND
+    sweep = session.folder / "psrr.txt"
+    sweep.unlink(missing_ok=True)
+    log = operating_point(session, "psrr", 8, f"""
 alter @vvdd[acmag] = 1
-ac dec 5 1 1k
-meas ac vref_db find vdb(vref) at=1
+ac dec {PSRR_SWEEP_PER_DECADE} {start:g} {stop:g}
+meas ac vref_db find vdb(vref) at={measure.PSRR_POINTS['psrr_db']:g}
+set wr_vecnames
+set wr_singlescale
+wrdata psrr.txt vdb(vref)
 """)
-    emit({"psrr_db": -measure.read_figures(log, ["vref_db"])["vref_db"]})
+    figures = measure.psrr_sweep(*measure.read_psrr(sweep))
+    dc = -measure.read_figures(log, ["vref_db"])["vref_db"]
+    # meas prints seven digits
+    if not abs(figures["psrr_db"] - dc) < 1e-3:
+        raise ValueError(f"psrr.txt gives {figures['psrr_db']:.9g} dB at 1 Hz, the log {dc:.9g} dB")
+    emit({**figures, "psrr_db": dc})
 
 
 # NOISE
