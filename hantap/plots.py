@@ -20,6 +20,7 @@ NETLIST = "Schematic blocks with the extracted core, ngspice"
 ROOM_TEMP = 27.0
 UNTRIMMED_CODE = 8
 TRIM_CORNERS = ("tt", "slow", "fast")
+PSRR_CORNERS = ("tt", "slow", "fast")
 TYPICAL = "tt"
 STARTUP_ORDER = "together"
 NOISE_AT_HZ = 1e3
@@ -30,14 +31,17 @@ DPI = 100
 # RUN FOLDERS
 
 class Run:
-    """One folder that `signoff sim` left for a bench at a corner, and its ngspice folder at 27 C."""
+    """One folder that `signoff sim` left for a bench at a corner, and its ngspice folder at temp.
 
-    def __init__(self, runs, bench, corner):
+    With temp None the corner must have one ngspice folder, at the corner's own temperature.
+    """
+
+    def __init__(self, runs, bench, corner, temp=ROOM_TEMP):
         self.bench = bench
         self.corner = corner
         self.name = f"{bench}-{corner}"
         self.root = Path(runs) / self.name
-        self.folder = sim_folder(self.root, bench, corner)
+        self.folder, self.temp = sim_folder(self.root, bench, corner, temp)
 
     def command(self):
         return sim_command(self.bench, self.corner, self.root)
@@ -57,8 +61,9 @@ def sim_command(bench, corner, out):
     return f"signoff sim {CONFIG} {bench} --corner {corner} --samples 0 -j 1 --out {out}"
 
 
-def sim_folder(root, bench, corner):
-    """The folder of the bench's run at the corner and 27 C, checked to be the bench on the extracted core."""
+def sim_folder(root, bench, corner, temp=ROOM_TEMP):
+    """The folder of the bench's run at the corner and temp (any when None) and its temperature,
+    checked to be the bench on the extracted core."""
     base = root / "spec" / bench
     if not root.is_dir():
         raise ValueError(f"{root}: no run folder")
@@ -67,18 +72,19 @@ def sim_folder(root, bench, corner):
 
     found = []
     for folder in sorted(path for path in base.iterdir() if path.is_dir()):
-        name, temp = read_header(folder / "header.spice")
-        if name == corner and temp == ROOM_TEMP:
-            found.append(folder)
+        name, folder_temp = read_header(folder / "header.spice")
+        if name == corner and (temp is None or folder_temp == temp):
+            found.append((folder, folder_temp))
     if len(found) != 1:
-        raise ValueError(f"{base}: {len(found)} runs at corner {corner} and {ROOM_TEMP:g} C, need exactly one")
-    folder = found[0]
+        at = "" if temp is None else f" and {temp:g} C"
+        raise ValueError(f"{base}: {len(found)} runs at corner {corner}{at}, need exactly one")
+    folder, temp = found[0]
 
     check_command(folder / "command.log.cmd", bench)
     check_netlist(folder / "cells.spice")
     if not (folder / "command.log").is_file():
         raise ValueError(f"{folder}: no command.log")
-    return folder
+    return folder, temp
 
 
 def read_header(path):
@@ -188,13 +194,28 @@ def noise_curve(run):
     return frequency, density, at
 
 
+def psrr_curve(run):
+    """Frequency, supply rejection in dB, and the least rejection with its frequency."""
+    frequency, gain_db = measure.read_psrr(run.folder / "psrr.txt")
+    try:
+        figures = measure.psrr_sweep(frequency, gain_db)
+    except ValueError as error:
+        raise ValueError(f"{run.folder / 'psrr.txt'}: {error}") from None
+    logged = run.figures(["psrr_10k", "psrr_worst", "psrr_worst_hz"])
+    for name, value in logged.items():
+        agrees(figures[name], value, name, run.folder)
+    return frequency, -gain_db, figures["psrr_worst"], figures["psrr_worst_hz"]
+
+
 def read_runs(runs):
     """Every run and curve of the plots, all read before anything is drawn."""
     trim = {corner: Run(runs, "trim", corner) for corner in TRIM_CORNERS}
     drift = Run(runs, "drift", TYPICAL)
     startup = Run(runs, "startup", TYPICAL)
     noise = Run(runs, "noise", TYPICAL)
+    psrr = {corner: Run(runs, "psrr", corner, temp=None) for corner in PSRR_CORNERS}
     sweep = f"{TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} °C"
+    psrr_temps = ", ".join(f"{corner} at {run.temp:g} °C" for corner, run in psrr.items())
     return [
         ("vref_code.png", list(trim.values()), "27 °C", draw_trim,
          {corner: trim_curve(run) for corner, run in trim.items()}),
@@ -202,6 +223,8 @@ def read_runs(runs):
         ("startup.png", [startup], f"27 °C, code 8, VDD and VDDD ramped {STARTUP_ORDER}", draw_startup,
          startup_curves(startup)),
         ("noise.png", [noise], "27 °C, code 8", draw_noise, noise_curve(noise)),
+        ("psrr.png", list(psrr.values()), f"code 8, {psrr_temps}", draw_psrr,
+         {corner: psrr_curve(run) for corner, run in psrr.items()}),
     ]
 
 
@@ -311,6 +334,30 @@ def draw_noise(curves, note):
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("VREF noise density (µV/√Hz)")
     return finish(fig, note)
+
+
+def draw_psrr(curves, note):
+    fig, axes = figure()
+    for corner, (frequency, rejection, least, least_hz) in curves.items():
+        line, = axes.semilogx(frequency, rejection, linewidth=1.5,
+                              label=f"{corner}, least {least:.1f} dB at {engineering_hz(least_hz)}")
+        axes.plot([least_hz], [least], marker="o", markersize=4, color=line.get_color())
+    axes.axhline(0, color="0.5", linewidth=0.8)
+    axes.grid(True, which="minor", axis="x", color="0.95", linewidth=0.4)
+    first = min(curve[0][0] for curve in curves.values())
+    last = max(curve[0][-1] for curve in curves.values())
+    axes.set_xlim(first, last)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Supply rejection (dB)")
+    axes.legend(loc="lower left")
+    return finish(fig, note)
+
+
+def engineering_hz(hz):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if hz >= scale:
+            return f"{hz / scale:.3g} {unit}"
+    return f"{hz:.3g} Hz"
 
 
 # RECORD

@@ -45,6 +45,8 @@ DRIFT_CODE8 = {"command.log": "drift_code8.log", "curve8_hot.txt": "trimmed_hot.
                "curve8_cold.txt": "trimmed_cold.txt"}
 STARTUP = {"command.log": "startup.log", "together.txt": "together.txt"}
 NOISE = {"command.log": "noise.log", "noise.txt": "noise.txt"}
+PSRR = {"command.log": "psrr.log", "psrr.txt": "psrr.txt"}
+PSRR_TEMPS = {"tt": 27, "slow": -40, "fast": 125}  # each corner at its own temperature
 
 
 @pytest.fixture
@@ -55,6 +57,8 @@ def runs(tmp_path):
     make_run(folder, "drift", "tt", DRIFT_CODE9)
     make_run(folder, "startup", "tt", STARTUP)
     make_run(folder, "noise", "tt", NOISE)
+    for corner, temp in PSRR_TEMPS.items():
+        make_run(folder, "psrr", corner, PSRR, temps=(temp,))
     return folder
 
 
@@ -96,10 +100,25 @@ def test_noise_at_1_khz_between_points(runs):
     assert at == pytest.approx(1.25e-6, rel=1e-12)
 
 
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_psrr_at_the_temperature_of_each_corner(runs, corner):
+    run = plots.Run(runs, "psrr", corner, temp=None)
+    assert run.temp == PSRR_TEMPS[corner]
+    frequency, rejection, least, least_hz = plots.psrr_curve(run)
+    assert len(frequency) == 141
+    assert rejection[0] == pytest.approx(60.0, abs=1e-9)
+    # a dip to 20 dB at 316 kHz
+    assert least == pytest.approx(20.0, abs=1e-9)
+    assert least_hz == pytest.approx(10**5.5, rel=1e-9)
+
+
 def test_every_plot_is_read(runs):
     read = plots.read_runs(runs)
-    assert [entry[0] for entry in read] == ["vref_code.png", "vref_temp.png", "startup.png", "noise.png"]
+    assert [entry[0] for entry in read] == ["vref_code.png", "vref_temp.png", "startup.png", "noise.png",
+                                            "psrr.png"]
     assert list(read[0][4]) == ["tt", "slow", "fast"]
+    assert list(read[4][4]) == ["tt", "slow", "fast"]
+    assert read[4][2] == "code 8, tt at 27 °C, slow at -40 °C, fast at 125 °C"
 
 
 # FAILURES
@@ -178,6 +197,35 @@ def test_other_bench(tmp_path):
         plots.Run(tmp_path, "noise", "tt")
 
 
+def test_psrr_at_room_temperature_only(runs):
+    with pytest.raises(ValueError, match="0 runs at corner slow and 27 C"):
+        plots.Run(runs, "psrr", "slow")
+
+
+def test_psrr_with_two_temperatures(tmp_path):
+    make_run(tmp_path, "psrr", "fast", PSRR, temps=(27, 125))
+    with pytest.raises(ValueError, match="2 runs at corner fast, need exactly one"):
+        plots.Run(tmp_path, "psrr", "fast", temp=None)
+
+
+def test_psrr_sweep_that_stops_short(tmp_path):
+    make_run(tmp_path, "psrr", "tt", {**PSRR, "psrr.txt": "psrr_short.txt"})
+    with pytest.raises(ValueError, match=r"psrr.txt: band stop: 1e\+07 Hz outside the sweep"):
+        plots.psrr_curve(plots.Run(tmp_path, "psrr", "tt", temp=None))
+
+
+def test_psrr_that_disagrees_with_its_log(tmp_path):
+    make_run(tmp_path, "psrr", "tt", {**PSRR, "command.log": "psrr_wrong_worst.log"})
+    with pytest.raises(ValueError, match="psrr_worst is 25.0 in the log"):
+        plots.psrr_curve(plots.Run(tmp_path, "psrr", "tt", temp=None))
+
+
+def test_psrr_without_its_sweep(tmp_path):
+    make_run(tmp_path, "psrr", "tt", {"command.log": "psrr.log"})
+    with pytest.raises(ValueError, match="psrr.txt: no such file"):
+        plots.psrr_curve(plots.Run(tmp_path, "psrr", "tt", temp=None))
+
+
 def test_main_fails_without_drawing(runs, tmp_path):
     (runs / "startup-tt" / "spec" / "startup" / "tt" / "together.txt").unlink()
     out = tmp_path / "out"
@@ -218,6 +266,6 @@ def png_size(path):
 def test_draws_every_plot(runs, tmp_path):
     out = tmp_path / "out"
     plots.main([str(runs), str(out)])
-    for name in ("vref_code.png", "vref_temp.png", "startup.png", "noise.png"):
+    for name in ("vref_code.png", "vref_temp.png", "startup.png", "noise.png", "psrr.png"):
         assert png_size(out / name) == (640, 400)
-    assert (out / "runs.md").read_text().count("| 2026-01-01 |") == 6
+    assert (out / "runs.md").read_text().count("| 2026-01-01 |") == 9
