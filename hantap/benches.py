@@ -429,7 +429,11 @@ def startup_circuit(vddd_source, vdd_source=None):
 def startup_runs():
     """Name, circuit, analysis line, start of settling (s) and end of the VDD ramp (s) of each run."""
     for name, (vddd_source, length) in STARTUP_ORDERS.items():
-        yield name, startup_circuit(vddd_source), f"tran {STEP} {length}u uic", RAMP_US * 1e-6, RAMP_US * 1e-6
+        vdd_source = None
+        if name == STEPPED_ORDER:
+            vdd_source, length = stepped_vdd()
+        yield (name, startup_circuit(vddd_source, vdd_source), f"tran {STEP} {length:g}u uic", RAMP_US * 1e-6,
+               RAMP_US * 1e-6)
 
     # The zero-current state: supplies up, VG at VDD so every core source is off, and the OTA
     # output device off. The .ic holds these nodes only during the operating point, so only
@@ -443,6 +447,7 @@ def startup(session):
     extra = {}
     regulation = []
     current = None
+    steps = None
     for name, circuit, analysis, start, ramp_end in startup_runs():
         control = f"""
 set wr_vecnames
@@ -452,12 +457,22 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
 """
         session.transient(f"startup_{name}", session.deck(f"start-up, {name}", circuit, control))
         table = measure.read_table(session.folder / f"{name}.txt", ["time"] + STARTUP_TRACES)
+        vdes = measure.value_at(table["time"], table["v(vdes)"], table["time"][-1])
+        whole_vce = max(float(np.max(table[f"v({node})"])) for node in COLLECTORS.values())
+        if name == STEPPED_ORDER:
+            steps = step_figures(table, vdes)
+
+            # Every power-up figure of the stepped order is read from its record up to the end
+            # of the power-up, exactly as from a run that stops there. Only the largest VCE
+            # takes the whole run.
+            table = measure.up_to(table, STARTUP_ORDERS[STEPPED_ORDER][1] * 1e-6)
+
         time = table["time"]
         supply = -(table["i(vvdd)"] + table["i(vvddd)"])
-        vdes = measure.value_at(time, table["v(vdes)"], time[-1])
         collectors = [table[f"v({node})"] for node in COLLECTORS.values()]
         runs.append(measure.startup_run(time, table["v(vref)"], collectors, supply, vdes, start,
                                         tail=TAIL_US * 1e-6))
+        runs[-1]["vce_max_v"] = max(runs[-1]["vce_max_v"], whole_vce)
 
         tail = time >= time[-1] - TAIL_US * 1e-6
         regulation.append(1e3 * float(np.max(np.abs(table["v(xdut.tap)"][tail] - table["v(xdut.a)"][tail]))))
@@ -474,8 +489,13 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
     figures = measure.startup_worst(runs)
     emit({"settle_us": figures["settle_us"], "idd_ua": current, "loop_error_mv": max(regulation),
           "level_error_mv": figures["level_error_mv"], "idd_settled_min_ua": figures["idd_settled_min_ua"],
-          "overshoot_pct": figures["overshoot_pct"], "vce_max_v": figures["vce_max_v"]})
+          "overshoot_pct": max(figures["overshoot_pct"], steps["step_10us"]["peak_pct"]),
+          "vce_max_v": figures["vce_max_v"], "line_step_pct": steps["line_step"]["departure_pct"],
+          "step_10us_pct": steps["step_10us"]["departure_pct"]})
     emit(extra)
+    for name, step in steps.items():
+        emit({f"{name}_peak_pct": step["peak_pct"], f"{name}_dip_pct": step["dip_pct"],
+              f"vref_before_{name}_v": step["level_v"]})
 
 
 def check_zero_state(time, vg):
@@ -484,6 +504,78 @@ def check_zero_state(time, vg):
     seen = float(vg[0])
     if not abs(seen - expected) < 0.01:
         raise RuntimeError(f"the zero-state run begins with VG at {seen} V, not at VDD {expected} V")
+
+
+# SUPPLY STEPS
+# The order "together" goes on after its power-up with in-range supply steps in the same
+# transient: VDD moves to 3.6 V, then steps to 3.0 V and back with 10 us edges, and again
+# with 1 us edges.
+STEPPED_ORDER = "together"
+STEP_HIGH_V = 3.6
+STEP_LOW_V = 3.0
+STEP_TO_HIGH_US = 10    # edge from the corner's VDD to 3.6 V
+STEP_LOW_US = 20
+STEP_SETTLE_US = 30
+STEP_LEVEL_US = 5       # span of the Vref level before a step
+STEP_EDGES_US = {"step_10us": 10, "line_step": 1}
+SUPPLY_TOLERANCE_V = 1e-3
+
+
+def supply_steps():
+    """VDD points (us, V) after the power-up, and the start, bottom, end of the bottom, top and
+    end of settling of each step, in us."""
+    at = STARTUP_ORDERS[STEPPED_ORDER][1] + STEP_TO_HIGH_US
+    points = [(at, STEP_HIGH_V)]
+    at += STEP_SETTLE_US
+    steps = {}
+    for name, edge in STEP_EDGES_US.items():
+        times = (at, at + edge, at + edge + STEP_LOW_US, at + 2 * edge + STEP_LOW_US)
+        points += [(times[0], STEP_HIGH_V), (times[1], STEP_LOW_V), (times[2], STEP_LOW_V), (times[3], STEP_HIGH_V)]
+        at = times[3] + STEP_SETTLE_US
+        steps[name] = times + (at,)
+    return points, steps
+
+
+def stepped_vdd():
+    """The VDD source of the stepped order, and the end of its run in us."""
+    points, steps = supply_steps()
+    length = STARTUP_ORDERS[STEPPED_ORDER][1]
+    after = " ".join(f"{at:g}u {level:g}" for at, level in points)
+    end = max(step[-1] for step in steps.values())
+    return f"DC {{vdd}} PWL(0 0 {RAMP_US}u {{vdd}} {length}u {{vdd}} {after})", end
+
+
+def supply_events():
+    """(us, V) where the record of the stepped order must show VDD."""
+    points, steps = supply_steps()
+    events = [points[0]]
+    for start, bottom, bottom_end, top, end in steps.values():
+        events += [(start, STEP_HIGH_V), (bottom, STEP_LOW_V), (bottom_end, STEP_LOW_V), (top, STEP_HIGH_V),
+                   (end, STEP_HIGH_V)]
+    return events
+
+
+def check_supply_steps(time, supply):
+    """VDD reaches each level of the steps on time and never leaves 3.0 to 3.6 V after its ramp."""
+    for at, expected in supply_events():
+        seen = measure.value_at(time, supply, at * 1e-6)
+        if not abs(seen - expected) <= SUPPLY_TOLERANCE_V:
+            raise RuntimeError(f"the stepped run has VDD at {seen:.4g} V at {at:g} us, not {expected:g} V")
+    after = np.asarray(time) >= RAMP_US * 1e-6
+    low, high = float(np.min(supply[after])), float(np.max(supply[after]))
+    if low < STEP_LOW_V - SUPPLY_TOLERANCE_V or high > STEP_HIGH_V + SUPPLY_TOLERANCE_V:
+        raise RuntimeError(f"the stepped run has VDD from {low:.4g} to {high:.4g} V after its ramp, "
+                           f"outside {STEP_LOW_V:g} to {STEP_HIGH_V:g} V")
+
+
+def step_figures(table, vdes):
+    """Vref's departures on the supply steps of the stepped order."""
+    time = table["time"]
+    check_supply_steps(time, table["v(vdd)"])
+    _, steps = supply_steps()
+    return {name: measure.line_step(time, table["v(vref)"], start * 1e-6, end * 1e-6, vdes,
+                                    before=STEP_LEVEL_US * 1e-6)
+            for name, (start, *_, end) in steps.items()}
 
 
 # FLIP

@@ -277,6 +277,17 @@ def tail_mean(time, v, span):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / (2 * span))
 
 
+def between(time, v, begin, end):
+    """Points of a checked record from begin to end, with v interpolated at both ends."""
+    inside = (time > begin) & (time < end)
+    grid = np.concatenate(([begin], time[inside], [end]))
+    return grid, np.interp(grid, time, v)
+
+
+def mean_of(grid, values):
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / (2 * (grid[-1] - grid[0])))
+
+
 def overshoot_pct(v, level):
     """Peak of v above level, in percent of level."""
     v = as_vector(v, "v")
@@ -325,3 +336,50 @@ def startup_worst(runs):
              for name in ("settle_us", "level_error_mv", "overshoot_pct", "vce_max_v")}
     worst["idd_settled_min_ua"] = min(run["idd_ua"] for run in runs)
     return worst
+
+
+def up_to(table, end, margin=1e-12):
+    """The columns of a wrdata table cut at time end (s), each interpolated there.
+
+    A sample within margin of end gives way to the interpolated point, so that a time
+    printed as 9.9999999999e-05 does not stand beside 1e-4.
+    """
+    if "time" not in table:
+        raise ValueError("the table has no column 'time'")
+    columns = {name: record(table["time"], column)[1] for name, column in table.items()}
+    time = columns["time"]
+    end = float(as_number(end, "end"))
+    if not time[0] < end <= time[-1]:
+        raise ValueError(f"end {end} outside the record {time[0]} to {time[-1]}")
+    keep = time < end - margin
+    return {name: np.append(column[keep], np.interp(end, time, column)) for name, column in columns.items()}
+
+
+def line_step(time, vref, start, end, vdes, before=5e-6, working_mv=60.0):
+    """Vref's response to a supply step from start to end (s), both edges and their
+    settling, against the mean level of Vref over the span before start.
+
+    peak_pct and dip_pct are the largest departures above and below that level, and
+    departure_pct the larger of the two, all in percent of the level. A level more than
+    working_mv from vdes is no running core, and the departures are then taken in percent
+    of vdes.
+    """
+    time, vref = record(time, vref)
+    start = float(as_number(start, "start"))
+    end = float(as_number(end, "end"))
+    vdes = float(as_number(vdes, "vdes"))
+    before = float(as_number(before, "before"))
+    if not before > 0:
+        raise ValueError(f"before {before} must be positive")
+    if not (time[0] <= start - before and start < end <= time[-1]):
+        raise ValueError(f"step from {start} to {end}, with {before} before it, outside the record "
+                         f"{time[0]} to {time[-1]}")
+    if vdes <= 0:
+        raise ValueError(f"vdes {vdes} must be positive")
+
+    level = mean_of(*between(time, vref, start - before, start))
+    _, response = between(time, vref, start, end)
+    reference = level if 1e3 * abs(level - vdes) <= working_mv else vdes
+    peak = float(100 * (response.max() - level) / reference)
+    dip = float(100 * (level - response.min()) / reference)
+    return {"level_v": level, "peak_pct": peak, "dip_pct": dip, "departure_pct": max(peak, dip)}

@@ -118,13 +118,69 @@ def test_startup_runs_cover_three_orders_and_the_zero_state(monkeypatch):
     for name in ("together", "absent", "late"):
         circuit, analysis, start, ramp_end = runs[name]
         assert analysis.endswith(" uic")
-        assert "VVDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})" in circuit
         assert start == ramp_end == pytest.approx(10e-6)
+    for name in ("absent", "late"):
+        assert "VVDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})\n" in runs[name][0]
+    circuit, analysis, _, _ = runs["together"]
+    assert analysis == "tran @STEP@ 262u uic"
+    assert ("VVDD vdd 0 DC {vdd} PWL(0 0 10u {vdd} 100u {vdd} 110u 3.6 140u 3.6 150u 3 170u 3 180u 3.6 "
+            "210u 3.6 211u 3 231u 3 232u 3.6)\n") in circuit
+    assert "VVDDD vddd_pin 0 PWL(0 0 10u {vddd})\n" in circuit
     circuit, analysis, start, ramp_end = runs["zero_state"]
     assert "uic" not in analysis
     assert "VVDD vdd 0 DC {vdd}\n" in circuit
     assert ".ic v(xdut.vg)=3.3 v(xdut.out1)=0" in circuit
     assert (start, ramp_end) == (0.0, None)
+
+
+# SUPPLY STEPS
+
+def test_supply_steps_follow_the_power_up_with_10_us_then_1_us_edges():
+    _, steps = benches.supply_steps()
+    assert steps == {"step_10us": (140, 150, 170, 180, 210), "line_step": (210, 211, 231, 232, 262)}
+
+
+def stepped_record(points=None, end_us=262, step_us=0.25):
+    """The stepped order's VDD as the record would hold it, on a grid with every corner point."""
+    points = points or [(0, 0.0), (10, 3.3), (100, 3.3)] + benches.supply_steps()[0]
+    corners = [at for at, _ in points]
+    time = np.union1d(np.arange(0, end_us + step_us / 2, step_us), [at for at in corners if at <= end_us])
+    return 1e-6 * time, np.interp(time, corners, [level for _, level in points])
+
+
+def test_supply_check_passes_the_stepped_record():
+    benches.check_supply_steps(*stepped_record())
+
+
+def test_supply_check_fails_a_step_that_stops_short_of_3_v():
+    points = [(at, 3.1 if level == 3.0 else level) for at, level in
+              [(0, 0.0), (10, 3.3), (100, 3.3)] + benches.supply_steps()[0]]
+    with pytest.raises(RuntimeError, match="VDD at 3.1 V at 150 us, not 3 V"):
+        benches.check_supply_steps(*stepped_record(points))
+
+
+def test_supply_check_fails_a_record_that_ends_before_the_last_step():
+    with pytest.raises(ValueError, match="outside the record"):
+        benches.check_supply_steps(*stepped_record(end_us=240))
+
+
+def test_supply_check_fails_vdd_above_the_range_between_its_events():
+    time, supply = stepped_record()
+    supply[np.argmin(np.abs(time - 125e-6))] = 3.65
+    with pytest.raises(RuntimeError, match="VDD from 3 to 3.65 V after its ramp"):
+        benches.check_supply_steps(time, supply)
+
+
+def test_step_figures_read_each_step_in_its_own_window():
+    time, supply = stepped_record()
+    vref = np.full(time.size, 1.2)
+    for at, level in ((150, 1.164), (180, 1.26), (212, 0.84), (232.5, 1.5)):
+        vref[np.argmin(np.abs(time - at * 1e-6))] = level
+    steps = benches.step_figures({"time": time, "v(vdd)": supply, "v(vref)": vref}, 1.2)
+    assert steps["step_10us"]["peak_pct"] == pytest.approx(5.0, abs=1e-9)
+    assert steps["step_10us"]["dip_pct"] == pytest.approx(3.0, abs=1e-9)
+    assert steps["line_step"]["peak_pct"] == pytest.approx(25.0, abs=1e-9)
+    assert steps["line_step"]["departure_pct"] == pytest.approx(30.0, abs=1e-9)
 
 
 def test_collector_probes_name_nets_of_the_netlist():

@@ -6,6 +6,7 @@ import pytest
 
 from hantap.measure import (
     box_drift_ppm,
+    line_step,
     nearest_code,
     overshoot_pct,
     psrr_db,
@@ -16,6 +17,7 @@ from hantap.measure import (
     startup_worst,
     tail_mean,
     trim_figures,
+    up_to,
     value_at,
 )
 
@@ -496,3 +498,126 @@ def test_one_row_table_where_one_point_is_asked_for():
     assert table["v(vref)"] == pytest.approx([0.0])
     with pytest.raises(ValueError, match="no column"):
         read_table(CASES / "table_one_row.txt", ["time", "v(vdes)"], least=1)
+
+
+# LINE STEPS
+
+STEP_TIMES = [0.0, 5e-6, 10e-6, 12e-6, 14e-6, 16e-6, 18e-6, 30e-6, 40e-6]
+
+
+def step_response(first, second, level=1.2):
+    """Vref at level, first above it at 12 us and second at 16 us, back at level from 18 us,
+    and far off after the step's end at 30 us."""
+    return [level, level, level, level + first, level, level + second, level, level, 2.0]
+
+
+def step_case(first, second, level=1.2, vdes=1.2):
+    return line_step(STEP_TIMES, step_response(first, second, level), 10e-6, 30e-6, vdes)
+
+
+def test_line_step_with_a_known_peak():
+    figures = step_case(0.06, 0.0)
+    assert figures["level_v"] == pytest.approx(1.2, abs=1e-12)
+    assert figures["peak_pct"] == pytest.approx(5.0, abs=1e-9)
+    assert figures["dip_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["departure_pct"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_line_step_with_a_dip_alone():
+    figures = step_case(-0.06, 0.0)
+    assert figures["peak_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["dip_pct"] == pytest.approx(5.0, abs=1e-9)
+    assert figures["departure_pct"] == pytest.approx(5.0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "first, second, peak, dip",
+    [
+        (-0.06, 0.03, 2.5, 5.0),    # larger dip first
+        (0.03, -0.06, 2.5, 5.0),    # larger dip last
+        (0.06, -0.03, 5.0, 2.5),    # larger peak first
+        (-0.03, 0.06, 5.0, 2.5),    # larger peak last
+    ],
+)
+def test_line_step_takes_the_larger_departure_in_both_orders(first, second, peak, dip):
+    figures = step_case(first, second)
+    assert figures["peak_pct"] == pytest.approx(peak, abs=1e-9)
+    assert figures["dip_pct"] == pytest.approx(dip, abs=1e-9)
+    assert figures["departure_pct"] == pytest.approx(max(peak, dip), abs=1e-9)
+
+
+def test_line_step_level_is_the_mean_before_the_step():
+    vref = step_response(0.06, 0.0, level=1.25)
+    vref[1] = 1.24
+    vref[2] = 1.26
+    figures = line_step(STEP_TIMES, vref, 10e-6, 30e-6, 1.2)
+    assert figures["level_v"] == pytest.approx(1.25, abs=1e-12)
+    # the peak of 1.31 V against 1.25 V, never against Vdes or the value at the step's start
+    assert figures["peak_pct"] == pytest.approx(100 * 0.06 / 1.25, abs=1e-9)
+    assert figures["dip_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_line_step_of_a_dead_core_is_taken_against_vdes():
+    figures = step_case(0.012, 0.0, level=0.002)
+    assert figures["peak_pct"] == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "time, vref, start, end, reason",
+    [
+        (None, step_response(0.06, 0.0), 10e-6, 30e-6, "one-dimensional"),
+        (STEP_TIMES, None, 10e-6, 30e-6, "one-dimensional"),
+        ([], [], 10e-6, 30e-6, "need at least 2"),
+        (STEP_TIMES, ["1.2"] * 9, 10e-6, 30e-6, "is not a number"),
+        (STEP_TIMES, step_response(0.06, math.nan), 10e-6, 30e-6, "non-finite"),
+        (STEP_TIMES, step_response(0.06, 0.0)[:8], 10e-6, 30e-6, "against"),
+        (STEP_TIMES[:7], step_response(0.06, 0.0)[:7], 10e-6, 30e-6, "outside the record"),
+        (STEP_TIMES, step_response(0.06, 0.0), 10e-6, 41e-6, "outside the record"),
+        (STEP_TIMES, step_response(0.06, 0.0), 4e-6, 30e-6, "outside the record"),
+        (STEP_TIMES, step_response(0.06, 0.0), 30e-6, 30e-6, "outside the record"),
+        (STEP_TIMES[:3] + [11e-6, 10e-6] + STEP_TIMES[5:], step_response(0.06, 0.0), 10e-6, 30e-6,
+         "not strictly increasing"),
+    ],
+)
+def test_bad_line_step_input_fails(time, vref, start, end, reason):
+    with pytest.raises(ValueError, match=reason):
+        line_step(time, vref, start, end, 1.2)
+
+
+def test_line_step_needs_a_span_before_and_a_positive_vdes():
+    with pytest.raises(ValueError, match="must be positive"):
+        line_step(STEP_TIMES, step_response(0.06, 0.0), 10e-6, 30e-6, 1.2, before=0.0)
+    with pytest.raises(ValueError, match="vdes"):
+        line_step(STEP_TIMES, step_response(0.06, 0.0), 10e-6, 30e-6, 0.0)
+
+
+def test_record_cut_at_a_sample_and_between_samples():
+    table = {"time": np.array([0.0, 1e-6, 2e-6, 3e-6]), "v": np.array([0.0, 2.0, 4.0, 8.0])}
+    cut = up_to(table, 2e-6)
+    assert list(cut["time"]) == pytest.approx([0.0, 1e-6, 2e-6], abs=1e-18)
+    assert list(cut["v"]) == pytest.approx([0.0, 2.0, 4.0], abs=1e-12)
+    cut = up_to(table, 2.5e-6)
+    assert list(cut["v"]) == pytest.approx([0.0, 2.0, 4.0, 6.0], abs=1e-12)
+    assert cut["time"][-1] == 2.5e-6
+
+
+def test_record_cut_replaces_a_sample_just_before_its_end():
+    table = {"time": np.array([0.0, 50e-6, 99.99999999999e-6, 120e-6]), "v": np.array([0.0, 1.0, 1.0, 3.0])}
+    cut = up_to(table, 100e-6)
+    assert list(cut["time"]) == [0.0, 50e-6, 100e-6]
+    assert cut["v"][-1] == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "table, end, reason",
+    [
+        ({"v": [0.0, 1.0]}, 0.5, "no column 'time'"),
+        ({"time": [0.0, 1.0, 2.0], "v": [0.0, 1.0]}, 0.5, "against"),
+        ({"time": [0.0, 1.0, 1.0], "v": [0.0, 1.0, 2.0]}, 0.5, "not strictly increasing"),
+        ({"time": [0.0, 1.0, 2.0], "v": [0.0, 1.0, 2.0]}, 2.5, "outside the record"),
+        ({"time": [0.0, 1.0, 2.0], "v": [0.0, 1.0, 2.0]}, 0.0, "outside the record"),
+    ],
+)
+def test_bad_record_cut_fails(table, end, reason):
+    with pytest.raises(ValueError, match=reason):
+        up_to(table, end)
