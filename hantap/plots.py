@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from hantap import measure
-from hantap.benches import TEMP_RANGE
+from hantap.benches import STARTUP_ORDERS, STEP_EDGES_US, STEP_LEVEL_US, STEPPED_ORDER, TEMP_RANGE, supply_steps
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/hantap.toml"
@@ -22,6 +22,7 @@ UNTRIMMED_CODE = 8
 TRIM_CORNERS = ("tt", "slow", "fast")
 TYPICAL = "tt"
 STARTUP_ORDER = "together"
+STEP_LEAD_US = 5        # record shown before each supply step
 NOISE_AT_HZ = 1e3
 FIGURE_INCHES = (6.4, 4.0)
 DPI = 100
@@ -166,13 +167,34 @@ def drift_curves(run):
 
 
 def startup_curves(run):
-    """Time, VDD and VREF of the power-up order in which VDD and VDDD ramp together."""
+    """Time, VDD and VREF of the power-up order in which VDD and VDDD ramp together, up to the
+    end of its power-up, where the supply steps begin."""
     table = run.table(f"{STARTUP_ORDER}.txt", ["time", "v(vdd)", "v(vref)"])
+    table = measure.up_to(table, STARTUP_ORDERS[STARTUP_ORDER][1] * 1e-6)
     time, vdd = measure.record(table["time"], table["v(vdd)"])
     _, vref = measure.record(table["time"], table["v(vref)"])
     name = f"vref_final_{STARTUP_ORDER}_v"
     agrees(float(vref[-1]), run.figures([name])[name], name, run.folder)
     return time, vdd, vref
+
+
+def line_step_curves(run):
+    """Time from the start of each supply step, VDD and VREF, by the step's edge in us."""
+    table = run.table(f"{STEPPED_ORDER}.txt", ["time", "v(vdd)", "v(vref)", "v(vdes)"])
+    time, vdd = measure.record(table["time"], table["v(vdd)"])
+    _, vref = measure.record(table["time"], table["v(vref)"])
+    vdes = measure.value_at(time, table["v(vdes)"], time[-1])
+    _, steps = supply_steps()
+    logged = run.figures([f"{name}_pct" for name in steps])
+    curves = {}
+    for name, (start, *_, end) in steps.items():
+        figures = measure.line_step(time, vref, start * 1e-6, end * 1e-6, vdes, before=STEP_LEVEL_US * 1e-6)
+        agrees(figures["departure_pct"], logged[f"{name}_pct"], f"{name}_pct", run.folder)
+        begin = (start - STEP_LEAD_US) * 1e-6
+        grid, window_vdd = measure.between(time, vdd, begin, end * 1e-6)
+        _, window_vref = measure.between(time, vref, begin, end * 1e-6)
+        curves[STEP_EDGES_US[name]] = (grid - start * 1e-6, window_vdd, window_vref)
+    return curves
 
 
 def noise_curve(run):
@@ -201,6 +223,8 @@ def read_runs(runs):
         ("vref_temp.png", [drift], sweep, draw_drift, drift_curves(drift)),
         ("startup.png", [startup], f"27 °C, code 8, VDD and VDDD ramped {STARTUP_ORDER}", draw_startup,
          startup_curves(startup)),
+        ("line_step.png", [startup], "27 °C, code 8, VDD from 3.6 to 3.0 V for 20 µs and back", draw_line_step,
+         line_step_curves(startup)),
         ("noise.png", [noise], "27 °C, code 8", draw_noise, noise_curve(noise)),
     ]
 
@@ -218,17 +242,19 @@ def footnote(runs, conditions):
 # DRAWING
 # matplotlib is imported here only, so that reading and its tests need numpy alone.
 
-def figure():
+def figure(rows=1):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     pyplot.rcParams.update({"font.size": 10, "axes.spines.top": False, "axes.spines.right": False,
                             "legend.frameon": False})
-    fig, axes = pyplot.subplots(figsize=FIGURE_INCHES, dpi=DPI)
-    axes.grid(True, color="0.9", linewidth=0.6)
-    axes.set_axisbelow(True)
-    return fig, axes
+    fig, grid = pyplot.subplots(rows, 1, sharex=True, squeeze=False, figsize=FIGURE_INCHES, dpi=DPI)
+    panels = list(grid[:, 0])
+    for axes in panels:
+        axes.grid(True, color="0.9", linewidth=0.6)
+        axes.set_axisbelow(True)
+    return fig, panels[0] if rows == 1 else panels
 
 
 def finish(fig, note):
@@ -295,6 +321,22 @@ def draw_startup(curves, note):
     axes.set_xlabel("Time (µs)")
     axes.set_ylabel("Voltage (V)")
     axes.legend(loc="center right")
+    return finish(fig, note)
+
+
+def draw_line_step(curves, note):
+    fig, (top, bottom) = figure(rows=2)
+    for edge, (time, vdd, vref) in curves.items():
+        label = f"{edge:g} µs edges"
+        top.plot(1e6 * time, vdd, linewidth=1.2, label=label)
+        bottom.plot(1e6 * time, vref, linewidth=1.2, label=label)
+    bottom.set_xlim(-STEP_LEAD_US, max(1e6 * time[-1] for time, _, _ in curves.values()))
+    bottom.set_xlabel("Time from the start of the step (µs)")
+    top.set_ylabel("VDD (V)")
+    bottom.set_ylabel("VREF (V)")
+    plain_volts(top, 1)
+    plain_volts(bottom, 2)
+    top.legend(loc="lower right")
     return finish(fig, note)
 
 

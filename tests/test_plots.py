@@ -90,6 +90,20 @@ def test_startup(runs):
     assert vref[-1] == pytest.approx(1.1986)
 
 
+def test_line_step_curves_from_each_step_start(runs):
+    curves = plots.line_step_curves(plots.Run(runs, "startup", "tt"))
+    assert list(curves) == [10, 1]
+    slow_time, slow_vdd, slow_vref = curves[10]
+    assert 1e6 * slow_time[0] == pytest.approx(-5.0)
+    assert 1e6 * slow_time[-1] == pytest.approx(70.0)
+    assert slow_vdd.min() == pytest.approx(3.0)
+    assert slow_vref.min() == pytest.approx(1.1986 * 0.95)
+    fast_time, fast_vdd, fast_vref = curves[1]
+    assert 1e6 * fast_time[[0, -1]] == pytest.approx([-5.0, 52.0])
+    assert fast_vref.max() == pytest.approx(1.1986 * 1.27)
+    assert fast_vref.min() == pytest.approx(1.1986 * 0.69)
+
+
 def test_noise_at_1_khz_between_points(runs):
     frequency, density, at = plots.noise_curve(plots.Run(runs, "noise", "tt"))
     assert len(frequency) == 4
@@ -98,7 +112,8 @@ def test_noise_at_1_khz_between_points(runs):
 
 def test_every_plot_is_read(runs):
     read = plots.read_runs(runs)
-    assert [entry[0] for entry in read] == ["vref_code.png", "vref_temp.png", "startup.png", "noise.png"]
+    assert [entry[0] for entry in read] == ["vref_code.png", "vref_temp.png", "startup.png", "line_step.png",
+                                            "noise.png"]
     assert list(read[0][4]) == ["tt", "slow", "fast"]
 
 
@@ -157,6 +172,19 @@ def test_drift_that_disagrees_with_its_log(tmp_path):
     make_run(tmp_path, "drift", "tt", {**DRIFT_CODE9, "command.log": "drift_wrong_ppm.log"})
     with pytest.raises(ValueError, match="drift_ppm is 7.5 in the log"):
         plots.drift_curves(plots.Run(tmp_path, "drift", "tt"))
+
+
+def test_line_step_that_disagrees_with_its_log(tmp_path):
+    make_run(tmp_path, "startup", "tt", {**STARTUP, "command.log": "startup_wrong_step.log"})
+    with pytest.raises(ValueError, match="line_step_pct is 15.0 in the log"):
+        plots.line_step_curves(plots.Run(tmp_path, "startup", "tt"))
+
+
+def test_line_step_from_a_record_without_steps(tmp_path):
+    make_run(tmp_path, "startup", "tt", {**STARTUP, "together.txt": "together_power_up.txt"})
+    assert plots.startup_curves(plots.Run(tmp_path, "startup", "tt"))[0][-1] == pytest.approx(100e-6)
+    with pytest.raises(ValueError, match="outside the record"):
+        plots.line_step_curves(plots.Run(tmp_path, "startup", "tt"))
 
 
 def test_schematic_core(tmp_path):
@@ -218,6 +246,6 @@ def png_size(path):
 def test_draws_every_plot(runs, tmp_path):
     out = tmp_path / "out"
     plots.main([str(runs), str(out)])
-    for name in ("vref_code.png", "vref_temp.png", "startup.png", "noise.png"):
+    for name in ("vref_code.png", "vref_temp.png", "startup.png", "line_step.png", "noise.png"):
         assert png_size(out / name) == (640, 400)
-    assert (out / "runs.md").read_text().count("| 2026-01-01 |") == 6
+    assert (out / "runs.md").read_text().count("| 2026-01-01 |") == 7
