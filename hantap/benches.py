@@ -454,7 +454,7 @@ def startup_runs():
     # The zero-current state: supplies up, VG at VDD so every core source is off, and the OTA
     # output device off. The .ic holds these nodes only during the operating point, so only
     # the start-up circuit can leave this state.
-    circuit = startup_circuit("DC {vddd}", "DC {vdd}") + f"\n.ic v(xdut.vg)={vdd():g} v(xdut.out1)=0"
+    circuit = startup_circuit("DC {vddd}", "DC {vdd}") + f"\n.ic v(xdut.vg)={vdd():g} v(xdut.out1)={vdd():g}"
     yield "zero_state", circuit, f"tran {STEP} {ZERO_STATE_US}u", 0.0, None
 
 

@@ -1,4 +1,4 @@
-.subckt hantap_startup VDD VSS VG OUT1
+.subckt hantap_startup VDD VSS VG OUT1 IBIAS
 
 * SUPPLY DETECTOR
 * A latch that powers up holding, and a diode stack that releases it once VDD passes about
@@ -17,10 +17,10 @@ XMDN STACK STACK VSS VSS sg13_hv_nmos w=0.3u l=8u
 XMDM HOLD STACK VSS VSS sg13_hv_nmos w=2.4u l=8u         ; eight copies of the stack current against the latch
 
 * HOLD
-* VG is held at VDD and the OTA output device is held off, because its Miller capacitor
-* would otherwise turn it into a clamp that pulls VG down during the ramp.
+* VG and OUT1 are held at VDD, so the core sources and the OTA's PMOS output stay off
+* through the ramp.
 XMPH VG HOLDB VDD VDD sg13_hv_pmos w=1u l=1u             ; switch, tens of uA against the ramp current of VG
-XMNH OUT1 HOLD VSS VSS sg13_hv_nmos w=1u l=1u            ; switch, sinks the Miller current of XCC
+XMPG OUT1 HOLDB VDD VDD sg13_hv_pmos w=1u l=1u           ; switch, carries the Miller current of XCC
 
 * SENSE COPY
 XMS SENSE VG VDD VDD sg13_hv_pmos w=3u l=8u              ; an eighth of a core unit, 0.25 uA when the core runs
@@ -33,9 +33,16 @@ XMKH KICK HOLD VSS VSS sg13_hv_nmos w=0.3u l=1u          ; no injection while he
 
 * INJECTOR
 * A mirror of what is left of the reference after the sense copy, so the injector is
-* limited to 4 to 8 uA and fades as the core comes up. It must stay stronger than the OTA
-* pull-up (XMPO, biased from the core) until the OTA output has woken.
+* limited to 4 to 8 uA and fades as the core comes up. It must stay stronger than the OTA's
+* PMOS output until the OTA, biased below while the injector runs, holds the loop.
 XMKD KICK KICK VSS VSS sg13_hv_nmos w=0.5u l=4u          ; moderate inversion at 0.25 uA
 XMKI VG KICK VSS VSS sg13_hv_nmos w=10u l=4u             ; twenty copies
+
+* OTA BIAS WHILE INJECTING
+* A copy of the injector current biases the OTA until the core runs, so that the OTA holds
+* the loop through the start rather than waking late with its integrator wound up.
+XMKO KICKP KICK VSS VSS sg13_hv_nmos w=0.5u l=4u         ; one injector copy
+XMPKD KICKP KICKP VDD VDD sg13_hv_pmos w=1u l=4u
+XMPKB IBIAS KICKP VDD VDD sg13_hv_pmos w=2u l=4u          ; twice that into the OTA bias
 
 .ends hantap_startup

@@ -129,7 +129,7 @@ def test_startup_runs_cover_three_orders_and_the_zero_state(monkeypatch):
     circuit, analysis, start, ramp_end = runs["zero_state"]
     assert "uic" not in analysis
     assert "VVDD vdd 0 DC {vdd}\n" in circuit
-    assert ".ic v(xdut.vg)=3.3 v(xdut.out1)=0" in circuit
+    assert ".ic v(xdut.vg)=3.3 v(xdut.out1)=3.3" in circuit
     assert (start, ramp_end) == (0.0, None)
 
 
