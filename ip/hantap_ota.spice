@@ -27,15 +27,21 @@ XMNK4 nk3 VBNC VSS VSS sg13_hv_nmos w=0.55u l=8u
 * PMOS CASCODE BIAS
 * A strong-inversion diode one cascode VSG plus 0.2 to 0.4 V below VDD, which leaves the
 * mirror near the edge of saturation and OUT1 room up to one output VSG below VDD.
-XMNQ VBPC VBNS VSS VSS sg13_hv_nmos w=0.5u l=8u           ; 0.16 uA
-XMPQ VBPC VBPC VDD VDD sg13_hv_pmos w=0.5u l=8u           ; gm/ID 4.5
+XMNQ1 VBPC VBNS nq1 VSS sg13_hv_nmos w=2.9u l=12u          ; 0.16 uA, a sink stack
+XMNQ2 nq1 VBNS nq2 VSS sg13_hv_nmos w=2.9u l=12u
+XMNQ3 nq2 VBNS nq3 VSS sg13_hv_nmos w=2.9u l=12u
+XMNQ4 nq3 VBNS VSS VSS sg13_hv_nmos w=2.9u l=12u
+XMPQ VBPC VBPC VDD VDD sg13_hv_pmos w=0.5u l=16u          ; gm/ID 3.5
 
 * TAIL
 * The tail follows the sink gates, so that the pair never outruns the sinks while the sink
 * gates charge at start-up.
-XMNT VBT VBNS VSS VSS sg13_hv_nmos w=0.75u l=8u          ; 0.25 uA at sink density
-XMPTD VBT VBT VDD VDD sg13_hv_pmos w=0.5u l=4u
-XMPT TAIL VBT VDD VDD sg13_hv_pmos w=2u l=4u              ; 1 uA
+XMNT1 VBT VBNS nt1 VSS sg13_hv_nmos w=5u l=12u           ; 0.25 uA, a sink stack
+XMNT2 nt1 VBNS nt2 VSS sg13_hv_nmos w=5u l=12u
+XMNT3 nt2 VBNS nt3 VSS sg13_hv_nmos w=5u l=12u
+XMNT4 nt3 VBNS VSS VSS sg13_hv_nmos w=5u l=12u
+XMPTD VBT VBT VDD VDD sg13_hv_pmos w=1u l=4u
+XMPT TAIL VBT VDD VDD sg13_hv_pmos w=4u l=4u              ; 1 uA
 
 * INPUT PAIR
 * Bulk at TAIL. With the wells on VDD, supply ripple reached the pair through its wells and
