@@ -8,14 +8,14 @@ XMNP VBP IBIAS VSS VSS sg13_hv_nmos w=1.6u l=4u           ; 0.5 uA into the PMOS
 XMPB VBP VBP VDD VDD sg13_hv_pmos w=1u l=4u               ; gm/ID 5
 
 * SINK REFERENCE
-* Every NMOS sink is a stack of four L = 12 um devices, which acts as one device of
-* L = 48 um. The sinks set most of the random offset, so they take area at a vdsat that the
+* Every NMOS sink is a stack of four L = 16 um devices, which acts as one device of
+* L = 64 um. The sinks set most of the random offset, so they take area at a vdsat that the
 * fold nodes allow.
 XMPS VBNS VBP VDD VDD sg13_hv_pmos w=2u l=4u              ; 1 uA, charges the large sink gates quickly
-XMNR1 VBNS VBNS nr1 VSS sg13_hv_nmos w=18u l=12u           ; sink density
-XMNR2 nr1 VBNS nr2 VSS sg13_hv_nmos w=18u l=12u
-XMNR3 nr2 VBNS nr3 VSS sg13_hv_nmos w=18u l=12u
-XMNR4 nr3 VBNS VSS VSS sg13_hv_nmos w=18u l=12u
+XMNR1 VBNS VBNS nr1 VSS sg13_hv_nmos w=24u l=16u           ; sink density
+XMNR2 nr1 VBNS nr2 VSS sg13_hv_nmos w=24u l=16u
+XMNR3 nr2 VBNS nr3 VSS sg13_hv_nmos w=24u l=16u
+XMNR4 nr3 VBNS VSS VSS sg13_hv_nmos w=24u l=16u
 
 * CASCODE BIAS
 XMPK VBNC VBP VDD VDD sg13_hv_pmos w=0.5u l=4u            ; 0.25 uA
@@ -27,19 +27,19 @@ XMNK4 nk3 VBNC VSS VSS sg13_hv_nmos w=0.55u l=8u
 * PMOS CASCODE BIAS
 * A strong-inversion diode one cascode VSG plus 0.2 to 0.4 V below VDD, which leaves the
 * mirror near the edge of saturation and OUT1 room up to one output VSG below VDD.
-XMNQ1 VBPC VBNS nq1 VSS sg13_hv_nmos w=2.9u l=12u          ; 0.16 uA, a sink stack
-XMNQ2 nq1 VBNS nq2 VSS sg13_hv_nmos w=2.9u l=12u
-XMNQ3 nq2 VBNS nq3 VSS sg13_hv_nmos w=2.9u l=12u
-XMNQ4 nq3 VBNS VSS VSS sg13_hv_nmos w=2.9u l=12u
+XMNQ1 VBPC VBNS nq1 VSS sg13_hv_nmos w=3.9u l=16u          ; 0.16 uA, a sink stack
+XMNQ2 nq1 VBNS nq2 VSS sg13_hv_nmos w=3.9u l=16u
+XMNQ3 nq2 VBNS nq3 VSS sg13_hv_nmos w=3.9u l=16u
+XMNQ4 nq3 VBNS VSS VSS sg13_hv_nmos w=3.9u l=16u
 XMPQ VBPC VBPC VDD VDD sg13_hv_pmos w=0.5u l=16u          ; gm/ID 3.5
 
 * TAIL
 * The tail follows the sink gates, so that the pair never outruns the sinks while the sink
 * gates charge at start-up.
-XMNT1 VBT VBNS nt1 VSS sg13_hv_nmos w=5u l=12u           ; 0.25 uA, a sink stack
-XMNT2 nt1 VBNS nt2 VSS sg13_hv_nmos w=5u l=12u
-XMNT3 nt2 VBNS nt3 VSS sg13_hv_nmos w=5u l=12u
-XMNT4 nt3 VBNS VSS VSS sg13_hv_nmos w=5u l=12u
+XMNT1 VBT VBNS nt1 VSS sg13_hv_nmos w=6.7u l=16u           ; 0.25 uA, a sink stack
+XMNT2 nt1 VBNS nt2 VSS sg13_hv_nmos w=6.7u l=16u
+XMNT3 nt2 VBNS nt3 VSS sg13_hv_nmos w=6.7u l=16u
+XMNT4 nt3 VBNS VSS VSS sg13_hv_nmos w=6.7u l=16u
 XMPTD VBT VBT VDD VDD sg13_hv_pmos w=1u l=4u
 XMPT TAIL VBT VDD VDD sg13_hv_pmos w=4u l=4u              ; 1 uA
 
@@ -50,14 +50,14 @@ XMP1 FOLDP INP TAIL TAIL sg13_hv_pmos w=110u l=8u ng=11   ; gm/ID 20 at 0.5 uA, 
 XMP2 FOLDN INN TAIL TAIL sg13_hv_pmos w=110u l=8u ng=11
 
 * FOLDING SINKS
-XMNS11 FOLDP VBNS ns11 VSS sg13_hv_nmos w=14.4u l=12u      ; 0.8 uA, gm/ID 7.5
-XMNS12 ns11 VBNS ns12 VSS sg13_hv_nmos w=14.4u l=12u
-XMNS13 ns12 VBNS ns13 VSS sg13_hv_nmos w=14.4u l=12u
-XMNS14 ns13 VBNS VSS VSS sg13_hv_nmos w=14.4u l=12u
-XMNS21 FOLDN VBNS ns21 VSS sg13_hv_nmos w=14.4u l=12u
-XMNS22 ns21 VBNS ns22 VSS sg13_hv_nmos w=14.4u l=12u
-XMNS23 ns22 VBNS ns23 VSS sg13_hv_nmos w=14.4u l=12u
-XMNS24 ns23 VBNS VSS VSS sg13_hv_nmos w=14.4u l=12u
+XMNS11 FOLDP VBNS ns11 VSS sg13_hv_nmos w=19.2u l=16u      ; 0.8 uA, gm/ID 7.5
+XMNS12 ns11 VBNS ns12 VSS sg13_hv_nmos w=19.2u l=16u
+XMNS13 ns12 VBNS ns13 VSS sg13_hv_nmos w=19.2u l=16u
+XMNS14 ns13 VBNS VSS VSS sg13_hv_nmos w=19.2u l=16u
+XMNS21 FOLDN VBNS ns21 VSS sg13_hv_nmos w=19.2u l=16u
+XMNS22 ns21 VBNS ns22 VSS sg13_hv_nmos w=19.2u l=16u
+XMNS23 ns22 VBNS ns23 VSS sg13_hv_nmos w=19.2u l=16u
+XMNS24 ns23 VBNS VSS VSS sg13_hv_nmos w=19.2u l=16u
 
 * NMOS CASCODES
 XMNC1 OUT1 VBNC FOLDP VSS sg13_hv_nmos w=8.8u l=4u        ; 0.3 uA, gm/ID 20

@@ -46,6 +46,52 @@ Met while the static rows moved from the transient walk to operating points, in 
 - **Cause:** the OTA bias comes from the core current through IBIAS, so VG, IBIAS, the PMOS bias and the output-stage load formed a local loop around VG. The large sink gates put a pole near 265 kHz inside it.
 - **Fix:** the folding sinks take their gate from a separate reference branch, and the devices on the IBIAS node are small, so the local loop has its poles in the megahertz range.
 
+## Supply rejection and the OTA output stage
+
+Met while the OTA was changed so that VG follows VDD, in ngspice runs of the whole circuit on the extracted core: the decks that `signoff sim signoff/hantap.toml BENCH --corner CORNER --samples 0` writes for psrr, loop and startup, and copies of them with one device or source changed.
+
+### VG held from VSS above the dominant pole
+
+- **Seen:** a 0.6 V supply step in 1 us lifted Vref by 25 to 30%, and supply ripple passed to Vref with a rejection of 23 to 27 dB at 10 kHz and near 0 dB around 350 kHz (design review R22 and R35).
+- **Cause:** the output stage was an NMOS common-source device with its Miller capacitor to OUT1. Above the dominant pole the capacitor turns it into a diode to VSS, so VG stayed still against VSS while the gates of the core sources needed it to follow VDD.
+- **Fix:** a PMOS common-source output stage, which the Miller capacitor makes a diode from VDD, with an NMOS load. OUT1 now sits one output VSG below VDD, so the PMOS mirror of the first stage is a low-voltage cascode with its own bias VBPC.
+
+### Two trials that kept the NMOS output stage
+
+- **Seen:** with the Miller capacitor returned to the source of the PMOS cascode (indirect compensation), the start-up transient oscillated between 2 and 22 uA of supply current. With a second capacitor from VDD into FOLDN, so that the mirror turns the supply's edges into the current that the Miller capacitor needs, the rejection at 10 kHz reached 52 dB at tt only near 0.78 times the Miller capacitor, fell by 5 dB for a 10% change of that ratio, stayed at 47 dB at slow, and the ripple gain near the crossover rose to +5 to +8 dB.
+- **Cause:** indirect compensation closes a local loop through OUT1, whose capacitance is tens of femtofarads, and through the 0.3 uA cascode, whose 1/gm is about 185 kOhm, so that loop has almost no phase margin. The feedforward cancels the coupling only at one capacitor ratio, which moves with the corner.
+- **Fix:** neither is used.
+
+### Positive loop through the output-stage load
+
+- **Seen:** with the NMOS load on IBIAS, the start-up ran away to 58 uA and then relaxed with a period near 20 us. With the load on the sink gate VBNS, the loop bench gave 40.8 degrees of phase margin against 51 with an ideal fixed load bias, with the Miller capacitor at 2.7 pF.
+- **Cause:** the OTA bias is a copy of the core current, which rises as VG falls. A load biased from it pulls VG further down as VG falls, which is a positive loop around VG of about 8/(gm/ID of the output device) at mid-band.
+- **Fix:** the load XMNL sits on VBNS behind a 100 kOhm degeneration resistor, which cuts its share of the bias change to about a quarter, and the Miller capacitor is 4 pF, which puts the crossover near 200 kHz. The loop bench gives 71 degrees at tt.
+
+### Input pair wells on VDD
+
+- **Seen:** with the PMOS output stage in place, the rejection at 10 kHz was 36 dB at tt. Splitting the supply of the OTA into separate sources showed the output stage and the core sources cancelling each other to within 0.5%, the tail and its bias likewise, and 15 mV per volt at Vref left from the supply of the input pair alone.
+- **Cause:** the wells of the 880 um2 input devices were tied to VDD, so supply ripple reached the pair through the well and the gate-to-body capacitance, and differently on TAP and on A.
+- **Fix:** the pair's wells are tied to TAIL. The rejection at 10 kHz rose to 57 dB at tt. The tail then sits lower at the fast corner, so the fold nodes were moved down (XMNK at gm/ID 4) to keep the pair's drain room there.
+
+### PMOS output against the injector
+
+- **Seen:** the core never started. VG stayed within 2 mV of VDD with the injector fully on.
+- **Cause:** the hold left OUT1 at VSS, and the unbiased first stage never pulled it up, so the PMOS output sourced the injector's whole current into VG.
+- **Fix:** the hold sets OUT1 to VDD (XMPG).
+
+### Start-up overshoot with larger sinks
+
+- **Seen:** once the sinks were enlarged for the offset, Vref overshot by 23% at tt and 38% at slow on power-up. A copy of the injector current holding OUT1 at VDD while injecting made it worse (108% at four times the strength), and one at a quarter of the strength left 16%.
+- **Cause:** the sink gates charge from the core's current, which is small while the injector runs. Until they did, the tail, which then came from the PMOS bias, outran the sinks, the fold nodes rose and the first stage gave no output, while its integrator wound up on a 40 mV input error. When the sinks caught up, the loop overshot.
+- **Fix:** a copy of the injector current feeds the OTA's bias while the injector runs (XMPKB in the start-up circuit), and the tail is biased from the sink gates through a sink stack, so the pair never outruns the sinks. The overshoot is now under 0.5% at every corner.
+
+### Tail current from a single device
+
+- **Seen:** the tail carried 0.72 uA instead of 1 uA, and the output noise at 1 kHz rose to 1.05 uV/rtHz at fast.
+- **Cause:** the tail's reference was a single L = 8 um device at the density of the sink stacks, which does not carry the stack's current at the same gate voltage.
+- **Fix:** the tail's and VBPC's references are sink stacks of their own, and the tail carries 1 uA.
+
 ## Level shifter without VDDD
 
 - **Seen:** with VDDD held at 0 V, one shifter output sat at 1.0 V and the VDD inverter reading it drew 49 uA.
