@@ -7,7 +7,9 @@ reading added two cases, on the trim pins and on start-up. The first cut was
 then read as netlists and waveforms (R12 to R14), and the plan for start-up, the
 drawn core and the model was reviewed once more (R15 to R18). The finished
 macro was then run as a new user would, and the plan for its model spread was
-read again (R19 and R26 to R28). Every finding is listed below with the run
+read again (R19 and R26 to R28). Reviews of the plans for supply events and for the
+drawn macro, and of the static rows, added R22, R33 and R35, which the OTA now
+answers. Every finding is listed below with the run
 that covers it. The rows named here are rows of ``signoff run
 signoff/hantap.toml``, with the core simulated from its extracted layout and the
 other blocks from their schematics, and the README gives their figures and the
@@ -240,6 +242,50 @@ run that made them.
        see. ``.ci/run`` only adds system packages and runs ``make test``.
      - ``make`` and ``make test``, each alone in a fresh clone with an empty
        HOME (README)
+   * - R22
+     - VDD stepping from 3.6 to 3.0 V for 20 us and back lifted Vref by 25 to
+       30% on the rising edge with 1 us edges and by 3 to 5% with 10 us edges,
+       with no hold involved. The OTA's PMOS cascode load lifted OUT1, and the
+       NMOS output device pulled VG down.
+     - serious
+     - The OTA's output stage is a PMOS common-source device with an NMOS
+       load, so the Miller capacitor makes it a diode from VDD above the
+       dominant pole and VG follows the supply. The first stage's mirror is a
+       low-voltage cascode, so that OUT1 can sit one output VSG below VDD.
+       The startup bench steps VDD after the power-up in the same transient.
+       Vref now moves by less than 1% with 1 us edges and by less than 0.2%
+       with 10 us edges at every corner (schematic OTA, extracted core).
+     - startup_overshoot (steps with 10 us edges) at every corner; the
+       stretch row line_step (1 us edges); the line-transient plot of the
+       datasheet
+   * - R33
+     - The OTA's random offset was 451 to 456 uV sigma in model_spread
+       against the budget's 0.4 mV, with the NMOS sink stacks carrying about
+       60% of the variance.
+     - minor
+     - The sinks are stacks of four 19.2/16 um devices, four times the area
+       of the first cut at the same density. model_spread gives @OFFSET@
+       at tt, slow and fast. The sinks and the PMOS mirror are still to be
+       drawn in common centroid with the OTA.
+     - model_spread at each corner (``make yield``, doc/yield.md); the drift
+       bench's 20 seeds in drift_mismatch
+   * - R35
+     - The rejection was 23 to 27 dB at 10 kHz and near 0 dB around 300 to
+       400 kHz, because above the dominant pole VG was held from the first
+       stage's VSS-referenced output while the PMOS sources needed it to
+       follow VDD. The psrr bench read 1 Hz only.
+     - serious
+     - The PMOS output stage of R22, the input pair's wells tied to its tail
+       (with the wells on VDD, ripple reached TAP and A through them and held
+       10 kHz near 36 dB), the load of the output stage degenerated so that
+       its share of the bias change closes only a weak positive loop around
+       VG, and a 4 pF Miller capacitor for a crossover near 200 kHz. The psrr
+       bench sweeps from 1 Hz to 10 MHz. The rejection at 10 kHz is 53.9 to
+       55.2 dB and the least over the sweep 28.1 to 30.0 dB, near 300 to
+       400 kHz.
+     - psrr_10k at every corner (at least 50 dB); the stretch row psrr_worst
+       (at least 30 dB); the locked psrr row at DC; the rejection plot of the
+       datasheet
    * - Layout rules
      - The specification asks for a script of our own that measures LU.b and
        the wide-metal spacing rules.

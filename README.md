@@ -4,11 +4,31 @@ Hantap is a bandgap voltage reference macro for IHP SG13G2 with a 4-bit trim, ma
 
 The trim picks one of sixteen taps on the PTAT resistor string. The picked tap drives nothing but the OTA gate, so no switch carries branch current, and the steps stay even and monotonic at every corner.
 
+## Block diagram
+
+```
+ VDD ──┬──────────┬──────────┬─────────────┬──────────────┐
+     start-up    MP1        MP2         MP3 (x2)       MP4 ── OTA bias
+       │ VG ─────┴──────────┴────────────┴──────────────┘
+       │          A          B            VREF ── 5 pF
+       └──────►   │          │             │
+                  Q1 x8     string         R2
+                            (taps 0..15)    │
+                             │             N ── Rx ── base ── Ry ── VSS
+                            Q2 x64          │        │
+                                            Q3 collector, emitter to VSS
+   A ──────────────────► OTA ◄───── TAP ◄── 16 transmission gates ◄── SEL/SELB
+                          │                                             │
+                          VG                 TRIM[3:0] ─► level shift ─► 4-to-16 decoder
+```
+
+Vref = m·VBE3 + 2I·R2 with m = 1 + Rx/Ry, and I = VT·ln 8 / Rk, where Rk is the string below the picked tap. Code 0 takes the top tap (lowest Vref), and code 8 is the untrimmed default. The design value Vdes is declared once in `benches/vdes.spice`.
+
 ## Results
 
-The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electrical table, offsets and drift before and after trim, noise, start-up and the trim procedure, with plots.
+The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electrical table, offsets and drift before and after trim, supply rejection against frequency, the line-transient response, noise, start-up and the trim procedure, with plots.
 
-The figures below come from `.ci/run` in a clean clone of commit 7ebe29b, with an empty HOME. The run took 12.2 minutes on 8 cores (9.8 minutes of whole-circuit rows and 1.8 of planted faults), and both `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml` ended in SIGNOFF PASS. Held to two cores (`taskset -c 0,1 bash .ci/run`) in another clean clone of the same commit, with an empty HOME and nothing else running, it took 47.1 minutes (41.2 of whole-circuit rows and 4.9 of planted faults), with SIGNOFF PASS for both configurations. The static rows (trim, drift and the model's transistor codes) come from operating points at each code after one power-up (note Static rows from operating points). Before that change, and before the model bench's mismatch draws, which no row reads, moved to the bench model_spread that `make yield` runs, the clean-clone run took 26.4 minutes on 8 cores (commit 3266343) and 96.1 minutes held to two cores (commit 0e74324), and the operating points gave the same figures to within 0.01 mV, 0.0002 LSB and 0.001 ppm/C in a comparison at the three corners and three seeds. `.ci/run` only checks the system packages and runs `make test`, so these runs are also runs of `make test` alone in a fresh clone. `make` alone, in a fresh clone of the same commit with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s. The later commit b5d9778, whose plot script reads the drift bench's curve files by their new names, gave the same figures in a clean-clone run of 13.5 minutes on 8 cores. Commit 3eccff8, which renames one function of the model bench, passed `.ci/run` held to two cores in a clean clone in 48.7 minutes (42.6 of whole-circuit rows and 5.0 of planted faults), with SIGNOFF PASS for both configurations, and the commits after it change documents only.
+@RUN@
 
 In every whole-circuit row the core is simulated from the extraction of its drawn layout (capacitance only, with the schematic's selft=0 on each npn13G2), and the mirror, OTA, start-up circuit and decoder from their schematics with estimated wire loads between the blocks. The walk drives the TRIM pins from hantap_trim in Icarus through d_cosim. The logic rows run the RTL in Icarus, and the flow rows come from the OpenROAD flow at the slow and fast Liberty corners. Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers, and Where names that run.
 
@@ -54,24 +74,6 @@ In every whole-circuit row the core is simulated from the extraction of its draw
 The last eleven rows are our own. The start-up rows run four power-ups at every corner: VDDD with VDD, VDDD absent, VDDD 100 us late, and a start from the zero-current state (VDD up, VG at VDD, the OTA output device off), which only the start-up circuit can leave. The walk rows check that hantap_trim puts each code of the search on the pins, flags the blank fuse word, and loads the good word of the chosen code. The model row holds the model's own Vref at code 8 to the same 25 mV as the transistors' row at typical, at every corner.
 
 Four planted faults were caught in that run: codes 4 and 5 exchanged at the decoder's outputs fail the monotonic row, the start-up sense copy with its gate on VSS fails the start-up row, XMP3B at half width in the mirror moves the model's Vref at code 8 118 to 129 mV below Vdes, and the fuse parity taken over three code bits gives 14309 testbench failures. `signoff/pending` is empty. At the one hot crossing outside the locked corners where the loop bench finds no operating point, the loop's stability is shown from a step response instead (see the note Crossings, section Loop stability from a step response).
-
-```
- VDD ──┬──────────┬──────────┬─────────────┬──────────────┐
-     start-up    MP1        MP2         MP3 (x2)       MP4 ── OTA bias
-       │ VG ─────┴──────────┴────────────┴──────────────┘
-       │          A          B            VREF ── 5 pF
-       └──────►   │          │             │
-                  Q1 x8     string         R2
-                            (taps 0..15)    │
-                             │             N ── Rx ── base ── Ry ── VSS
-                            Q2 x64          │        │
-                                            Q3 collector, emitter to VSS
-   A ──────────────────► OTA ◄───── TAP ◄── 16 transmission gates ◄── SEL/SELB
-                          │                                             │
-                          VG                 TRIM[3:0] ─► level shift ─► 4-to-16 decoder
-```
-
-Vref = m·VBE3 + 2I·R2 with m = 1 + Rx/Ry, and I = VT·ln 8 / Rk, where Rk is the string below the picked tap. Code 0 takes the top tap (lowest Vref), and code 8 is the untrimmed default. The design value Vdes is declared once in `benches/vdes.spice`.
 
 ## Pins
 
