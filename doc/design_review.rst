@@ -264,7 +264,7 @@ run that made them.
        60% of the variance.
      - minor
      - The sinks are stacks of four 19.2/16 um devices, four times the area
-       of the first cut at the same density. model_spread gives @OFFSET@
+       of the first cut at the same density. model_spread gives 381.6, 384.5 and 378.8 uV sigma
        at tt, slow and fast. The sinks and the PMOS mirror are still to be
        drawn in common centroid with the OTA.
      - model_spread at each corner (``make yield``, doc/yield.md); the drift

@@ -43,6 +43,6 @@ XMKI VG KICK VSS VSS sg13_hv_nmos w=10u l=4u             ; twenty copies
 * the loop through the start rather than waking late with its integrator wound up.
 XMKO KICKP KICK VSS VSS sg13_hv_nmos w=0.5u l=4u         ; one injector copy
 XMPKD KICKP KICKP VDD VDD sg13_hv_pmos w=1u l=4u
-XMPKB IBIAS KICKP VDD VDD sg13_hv_pmos w=6u l=4u          ; six copies into the OTA bias
+XMPKB IBIAS KICKP VDD VDD sg13_hv_pmos w=7u l=4u          ; seven copies into the OTA bias
 
 .ends hantap_startup

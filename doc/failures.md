@@ -84,7 +84,13 @@ Met while the OTA was changed so that VG follows VDD, in ngspice runs of the who
 
 - **Seen:** once the sinks were enlarged for the offset, Vref overshot by 23% at tt and 38% at slow on power-up. A copy of the injector current holding OUT1 at VDD while injecting made it worse (108% at four times the strength), and one at a quarter of the strength left 16%.
 - **Cause:** the sink gates charge from the core's current, which is small while the injector runs. Until they did, the tail, which then came from the PMOS bias, outran the sinks, the fold nodes rose and the first stage gave no output, while its integrator wound up on a 40 mV input error. When the sinks caught up, the loop overshot.
-- **Fix:** a copy of the injector current feeds the OTA's bias while the injector runs (XMPKB in the start-up circuit), and the tail is biased from the sink gates through a sink stack, so the pair never outruns the sinks. The overshoot is now under 0.5% at every corner.
+- **Fix:** copies of the injector current feed the OTA's bias while the injector runs (XMPKB in the start-up circuit), and the tail is biased from the sink gates through a sink stack, so the pair never outruns the sinks. The overshoot is now under 0.5% at every corner.
+
+### Static power-up ended on the plateau
+
+- **Seen:** with two injector copies into the OTA bias and the final sinks, the model bench at slow found no operating point by Newton at any code. Its power-up at 27 C ended at 40 us with Vref at 0.67 V, and the same power-up run to 100 us settled only near 48 us. Eight copies settled it by 30 us but overshot by 7.2% at fast in the run from the zero-current state.
+- **Cause:** the static benches take their node sets from a 40 us power-up at 27 C, and at ss MOS with wcs passives and 3.0 V the sink gates (about 5,000 um2) charged too slowly from two copies.
+- **Fix:** seven copies. The power-up at ss MOS and 27 C settles by 33 us, and the run from the zero-current state at fast overshoots by 0.9%. With six copies the operating point of that run's zero-current state at slow was not found (a too-small timestep at the first time point, at every print step), and with five likewise, so the start-up sits near an edge that the next work on the start-up must move.
 
 ### Tail current from a single device
 
