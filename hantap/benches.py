@@ -138,6 +138,9 @@ POWER_UP_OPTIONS = "option reltol=1e-3"
 # At 40 us the power-up at tt has Vref within 0.7 mV of its final value and the start-up
 # circuit's slow nets within 80 mV, near enough for Newton, in 65% of the time of 80 us.
 STATIC_POWER_UP_US = 40
+# Only its end state is read, and at a 200 ns print step it ends in the same state to the
+# printed digits in 60% of the time.
+STATIC_POWER_UP_STEPS = ("200n", "160n", "120n")
 
 
 def decoder_top():
@@ -193,7 +196,7 @@ class CodeStates:
         self.session = session
         self.power_up = session.folder / f"{name}_powerup.ic"
         session.power_up(f"{name}_powerup", fixed_code(8), with_temp(POWER_UP_OPTIONS, ANCHOR_TEMP),
-                         length_us=STATIC_POWER_UP_US)
+                         length_us=STATIC_POWER_UP_US, steps=STATIC_POWER_UP_STEPS)
         self.decoder = {}
         lines = []
         for code in CODES:
@@ -240,11 +243,9 @@ def swept(log, code):
     return re.search(rf"^sweep_done_{code} = 1$", log, re.M) is not None
 
 
-def code_points(session, name, temp=None):
-    """Vref and Vdes at every code, at temp or else at the temperature of the header."""
-    temp = header_temp(session) if temp is None else temp
-    states = CodeStates(session, name)
-    states.sweeps(name, CODES, f"""
+def code_values(states, name, codes, temp, label=None):
+    """Vref at each of codes and Vdes, at temp, from the node sets of states."""
+    states.sweeps(label or name, codes, f"""
 set wr_vecnames
 set wr_singlescale
 {temp_sweep(temp)}
@@ -253,16 +254,49 @@ echo "sweep_done_{{code}} = 1"
 wrdata {name}_code{{code}}.txt v(vref) v(vdes) v(vdd)
 end
 """)
-    vref, vdes = [], []
-    for code in CODES:
-        table = measure.read_table(session.folder / f"{name}_code{code}.txt",
+    vref, vdes = {}, None
+    for code in codes:
+        table = measure.read_table(states.session.folder / f"{name}_code{code}.txt",
                                    ["temp-sweep", "v(vref)", "v(vdes)", "v(vdd)"], least=1)
         if not abs(table["temp-sweep"][-1] - temp) < 1e-6:
             raise RuntimeError(f"the sweep at code {code} ended at {table['temp-sweep'][-1]} C, not {temp} C")
         check_supply(f"vdd_check = {table['v(vdd)'][-1]}")
-        vref.append(float(table["v(vref)"][-1]))
-        vdes.append(float(table["v(vdes)"][-1]))
-    return states, vref, vdes[0]
+        vref[code] = float(table["v(vref)"][-1])
+        vdes = float(table["v(vdes)"][-1])
+    return vref, vdes
+
+
+def code_points(session, name, temp=None):
+    """Vref and Vdes at every code, at temp or else at the temperature of the header."""
+    temp = header_temp(session) if temp is None else temp
+    states = CodeStates(session, name)
+    vref, vdes = code_values(states, name, CODES, temp)
+    return states, [vref[code] for code in CODES], vdes
+
+
+def search_nearest(states, name, temp):
+    """The code nearest Vdes, found as the trim procedure finds it: from code 8, one code at
+    a time towards Vdes for as long as Vref comes no further from it.
+
+    For a staircase that rises at every step, which the trim rows hold, this is the code
+    that the whole staircase gives. Returns the code and the Vref of each code visited.
+    """
+    vref = {}
+    vdes = None
+
+    def at(code):
+        nonlocal vdes
+        if code not in vref:
+            found, vdes = code_values(states, name, [code], temp, label=f"{name}{code}")
+            vref.update(found)
+        return vref[code]
+
+    code = 8
+    start = at(code)
+    step = 1 if start < vdes else -1
+    while 0 <= code + step < measure.CODES and abs(at(code + step) - vdes) <= abs(at(code) - vdes):
+        code += step
+    return measure.nearest_of(vref, vdes), vref
 
 
 # TRIM
@@ -275,15 +309,21 @@ def trim(session):
 
 # DRIFT
 
+# Steps of 7 C up and 6.7 C down land on both ends. Against 1 C steps they read the box at
+# most 0.012 ppm/C low over the 46 curves of a CI run, in a fifth of the time.
+HOT_STEP_C = 7.0
+COLD_STEP_C = 6.7
+
+
 def temperature_curves(states, codes):
-    """Vref from -40 to 125 C in 1 C steps at each code, swept out from 27 C."""
+    """Vref from -40 to 125 C at each code, swept out from 27 C."""
     states.sweeps("curves", codes, f"""
 set wr_vecnames
 set wr_singlescale
-dc temp {ANCHOR_TEMP:g} {TEMP_RANGE[1]:g} 1
+dc temp {ANCHOR_TEMP:g} {TEMP_RANGE[1]:g} {HOT_STEP_C:g}
 if $sim_status = 0
 wrdata curve{{code}}_hot.txt v(vref)
-dc temp {ANCHOR_TEMP:g} {TEMP_RANGE[0]:g} -1
+dc temp {ANCHOR_TEMP:g} {TEMP_RANGE[0]:g} {-COLD_STEP_C:g}
 if $sim_status = 0
 echo "sweep_done_{{code}} = 1"
 wrdata curve{{code}}_cold.txt v(vref)
@@ -303,8 +343,8 @@ end
 
 
 def drift(session):
-    states, vref, vdes = code_points(session, "search", temp=ANCHOR_TEMP)
-    code, _ = measure.nearest_code(vref, vdes)
+    states = CodeStates(session, "search")
+    code, _ = search_nearest(states, "search", ANCHOR_TEMP)
     curves = temperature_curves(states, sorted({code, 8}))
     emit({"trim_code": code, "drift_ppm": measure.box_drift_ppm(*curves[code]),
           "drift_untrimmed_ppm": measure.box_drift_ppm(*curves[8])})

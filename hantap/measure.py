@@ -153,6 +153,21 @@ def nearest_code(vref, vdes):
     return code, float((vector[code] - vdes) * 1e3)
 
 
+def nearest_of(vref, vdes):
+    """Code nearest vdes among the codes of vref, a mapping of code to Vref, with a tie to the
+    lower code as nearest_code gives it."""
+    if not isinstance(vref, dict) or not vref:
+        raise ValueError("vref: expected a mapping of code to Vref with at least one code")
+    vdes = float(as_number(vdes, "vdes"))
+    for code, value in vref.items():
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+            raise ValueError(f"vref: {code!r} is not a code")
+        as_number(value, f"vref[{code}]")
+    distance = {code: abs(value - vdes) for code, value in vref.items()}
+    least = min(distance.values())
+    return min(code for code, value in distance.items() if value <= least + 1e-9)
+
+
 def trim_figures(vref, vdes=None):
     """Trim bench figures from Vref at codes 0 to 15, in volts.
 

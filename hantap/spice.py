@@ -64,7 +64,7 @@ class Session:
             return log, f"exit {result.returncode}"
         return log, None
 
-    def power_up(self, name, circuit, setup="", length_us=POWER_UP_US):
+    def power_up(self, name, circuit, setup="", length_us=POWER_UP_US, steps=TRAN_STEPS):
         """Ramp the supplies from zero and return the node voltages at length_us as nodesets.
 
         The core has a zero-current state and a high loop gain, so Newton iteration from a
@@ -76,7 +76,7 @@ class Session:
 tran {STEP} {length_us:g}u uic
 wrnodev {state.name}
 """
-        self.transient(name, self.deck(f"{name} power-up", circuit, control))
+        self.transient(name, self.deck(f"{name} power-up", circuit, control), steps)
         return nodesets(state)
 
     def settled(self, name, circuit, control, setup="", probe="v(vref)"):
@@ -119,20 +119,20 @@ wrnodev {state.name}
         log, _ = self.attempt(name, "\n".join([f"hantap {name}", ".control"] + lines + [".endc", ".end", ""]))
         return log
 
-    def transient(self, name, text):
+    def transient(self, name, text, steps=TRAN_STEPS):
         """Run a deck with a transient whose print step is written as STEP.
 
         At -40 C ngspice sometimes stops with a too-small timestep while every node is
         quiet, and the same deck runs through with its time points moved a little. Such a
         run is repeated with the next print step; any other error fails at once.
         """
-        for step in TRAN_STEPS:
+        for step in steps:
             log, failure = self.attempt(f"{name}_{step}", text.replace(STEP, step))
             if not failure:
                 return log
             if TIMESTEP not in log:
                 raise RuntimeError(f"ngspice run {name} failed: {failure} (see {self.folder / name}_{step}.log)")
-        raise RuntimeError(f"ngspice run {name} stopped with a too-small timestep at each print step {TRAN_STEPS}")
+        raise RuntimeError(f"ngspice run {name} stopped with a too-small timestep at each print step {steps}")
 
 
 def nodesets(state, every_node=False):

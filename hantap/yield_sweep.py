@@ -237,7 +237,7 @@ def comparison_lines(comparison, folder, parts):
             "",
             f"The parts without mismatch drift {model_nominal:.1f} ppm/C after trim in the model (over its "
             f"{DRIFT_TEMPS.size} temperatures) and {transistor_nominal:.1f} ppm/C in the transistors (row "
-            f"{NOMINAL_ROW} at {SEED_CORNER}, in 1 C steps). The model's lowest part drifts "
+            f"{NOMINAL_ROW} at {SEED_CORNER}, in steps of about 7 C). The model's lowest part drifts "
             f"{comparison['model_lowest_ppm']:.1f} ppm/C and the transistors' lowest seed "
             f"{comparison['seeds_ppm'][0]:.1f} ppm/C.",
         ]

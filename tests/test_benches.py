@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from hantap import benches, spice
+from hantap import benches, measure, spice
 
 CASES = "tests/cases"
 
@@ -422,3 +422,41 @@ def test_header_temperature(tmp_path):
     header.write_text(".lib models tt\n")
     with pytest.raises(RuntimeError, match="sets no temperature"):
         benches.header_temp(session)
+
+
+# CODE SEARCH
+
+def fake_search(monkeypatch, staircase, vdes):
+    """search_nearest over a staircase given in volts, counting the codes it simulates."""
+    simulated = []
+
+    def code_values(states, name, codes, temp, label=None):
+        simulated.extend(codes)
+        return {code: staircase[code] for code in codes}, vdes
+
+    monkeypatch.setattr(benches, "code_values", code_values)
+    code, visited = benches.search_nearest(None, "search", 27.0)
+    return code, visited, simulated
+
+
+@pytest.mark.parametrize("vdes", [1.1400, 1.1503, 1.1710, 1.1980, 1.2009, 1.2011, 1.2200, 1.2394, 1.2600])
+def test_search_finds_the_code_of_the_whole_staircase(monkeypatch, vdes):
+    staircase = [1.150 + 0.006 * code for code in range(16)]
+    code, visited, simulated = fake_search(monkeypatch, staircase, vdes)
+    assert code == measure.nearest_code(staircase, vdes)[0]
+    assert len(simulated) == len(set(simulated)) == len(visited)
+
+
+def test_search_walks_down_on_an_uneven_staircase(monkeypatch):
+    steps = [0.004, 0.009, 0.005, 0.007, 0.004, 0.009, 0.006, 0.008, 0.005, 0.004, 0.009, 0.006, 0.005, 0.007, 0.004]
+    staircase = list(1.150 + np.concatenate(([0.0], np.cumsum(steps))))
+    vdes = staircase[3] + 0.001
+    code, visited, _ = fake_search(monkeypatch, staircase, vdes)
+    assert code == 3 == measure.nearest_code(staircase, vdes)[0]
+    assert sorted(visited) == [2, 3, 4, 5, 6, 7, 8]
+
+
+def test_search_stops_at_the_end_codes(monkeypatch):
+    staircase = [1.150 + 0.006 * code for code in range(16)]
+    assert fake_search(monkeypatch, staircase, 2.0)[0] == 15
+    assert fake_search(monkeypatch, staircase, 0.5)[0] == 0

@@ -8,6 +8,7 @@ from hantap.measure import (
     box_drift_ppm,
     line_step,
     nearest_code,
+    nearest_of,
     overshoot_pct,
     psrr_db,
     psrr_sweep,
@@ -163,6 +164,33 @@ def test_nearest_code_needs_sixteen():
         nearest_code(LADDER[:15], 1.2)
     with pytest.raises(ValueError, match="non-finite"):
         nearest_code(LADDER, math.nan)
+
+
+def test_nearest_of_visited_codes():
+    visited = {8: LADDER[8], 9: LADDER[9], 10: LADDER[10]}
+    assert nearest_of(visited, 1.2045) == 9
+    assert nearest_of({10: LADDER[10], 9: LADDER[9], 8: LADDER[8]}, 1.2045) == 9
+    assert nearest_of(visited, 1.100) == 8
+
+
+def test_nearest_of_tie_takes_the_lower_code_in_both_orders():
+    tie = (LADDER[8] + LADDER[9]) / 2
+    assert nearest_of({8: LADDER[8], 9: LADDER[9]}, tie) == 8
+    assert nearest_of({9: LADDER[9], 8: LADDER[8]}, tie) == 8
+    assert nearest_of({8: LADDER[8], 9: LADDER[9]}, tie) == nearest_code(LADDER, tie)[0]
+
+
+@pytest.mark.parametrize("vref, reason", [
+    ({}, "at least one code"),
+    ([1.2], "mapping"),
+    ({16: 1.2}, "not a code"),
+    ({True: 1.2}, "not a code"),
+    ({8: math.nan}, "non-finite"),
+    ({8: "1.2"}, "not a number"),
+])
+def test_bad_visited_codes_fail(vref, reason):
+    with pytest.raises(ValueError, match=reason):
+        nearest_of(vref, 1.2)
 
 
 # BOX DRIFT

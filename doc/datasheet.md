@@ -6,7 +6,7 @@ The core is a self-biased loop. Q1 (8 units) and Q2 (64 units) of npn13G2 carry 
 
 Vref = m · VBE3 + 2I · R2, with m = 1 + Rx / Ry.
 
-Q3 carries 2I less the VBE3 / Ry that the divider takes, and its base current flows through Rx. A higher code picks a lower tap, so the current, Vref and the PTAT weight all rise together. Code 8 is the untrimmed default. A start-up circuit holds the loop off while the supply ramps, then injects current until a sense copy of the core current shuts the injector off.
+Q3 carries 2I less the VBE3 / Ry that the divider takes, and its base current flows through Rx. A higher code picks a lower tap, so the current, Vref and the PTAT weight all rise together. Code 8 is the untrimmed default. The OTA's output stage is a PMOS common-source device, so above the loop's dominant pole VG follows VDD as the gates of the core sources need, which holds Vref still against supply ripple and steps. A start-up circuit holds the loop off while the supply ramps, then injects current until a sense copy of the core current shuts the injector off.
 
 ![Vref against code](plots/vref_code.png)
 
@@ -114,6 +114,29 @@ The specification's drift limit of 60 ppm/C is written for the nominal part at e
 
 The model's per-part drift is checked against the transistors as a distribution (run C against run D). The twenty seeds of the drift bench at tt bound the median only, so the model's tail is not checked by the transistors. The model's median drift after trim at tt is 14.9 ppm/C, against 13.9 ppm/C for the twenty seeds, and lies between their 6th and 15th sorted values (10.7 and 15.3 ppm/C), which is the test. No seed lies above the model's 99th percentile, but 4 of the 20 lie below its 1st: the model's lowest part drifts 9.2 ppm/C and the transistors' lowest seed 7.2 ppm/C. The parts without mismatch differ by about as much (10.2 ppm/C in the model, 8.1 ppm/C in the transistors), so the model reads about 2 ppm/C high at the low end of the distribution, where no limit is near.
 
+## Supply rejection and line transients
+
+Above the loop's dominant pole near 10 Hz the loop gain falls, and the rejection then rests on VG following VDD. The OTA's PMOS output stage makes VG follow the supply there, and the input pair's wells sit on its tail, so supply ripple reaches neither the gates of the core sources nor the pair. The psrr bench sweeps a 1 V AC source on VDD from 1 Hz to 10 MHz at code 8. The least rejection lies near the loop's crossover at 300 to 400 kHz, and above it the 5 pF load and the core's output resistance of about 120 kOhm filter Vref.
+
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Rejection at DC (1 Hz) | @PSRR_DC@ | at least 48 dB | extracted |
+| Rejection at 10 kHz | @PSRR_10K@ | at least 50 dB | extracted |
+| Rejection at 100 kHz | @PSRR_100K@ | | extracted |
+| Rejection at 1 MHz | @PSRR_1M@ | | extracted |
+| Least rejection, 1 Hz to 10 MHz (stretch) | @PSRR_WORST@ | at least 30 dB | extracted |
+
+![Supply rejection against frequency](plots/psrr.png)
+
+The startup bench steps VDD after its first power-up, in the same transient: to 3.6 V, then from 3.6 to 3.0 V for 20 us and back, first with 10 us edges and then with 1 us edges. Vref moves by the figures below, in percent of its level before the step, the larger of its peak and its dip.
+
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Step with 10 us edges | @STEP10@ | at most 10% (in the overshoot row) | extracted |
+| Step with 1 us edges (stretch) | @STEP1@ | at most 10% | extracted |
+
+![Line transient](plots/line_step.png)
+
 ## Noise
 
 The output noise density at 1 kHz from ngspice's .noise is 0.831 uV/rtHz at the typical corner and at most 0.918 uV/rtHz at the fast corner (extracted). In the model, most of it is the input noise of the OTA's pair (110/8 um, gm/ID near 20), which the loop carries to Vref with a gain near 9. The model's density, from the OTA's input noise and the resistors only, is 0.746 uV/rtHz at the typical corner, of which 0.721 uV/rtHz is the OTA's input noise of 81 nV/rtHz times the loop's gain of 8.9 from the OTA input to Vref. It leaves out the mirror's current noise, so it reads low.
@@ -122,7 +145,7 @@ The output noise density at 1 kHz from ngspice's .noise is 0.831 uV/rtHz at the 
 
 ## Start-up
 
-While VDD ramps, the start-up circuit holds VG at VDD and the OTA output at VSS, so no core source conducts. A supply detector releases the hold at 2.1 to 2.7 V within a 10 us ramp. A current-limited injector then pulls VG down until the sense copy of the core current shuts it off, and the loop settles. The startup bench runs three power-up orders of VDD and VDDD and one start from the zero-current state at every corner.
+While VDD ramps, the start-up circuit holds VG and OUT1 at VDD, so neither the core sources nor the OTA's PMOS output conduct. A supply detector releases the hold at 2.1 to 2.7 V within a 10 us ramp. A current-limited injector then pulls VG down until the sense copy of the core current shuts it off, and seven copies of the injector current bias the OTA meanwhile, so that the OTA's sink gates are charged and the loop holds the hand-over. The startup bench runs three power-up orders of VDD and VDDD and one start from the zero-current state at every corner.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -133,7 +156,7 @@ While VDD ramps, the start-up circuit holds VG at VDD and the OTA output at VSS,
 
 The figures are from the extracted core in the same CI run, worst over the power-up orders.
 
-Between the injector's turn-on and the core taking over, Vref waits on a plateau near 0.8 V for about 15 us at the typical corner, with a ripple of about 45 mV peak to peak at a period near 0.9 us (VG swings 2.49 to 2.64 V on it). The ripple dies out once the core takes over, and no start-up row is near its limit, but the plateau sets most of the start-up time. These start-up details are read off the waveform of the plot run at the typical corner.
+At the typical corner Vref rises to about 0.76 V within 6 us of the end of the ramp while the injector runs. Near 20 us, as the OTA takes over the loop, it lifts VG by up to 0.26 V for about 2 us and Vref falls back to 0.68 V, and then Vref settles by 25 us. That dip at the hand-over sets most of the start-up time. These details are read off the waveform of the startup bench at the typical corner (`signoff sim signoff/hantap.toml startup --corner tt --samples 0`, commit cbaedb2), and the plot below is drawn from the plot run.
 
 ![Start-up](plots/startup.png)
 
