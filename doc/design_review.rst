@@ -115,7 +115,7 @@ run that made them.
        the 1% band of a dead core sits around 0 V.
      - serious
      - The startup bench adds a run from the zero-current state (VDD up, VG at
-       VDD, OUT1 at VSS) and judges every run on its final Vref against Vdes
+       VDD, the OTA's output device off) and judges every run on its final Vref against Vdes
        and on its settled supply current. With the start-up circuit removed,
        that run stays dead at every corner (level error 1.2 V, 0.002 uA).
      - startup at every corner; own rows startup_level and startup_current;
@@ -124,8 +124,8 @@ run that made them.
      - At slow with VDDD ramping alongside, Vref peaked at 2.62 V while VG
        lagged VDD and the OTA had no bias yet.
      - serious
-     - The start-up circuit holds VG at VDD and OUT1 at VSS through the ramp,
-       released by a supply detector (a latch that powers up holding and a
+     - The start-up circuit holds VG at VDD and the OTA's output device off
+       through the ramp, released by a supply detector (a latch that powers up holding and a
        diode stack). A current-limited injector then starts the core and the
        sense copy ends it. No overshoot is left at any corner.
      - own row startup_overshoot (at most 10%) at every corner
@@ -139,8 +139,9 @@ run that made them.
      - A pull-up on VG alone let XMNO clamp VG near 1 V through XCC and XRZ,
        and Vref still peaked at 2.61 V.
      - serious
-     - OUT1 is held at VSS with VG, and the injector is held off while the
-       hold is on, so neither fights the other.
+     - OUT1 is held with VG, at VSS for the NMOS output stage of the time and
+       at VDD for the PMOS output stage that R22 brought, and the injector is
+       held off while the hold is on, so neither fights the other.
      - startup_overshoot; VG and OUT1 printed at mid-ramp and at the end of
        the ramp of every power-up order
    * - R16

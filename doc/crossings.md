@@ -23,12 +23,45 @@ The passive crossings keep the supply that their MOS corner has in the sign-off 
 | Core and mirror | vref8, trim | Vref at code 8, span at 27 C, smallest and largest step, DNL and monotonic at the crossing's temperature |
 | OTA and loop | loop, loop_step | phase margin and loop gain at DC; phase margin estimated from a current step into VG (section Loop stability from a step response) |
 | Level shifters and decoder | flip | codes 8, 7 and 8 through the pins |
-| Start-up | startup | settling, final level, settled current, overshoot and largest VCE over three power-up orders and a run from the zero-current state |
-| Supply rejection | psrr | PSRR at DC |
+| Start-up | startup | settling, final level, settled current, overshoot and largest VCE over three power-up orders and a run from the zero-current state, with the supply steps after the first power-up |
+| Supply rejection | psrr | rejection at DC, at 10 kHz and its least from 1 Hz to 10 MHz |
 
 The trim bench walks all sixteen codes through the TRIM pins, so it exercises the decoder too. It runs twice at each crossing, at 27 C for the span and at the crossing's temperature for the steps. No run has mismatch samples.
 
 ## Results
+
+The figures come from `make crossings CROSSING_JOBS=3` on commit fb79715, 49 runs held to six cores (`taskset -c 2-7`) while the two-core CI run of the same commit used the other two. The crossings configuration simulates every block from its schematic, the core included, with the estimated wire loads of the top cell, and no figure comes from an extracted layout. Each run keeps its decks and logs in `build/crossings/<crossing>-<bench>`. The OTA has a PMOS output stage since commit e34bb35 (Design failures, section Supply rejection and the OTA output stage), and the sections after this one were written for the OTA before it.
+
+| Crossing | Vref code 8 (V) | Span at 27 C (mV) | Smallest step (mV) | Largest step (mV) | DNL (LSB) | Monotonic | Phase margin (deg) | Loop gain (dB) | PSRR at DC (dB) | PSRR at 10 kHz (dB) | Least PSRR (dB) | Flip |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | | at least 70 | at least 3.5 | at most 9.5 | at most 0.3 | 1 | at least 50 | | at least 48 | | | 1 |
+| tt | 1.1986 | 90.012 | 5.971 | 6.029 | 0.0050 | 1 | 72.4 | 84.9 | 84.2 | 55.7 | 29.3 | 1 |
+| slow_cold_high | 1.2024 | 89.849 | 4.615 | 4.662 | 0.0055 | 1 | 75.8 | 83.2 | 69.0 | 54.9 | 30.6 | 1 |
+| fast_hot_low | 1.1906 | 90.294 | 7.993 | 8.074 | 0.0051 | 1 | 65.3 | 86.3 | 91.8 | 56.3 | 27.8 | 1 |
+| ss_bcs_cold | 1.1939 | 90.294 | 4.648 | 4.697 | 0.0054 | 1 | 71.2 | 85.5 | 81.3 | 55.9 | 28.7 | 1 |
+| ss_bcs_hot | 1.1907 | 90.294 | 7.993 | 8.074 | 0.0051 | 1 | 68.3 | 85.7 | 74.6 | 56.0 | 28.4 | 1 |
+| ff_wcs_cold | 1.2024 | 89.843 | 4.615 | 4.662 | 0.0055 | 1 | 75.4 | 83.8 | 66.5 | 55.2 | 30.5 | 1 |
+| ff_wcs_hot | 1.2067 | 89.843 | 7.967 | 8.049 | 0.0057 | 1 | 71.7 | 84.0 | 56.4 | 53.1 | 29.9 | 1 |
+
+| Crossing | Settling (us) | Level error (mV) | Least settled current (uA) | Overshoot (%) | Largest VCE (V) | TAP minus A (mV) | Line step, 1 us edges (%) | Step estimate of the phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| Limit | at most 50 | at most 60 | at least 5 | at most 10 | at most 1.5 | at most 1 | | |
+| tt | 15.32 | 1.40 | 15.25 | 0.16 | 0.748 | 0.0022 | 0.88 | 29.2 |
+| slow_cold_high | 13.90 | 2.42 | 11.01 | 0.18 | 0.856 | 0.0061 | 0.81 | 30.6 |
+| fast_hot_low | 18.68 | 9.44 | 22.15 | 0.41 | 0.582 | 0.0056 | 0.96 | 27.9 |
+| ss_bcs_cold | 18.59 | 6.06 | 13.20 | 0.15 | 0.848 | 0.0005 | 0.93 | 30.7 |
+| ss_bcs_hot | 24.06 | 9.34 | 22.16 | 0.84 | 0.582 | 0.0035 | 0.93 | 29.7 |
+| ff_wcs_cold | 11.23 | 2.37 | 11.05 | 0.18 | 0.856 | 0.0098 | 0.82 | 29.7 |
+| ff_wcs_hot | 14.89 | 6.67 | 18.26 | 0.24 | 0.598 | 0.0144 | 0.83 | 28.1 |
+
+Every row meets its limit at every crossing, and with the PMOS output stage the loop bench finds its operating point at every crossing, both hot ones included, on the first try. The start-up now takes at most 24.1 us after the ramp (ss_bcs_hot), against 41.0 us on the earlier OTA. Vref at code 8 and the trim figures are those of the earlier OTA to within 0.1 mV on Vref and 0.01 mV on the span and steps.
+
+The step estimate of the phase margin (bench loop_step, section Loop stability from a step response) reads 27.9 to 30.7 deg at every crossing, where the loop bench gives 65.3 to 75.8 deg. The estimate reads the closed loop's response at OUT1, the gate of the output device, and was calibrated on the NMOS output stage, whose OUT1 settles at the step current over its gm. OUT1 is now the gate of the PMOS output device, tied to VG by the 4 pF Miller capacitor, and its response to a current step into VG is no longer a second-order closed-loop response, so the estimate no longer applies. Its row phase_margin_step stays in the crossings configuration and fails there, and it is listed here as a miss. The loop bench, which now converges at every crossing, gives the margin instead. The stretch row psrr_worst is not part of this configuration, and its figure is printed in the first table.
+
+## Results on the NMOS output stage
+
+These figures are those of the OTA with its NMOS output stage.
+
 
 The figures come from `make crossings CROSSING_JOBS=4` on commit 00f756c, 42 runs in about 12 minutes, four at a time. The crossings configuration simulates every block from its schematic, the core included, with the estimated wire loads of the top cell, and no figure comes from an extracted layout. Each run keeps its decks and logs in `build/crossings/<crossing>-<bench>`. After that run the benches were changed to refuse an operating point that ngspice finds only by its transient fallback, and the psrr run at ss_bcs_hot was repeated with that change (`make build/crossings/ss_bcs_hot-psrr`). "n/m" marks a figure that was not measured, and the next section gives the reason.
 

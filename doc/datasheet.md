@@ -46,27 +46,31 @@ Vdes is declared once, in `benches/vdes.spice`, near the core's zero-TC point.
 
 ## Electrical characteristics
 
-All figures in this section come from one run: `.ci/run` in a clean clone of commit 7ebe29b with an empty HOME, which ended in SIGNOFF PASS for both configurations in 12.2 minutes on 8 cores. The static rows come from operating points at each code; the earlier runs, which walked the codes in a transient (commit 3266343), gave the same figures to the digits shown here except the smallest step (4.62 mV then, 4.6147 mV now) and the step DNL per seed (0.0134 LSB then). The corners are typical (tt MOS, typical passives, 3.3 V, 27 C), slow (ss MOS, worst-case passives, 3.0 V, -40 C) and fast (ff MOS, best-case passives, 3.6 V, 125 C). Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers. In the Source column, "extracted" means the whole circuit in ngspice with the core taken from the extraction of its layout and the other blocks from their schematics, and "model" means the Python model with its parameters from block benches of the same corner.
+All figures in this section come from one run: `.ci/run` in a clean clone of commit fb79715 with an empty HOME, which ended in SIGNOFF PASS for both configurations in 14.4 minutes on 8 cores. The corners are typical (tt MOS, typical passives, 3.3 V, 27 C), slow (ss MOS, worst-case passives, 3.0 V, -40 C) and fast (ff MOS, best-case passives, 3.6 V, 125 C). Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers. In the Source column, "extracted" means the whole circuit in ngspice with the core taken from the extraction of its layout and the other blocks from their schematics, and "model" means the Python model with its parameters from block benches of the same corner.
 
 | Parameter | Conditions | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| Vref at code 8 minus Vdes | tt, 27 C | within 25 mV | -1.37 mV | tt | extracted |
+| Vref at code 8 minus Vdes | tt, 27 C | within 25 mV | -1.40 mV | tt | extracted |
 | Trim span, code 0 to 15 | 27 C, every corner | at least 70 mV | 89.83 mV | slow | extracted |
 | Smallest step | -40 and 125 C, every corner | at least 3.5 mV | 4.61 mV | slow, -40 C | extracted |
 | Largest step | -40 and 125 C, every corner | at most 9.5 mV | 8.08 mV | fast, 125 C | extracted |
 | Step DNL, LSB = mean step | -40 and 125 C, every corner | at most 0.3 LSB | 0.0058 LSB | slow, 125 C | extracted |
-| Step DNL per mismatch seed | 20 seeds, tt, -40 and 125 C | at most 0.3 LSB | 0.0132 LSB | seed 19, -40 C | extracted |
+| Step DNL per mismatch seed | 20 seeds, tt, -40 and 125 C | at most 0.3 LSB | 0.0131 LSB | seed 4, -40 C | extracted |
 | Monotonic over 16 codes | every corner and seed, -40 and 125 C | every step rising | all rising | | extracted |
-| Trim error, code nearest Vdes | 20 seeds, tt, 27 C | at most 4.75 mV | 2.85 mV | seed 16 | extracted |
-| Drift after trim, box method | -40 to 125 C, every corner | at most 60 ppm/C | 10.25 ppm/C | slow | extracted |
-| Drift after trim per seed (stretch) | 20 seeds, tt | at most 100 ppm/C | 29.77 ppm/C | seed 16 | extracted |
-| Supply rejection at DC | code 8, every corner | at least 48 dB | 61.63 dB | fast | extracted |
-| Loop phase margin | code 8, every corner | at least 50 deg | 72.25 deg | fast | extracted |
-| Start-up to within 1% | after a 10 us ramp from zero | at most 50 us | 32.05 us | slow | extracted |
-| Supply current, VDD and VDDD | tt, settled | at most 30 uA | 14.83 uA | tt | extracted |
-| Output noise at 1 kHz (stretch) | code 8, every corner | at most 1 uV/rtHz | 0.918 uV/rtHz | fast | extracted |
-| Trim walk error, through hantap_trim | 27 C, every corner | at most 4.75 mV | 1.37 mV | tt | extracted, logic in Icarus |
-| Model against transistors, 16 codes | every corner, at its temperature | at most 2 mV | 0.39 mV | tt | model and extracted |
+| Trim error, code nearest Vdes | 20 seeds, tt, 27 C | at most 4.75 mV | 2.88 mV | seed 7 | extracted |
+| Drift after trim, box method | -40 to 125 C, every corner | at most 60 ppm/C | 10.24 ppm/C | slow | extracted |
+| Drift after trim per seed (stretch) | 20 seeds, tt | at most 100 ppm/C | 17.74 ppm/C | seed 8 | extracted |
+| Supply rejection at DC | code 8, every corner | at least 48 dB | 59.00 dB | fast | extracted |
+| Supply rejection at 10 kHz | code 8, every corner | at least 50 dB | 53.88 dB | slow | extracted |
+| Least supply rejection, 1 Hz to 10 MHz (stretch) | code 8, every corner | at least 30 dB | 28.11 dB, missed | fast, 380 kHz | extracted |
+| Loop phase margin | code 8, every corner | at least 50 deg | 65.04 deg | fast | extracted |
+| Start-up to within 1% | after a 10 us ramp from zero | at most 50 us | 20.23 us | slow | extracted |
+| Vref overshoot | power-ups and VDD steps with 10 us edges | at most 10% | 0.93% | fast | extracted |
+| Line step, 1 us edges (stretch) | VDD 3.6 to 3.0 V and back | at most 10% | 0.99% | fast | extracted |
+| Supply current, VDD and VDDD | tt, settled | at most 30 uA | 15.25 uA | tt | extracted |
+| Output noise at 1 kHz (stretch) | code 8, every corner | at most 1 uV/rtHz | 0.892 uV/rtHz | fast | extracted |
+| Trim walk error, through hantap_trim | 27 C, every corner | at most 4.75 mV | 1.40 mV | tt | extracted, logic in Icarus |
+| Model against transistors, 16 codes | every corner, at its temperature | at most 2 mV | 0.43 mV | slow | model and extracted |
 | Trim logic testbench failures | | 0 | 0 | | RTL in Icarus |
 | Unknown outputs after reset | | 0 | 0 | | RTL in Icarus |
 | Setup slack, 50 MHz, 5% derate | slow and fast Liberty | at least 0 ns | 12.73 ns | | routed netlist, OpenROAD |
@@ -83,19 +87,19 @@ The model puts the sigma of Vref at code 8 and 27 C before trim at 9.5 mV at eve
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Vref at code 8, 27 C, minus Vdes | -1.37 mV | +5.69 mV | -5.85 mV | extracted, run A |
+| Vref at code 8, 27 C, minus Vdes | -1.40 mV | +5.68 mV | -5.95 mV | extracted, run A |
 | Vref at code 8, 27 C, minus Vdes, magnitude | 0.99 mV | 6.10 mV | 5.49 mV | model, run B |
 | Code nearest Vdes at 27 C | 8 | 7 | 9 | extracted, run A |
-| Trim error at that code | 1.37 mV | 0.26 mV | 0.18 mV | extracted, run A |
-| Drift at code 8 (before trim) | 8.10 ppm/C | 23.55 ppm/C | 19.50 ppm/C | extracted, run A |
-| Drift at the chosen code (after trim) | 8.10 ppm/C | 10.25 ppm/C | 8.12 ppm/C | extracted, run A |
+| Trim error at that code | 1.40 mV | 0.28 mV | 0.09 mV | extracted, run A |
+| Drift at code 8 (before trim) | 8.22 ppm/C | 23.48 ppm/C | 19.62 ppm/C | extracted, run A |
+| Drift at the chosen code (after trim) | 8.22 ppm/C | 10.24 ppm/C | 8.25 ppm/C | extracted, run A |
 | Drift after trim, nominal part | 10.20 ppm/C | 13.67 ppm/C | 10.87 ppm/C | model, run B |
 | Spread at code 8 before trim, sigma | 9.51 mV | 9.54 mV | 9.48 mV | model, 3000 parts, run C |
-| Spread at code 8 before trim, sigma | 10.60 mV | | | extracted, 20 seeds, run A |
+| Spread at code 8 before trim, sigma | 6.66 mV | | | extracted, 20 seeds, run A |
 
 The runs are:
 
-- Run A: `.ci/run` in a clean clone of commit 7ebe29b, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C.
+- Run A: `.ci/run` in a clean clone of commit fb79715, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C.
 - Run B: the model bench with its mismatch draws at each corner, `signoff sim signoff/hantap.toml model_spread --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` runs it, on commit 5a8f20a.
 - Run C: the trim-yield sweeps on the parameters of run B, `python3 -m hantap.yield_sweep --seeds build/drift_seeds`, as `make yield` runs it, on the same commit. Its report is [yield.md](yield.md).
 - Run D: the drift bench at tt with twenty mismatch seeds, `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, as `make yield` runs it, on the same commit.
@@ -116,15 +120,15 @@ The model's per-part drift is checked against the transistors as a distribution 
 
 ## Supply rejection and line transients
 
-Above the loop's dominant pole near 10 Hz the loop gain falls, and the rejection then rests on VG following VDD. The OTA's PMOS output stage makes VG follow the supply there, and the input pair's wells sit on its tail, so supply ripple reaches neither the gates of the core sources nor the pair. The psrr bench sweeps a 1 V AC source on VDD from 1 Hz to 10 MHz at code 8. The least rejection lies near the loop's crossover at 300 to 400 kHz, and above it the 5 pF load and the core's output resistance of about 120 kOhm filter Vref.
+Above the loop's dominant pole near 10 Hz the loop gain falls, and the rejection then rests on VG following VDD. The OTA's PMOS output stage makes VG follow the supply there, and the input pair's wells sit on its tail, so supply ripple reaches neither the gates of the core sources nor the pair. The psrr bench sweeps a 1 V AC source on VDD from 1 Hz to 10 MHz at code 8. The figures below come from the CI run of fb79715, and the plot from its own runs (plots/runs.md). The least rejection misses the stretch bar of 30 dB by 0.9 dB at tt and 1.9 dB at fast. The least rejection lies near the loop's crossover at 300 to 400 kHz, and above it the 5 pF load and the core's output resistance of about 120 kOhm filter Vref.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Rejection at DC (1 Hz) | @PSRR_DC@ | at least 48 dB | extracted |
-| Rejection at 10 kHz | @PSRR_10K@ | at least 50 dB | extracted |
-| Rejection at 100 kHz | @PSRR_100K@ | | extracted |
-| Rejection at 1 MHz | @PSRR_1M@ | | extracted |
-| Least rejection, 1 Hz to 10 MHz (stretch) | @PSRR_WORST@ | at least 30 dB | extracted |
+| Rejection at DC (1 Hz) | 84.4 dB | 81.8 dB | 59.0 dB | at least 48 dB | extracted |
+| Rejection at 10 kHz | 55.2 dB | 53.9 dB | 54.8 dB | at least 50 dB | extracted |
+| Rejection at 100 kHz | 35.3 dB | 34.3 dB | 36.7 dB | | extracted |
+| Rejection at 1 MHz | 33.2 dB | 34.1 dB | 32.4 dB | | extracted |
+| Least rejection, 1 Hz to 10 MHz (stretch) | 29.1 dB at 380 kHz | 30.0 dB at 331 kHz | 28.1 dB at 380 kHz | at least 30 dB | extracted |
 
 ![Supply rejection against frequency](plots/psrr.png)
 
@@ -132,14 +136,14 @@ The startup bench steps VDD after its first power-up, in the same transient: to 
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Step with 10 us edges | @STEP10@ | at most 10% (in the overshoot row) | extracted |
-| Step with 1 us edges (stretch) | @STEP1@ | at most 10% | extracted |
+| Step with 10 us edges | 0.17% | 0.19% | 0.17% | peak at most 10% (overshoot row) | extracted |
+| Step with 1 us edges (stretch) | 0.91% | 0.85% | 0.99% | at most 10% | extracted |
 
 ![Line transient](plots/line_step.png)
 
 ## Noise
 
-The output noise density at 1 kHz from ngspice's .noise is 0.831 uV/rtHz at the typical corner and at most 0.918 uV/rtHz at the fast corner (extracted). In the model, most of it is the input noise of the OTA's pair (110/8 um, gm/ID near 20), which the loop carries to Vref with a gain near 9. The model's density, from the OTA's input noise and the resistors only, is 0.746 uV/rtHz at the typical corner, of which 0.721 uV/rtHz is the OTA's input noise of 81 nV/rtHz times the loop's gain of 8.9 from the OTA input to Vref. It leaves out the mirror's current noise, so it reads low.
+The output noise density at 1 kHz from ngspice's .noise is 0.804 uV/rtHz at the typical corner and at most 0.892 uV/rtHz at the fast corner (extracted, CI run of fb79715). In the model, most of it is the input noise of the OTA's pair (110/8 um, gm/ID near 20), which the loop carries to Vref with a gain near 9. The model's density, from the OTA's input noise and the resistors only, is 0.715 uV/rtHz at the typical corner in the same run. It leaves out the mirror's current noise, so it reads low.
 
 ![Output noise density](plots/noise.png)
 
@@ -149,10 +153,10 @@ While VDD ramps, the start-up circuit holds VG and OUT1 at VDD, so neither the c
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| End of the 10 us ramp to Vref within 1% | 25.8 us | 32.0 us | 30.1 us | at most 50 us |
-| Settled supply current | 14.8 uA | 10.5 uA | 21.7 uA | |
-| Largest VCE of any npn13G2 during start-up | | 0.856 V | | at most 1.5 V |
-| Vref overshoot | | 3e-7 % | | at most 10% |
+| End of the 10 us ramp to Vref within 1% | 15.3 us | 20.2 us | 12.8 us | at most 50 us |
+| Settled supply current | 15.2 uA | 10.8 uA | 22.3 uA | |
+| Largest VCE of any npn13G2, start-ups and steps | 0.748 V | 0.856 V | 0.583 V | at most 1.5 V |
+| Vref overshoot, start-ups and steps with 10 us edges | 0.17% | 0.19% | 0.93% | at most 10% |
 
 The figures are from the extracted core in the same CI run, worst over the power-up orders.
 
@@ -187,7 +191,7 @@ The core (the npn13G2 array in common centroid with dummies, the resistor string
 
 | Source | Made by | Run |
 |---|---|---|
-| Electrical table, trim and drift tables, start-up, noise | `.ci/run` (`signoff run signoff/hantap.toml`) | clean clone of commit 7ebe29b, 12.2 minutes on 8 cores |
+| Electrical table, supply rejection and line-step tables, trim and drift tables, start-up, noise | `.ci/run` (`signoff run signoff/hantap.toml`) | clean clone of commit fb79715, 14.4 minutes on 8 cores |
 | Yield table | `make yield` | see [yield.md](yield.md) |
 | Plots | `make plots` | see [plots/runs.md](plots/runs.md) |
 | Layout picture | `make layout-png` | the committed layout script |
