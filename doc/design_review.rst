@@ -227,10 +227,12 @@ run that made them.
        drift after trim at tt must lie between the 6th and 15th of the 20
        values of drift_mismatch, and each of those values is placed on the
        model's distribution. The model's tail is stated as unchecked by the
-       transistors. The median, 14.9 ppm/C, lies in the band of 10.7 to
-       15.3 ppm/C. Four seeds lie below the model's 1st percentile, where the
-       model reads about 2 ppm/C high, as its part without mismatch does
-       (10.2 against 8.1 ppm/C).
+       transistors. On the OTA before R33 the median, 14.9 ppm/C, lay in the
+       band of 10.7 to 15.3 ppm/C. With the smaller offset of R33 the
+       transistors' seeds give 9.4 to 12.3 ppm/C and the model 14.3 ppm/C, so
+       the check now fails: the model reads about 2 ppm/C high, as its part
+       without mismatch does (10.2 against 8.2 ppm/C), which is the open
+       finding R36 of the review of the static rows.
      - ``make yield`` (section Against the transistors in doc/yield.md);
        tests/test_model.py
    * - R28

@@ -81,26 +81,26 @@ The four planted faults were caught in the same run: codes 4 and 5 exchanged at 
 
 ## Trim, offset and drift
 
-Before trim, Vref at code 8 lies within 6 mV of Vdes at every corner of the models, and mismatch spreads it further. The model's spread bench (model_spread) draws the blocks that set that spread (the Q1 and Q2 pair, Q3, R2 against Rk, Rx against Ry, the OTA offset and the mirror ratios) 50 times with the kit's mismatch sections and fixed seeds, takes every draw at -40, 27 and 125 C, and gives the model each term's measured temperature law. The npn13G2 terms grow with absolute temperature (a deviation at 125 C is 1.35 times that at 27 C, against 1.33 for a PTAT term), so the trim at 27 C takes them out. The OTA offset is nearly constant (0.99 of its 27 C value at 125 C) and leaves a slope after trim, and the mirror ratios spread less as the die heats (0.72 to 0.75 of their 27 C value at 125 C). The resistor ratios keep their deviation at every temperature. These laws come from that bench (run B below).
+Before trim, Vref at code 8 lies within 6 mV of Vdes at every corner of the models, and mismatch spreads it further. The model's spread bench (model_spread) draws the blocks that set that spread (the Q1 and Q2 pair, Q3, R2 against Rk, Rx against Ry, the OTA offset and the mirror ratios) 50 times with the kit's mismatch sections and fixed seeds, takes every draw at -40, 27 and 125 C, and gives the model each term's measured temperature law. The npn13G2 terms grow with absolute temperature (a deviation at 125 C is 1.35 times that at 27 C, against 1.33 for a PTAT term), so the trim at 27 C takes them out. The OTA offset (382 uV sigma at tt) is constant over temperature to within 1% and leaves a slope after trim, and the mirror ratios spread less as the die heats (0.72 to 0.75 of their 27 C value at 125 C). The resistor ratios keep their deviation at every temperature. These laws come from that bench (run B below).
 
-The model puts the sigma of Vref at code 8 and 27 C before trim at 9.5 mV at every corner (run C). The trim reaches from about -48 to +42 mV around code 8 in steps of 6 mV, so a part can read 4.2 to 5.3 sigma low or 4.7 to 6.0 sigma high and still be trimmed to within half a step, depending on the corner (model, run C). After trim at 27 C, the error left is at most half a step plus the step's own error. The drift after trim is that of the chosen code, since the trim moves value and PTAT weight together.
+The model puts the sigma of Vref at code 8 and 27 C before trim at 9.2 to 9.3 mV at the three corners (run C). The trim reaches from about -48 to +42 mV around code 8 in steps of 6 mV, so a part can read 4.3 to 5.5 sigma low or 4.8 to 6.2 sigma high and still be trimmed to within half a step, depending on the corner (model, run C). After trim at 27 C, the error left is at most half a step plus the step's own error. The drift after trim is that of the chosen code, since the trim moves value and PTAT weight together.
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
 | Vref at code 8, 27 C, minus Vdes | -1.40 mV | +5.68 mV | -5.95 mV | extracted, run A |
-| Vref at code 8, 27 C, minus Vdes, magnitude | 0.99 mV | 6.10 mV | 5.49 mV | model, run B |
+| Vref at code 8, 27 C, minus Vdes, magnitude | 1.13 mV | 5.96 mV | 5.66 mV | model, run B |
 | Code nearest Vdes at 27 C | 8 | 7 | 9 | extracted, run A |
 | Trim error at that code | 1.40 mV | 0.28 mV | 0.09 mV | extracted, run A |
 | Drift at code 8 (before trim) | 8.22 ppm/C | 23.48 ppm/C | 19.62 ppm/C | extracted, run A |
 | Drift at the chosen code (after trim) | 8.22 ppm/C | 10.24 ppm/C | 8.25 ppm/C | extracted, run A |
-| Drift after trim, nominal part | 10.20 ppm/C | 13.67 ppm/C | 10.87 ppm/C | model, run B |
-| Spread at code 8 before trim, sigma | 9.51 mV | 9.54 mV | 9.48 mV | model, 3000 parts, run C |
+| Drift after trim, nominal part | 10.22 ppm/C | 13.75 ppm/C | 10.86 ppm/C | model, run B |
+| Spread at code 8 before trim, sigma | 9.26 mV | 9.29 mV | 9.23 mV | model, 3000 parts, run C |
 | Spread at code 8 before trim, sigma | 6.66 mV | | | extracted, 20 seeds, run A |
 
 The runs are:
 
 - Run A: `.ci/run` in a clean clone of commit fb79715, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C.
-- Run B: the model bench with its mismatch draws at each corner, `signoff sim signoff/hantap.toml model_spread --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` runs it, on commit 5a8f20a.
+- Run B: the model bench with its mismatch draws at each corner, `signoff sim signoff/hantap.toml model_spread --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` runs it, on commit a847f1e, whose circuit is that of fb79715.
 - Run C: the trim-yield sweeps on the parameters of run B, `python3 -m hantap.yield_sweep --seeds build/drift_seeds`, as `make yield` runs it, on the same commit. Its report is [yield.md](yield.md).
 - Run D: the drift bench at tt with twenty mismatch seeds, `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, as `make yield` runs it, on the same commit.
 
@@ -110,13 +110,13 @@ The trim-yield sweeps draw 3000 parts a corner from the measured mismatch and it
 
 | Corner | Parts | Codes chosen | Parts at code 0 or 15 | Worst trim error | Trim error misses | Median drift | 99th percentile drift | Worst drift | Drift over 60 ppm/C | Yield |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3000 | 3 to 14 | 0 | 3.07 mV | 0 | 14.9 ppm/C | 36.7 ppm/C | 60.3 ppm/C | 1 | 99.97% |
-| slow | 3000 | 2 to 12 | 0 | 3.05 mV | 0 | 15.2 ppm/C | 41.1 ppm/C | 68.6 ppm/C | 1 | 99.97% |
-| fast | 3000 | 4 to 14 | 0 | 3.12 mV | 0 | 15.0 ppm/C | 35.0 ppm/C | 50.8 ppm/C | 0 | 100.00% |
+| tt | 3000 | 3 to 13 | 0 | 3.08 mV | 0 | 14.3 ppm/C | 33.1 ppm/C | 49.5 ppm/C | 0 | 100.00% |
+| slow | 3000 | 2 to 12 | 0 | 3.09 mV | 0 | 14.9 ppm/C | 38.9 ppm/C | 55.3 ppm/C | 0 | 100.00% |
+| fast | 3000 | 4 to 14 | 0 | 3.11 mV | 0 | 14.5 ppm/C | 30.9 ppm/C | 47.6 ppm/C | 0 | 100.00% |
 
-The specification's drift limit of 60 ppm/C is written for the nominal part at each corner, which meets it with margin. Judged part by part it is missed by one drawn part in 3000 at tt and at slow and by none at fast, and no part comes near the stretch bar of 100 ppm/C or needs an end code.
+The specification's drift limit of 60 ppm/C is written for the nominal part at each corner, which meets it with margin. Judged part by part, no drawn part misses it at any corner, and none comes near the stretch bar of 100 ppm/C or needs an end code.
 
-The model's per-part drift is checked against the transistors as a distribution (run C against run D). The twenty seeds of the drift bench at tt bound the median only, so the model's tail is not checked by the transistors. The model's median drift after trim at tt is 14.9 ppm/C, against 13.9 ppm/C for the twenty seeds, and lies between their 6th and 15th sorted values (10.7 and 15.3 ppm/C), which is the test. No seed lies above the model's 99th percentile, but 4 of the 20 lie below its 1st: the model's lowest part drifts 9.2 ppm/C and the transistors' lowest seed 7.2 ppm/C. The parts without mismatch differ by about as much (10.2 ppm/C in the model, 8.1 ppm/C in the transistors), so the model reads about 2 ppm/C high at the low end of the distribution, where no limit is near.
+The model's per-part drift is checked against the transistors as a distribution (run C against run D). The twenty seeds of the drift bench at tt bound the median only, so the model's tail is not checked by the transistors. This check now fails. The model's median drift after trim at tt is 14.3 ppm/C, against 10.6 ppm/C for the twenty seeds, and lies above the band of their 6th and 15th sorted values (9.4 and 12.3 ppm/C). No seed lies above the model's 99th percentile, but 6 of the 20 lie below its 1st. The parts without mismatch differ by 2.0 ppm/C (10.2 ppm/C in the model, 8.2 ppm/C in the transistors), which is the high reading of the model's nominal curve in design review R36. With the smaller OTA offset that reading now outweighs the spread between the seeds, so the model's yield figures above are pessimistic at the low end and R36 is still to be mended. `make yield` stops with an error on this check, and doc/yield.md records the run.
 
 ## Supply rejection and line transients
 

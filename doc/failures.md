@@ -84,7 +84,7 @@ Met while the OTA was changed so that VG follows VDD, in ngspice runs of the who
 
 - **Seen:** once the sinks were enlarged for the offset, Vref overshot by 23% at tt and 38% at slow on power-up. A copy of the injector current holding OUT1 at VDD while injecting made it worse (108% at four times the strength), and one at a quarter of the strength left 16%.
 - **Cause:** the sink gates charge from the core's current, which is small while the injector runs. Until they did, the tail, which then came from the PMOS bias, outran the sinks, the fold nodes rose and the first stage gave no output, while its integrator wound up on a 40 mV input error. When the sinks caught up, the loop overshot.
-- **Fix:** copies of the injector current feed the OTA's bias while the injector runs (XMPKB in the start-up circuit), and the tail is biased from the sink gates through a sink stack, so the pair never outruns the sinks. The overshoot is now under 0.5% at every corner.
+- **Fix:** copies of the injector current feed the OTA's bias while the injector runs (XMPKB in the start-up circuit), and the tail is biased from the sink gates through a sink stack, so the pair never outruns the sinks. The overshoot is now under 1% at every corner (below).
 
 ### Static power-up ended on the plateau
 

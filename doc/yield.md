@@ -6,9 +6,9 @@ We drew 3000 parts at each corner (seed 2026) from the mismatch spread that the 
 
 | Corner | Spread before trim, sigma (mV) | Trim reach, low and high (sigma) | Codes chosen | Parts at code 0 or 15 | Worst trim error (mV) | Trim error misses | Median drift (ppm/C) | 99th percentile drift (ppm/C) | Worst drift (ppm/C) | Drift misses | Over the 100 ppm/C stretch | Yield (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.51 | 4.63 and 5.47 | 3 to 14 | 0 | 3.07 | 0 | 14.9 | 36.7 | 60.3 | 1 | 0 | 99.97 |
-| slow | 9.54 | 5.35 and 4.70 | 2 to 12 | 0 | 3.05 | 0 | 15.2 | 41.1 | 68.6 | 1 | 0 | 99.97 |
-| fast | 9.48 | 4.19 and 5.97 | 4 to 14 | 0 | 3.12 | 0 | 15.0 | 35.0 | 50.8 | 0 | 0 | 100.00 |
+| tt | 9.26 | 4.74 and 5.63 | 3 to 13 | 0 | 3.08 | 0 | 14.3 | 33.1 | 49.5 | 0 | 0 | 100.00 |
+| slow | 9.29 | 5.48 and 4.84 | 2 to 12 | 0 | 3.09 | 0 | 14.9 | 38.9 | 55.3 | 0 | 0 | 100.00 |
+| fast | 9.23 | 4.28 and 6.15 | 4 to 14 | 0 | 3.11 | 0 | 14.5 | 30.9 | 47.6 | 0 | 0 | 100.00 |
 
 The trim reach is how far the part's Vref at code 8 may lie below (low) or above (high) the nominal part's and still come within half a mean step of Vdes, in sigmas of the spread before trim. It is taken from the nominal part's codes at 27 C, while the column of parts at code 0 or 15 counts the drawn parts that needed an end code.
 
@@ -24,7 +24,7 @@ The table gives each term's sigma at 27 C and its law, the deviation at -40 and 
 | Q3, VBE | uV | 858, 858, 858 | 0.768, 0.768, 0.768 | 1.349, 1.349, 1.349 |
 | R2 against Rk at code 8 | % | 0.167, 0.167, 0.167 | 0.999, 0.999, 0.999 | 1.001, 1.001, 1.001 |
 | Rx against Ry | % | 0.0746, 0.0747, 0.0745 | 0.999, 1.000, 0.999 | 1.001, 1.001, 1.001 |
-| OTA input offset | uV | 453, 456, 451 | 0.985, 0.984, 0.985 | 0.993, 0.993, 0.991 |
+| OTA input offset | uV | 382, 384, 379 | 0.993, 0.990, 0.993 | 1.001, 0.999, 1.001 |
 | Mirror, I(A) against I(B) | % | 0.376, 0.383, 0.369 | 1.277, 1.277, 1.276 | 0.748, 0.748, 0.749 |
 | Mirror, I(VREF) against I(B) | % | 0.278, 0.283, 0.272 | 1.306, 1.306, 1.306 | 0.721, 0.721, 0.721 |
 
@@ -32,43 +32,43 @@ The table gives each term's sigma at 27 C and its law, the deviation at -40 and 
 
 The transistors' drift bench gives twenty per-seed values of the drift after trim at tt (the row drift_mismatch, fixed seeds). A seed of the whole circuit is not the same part as any draw of the block benches, because the kit draws each instance in netlist order, so the two are compared as distributions. Twenty seeds bound the median only, between their 6th and 15th sorted values (which hold the median 96% of the time), and the model's tail (its 99th percentile and worst part) is not checked by the transistors.
 
-The model's median drift after trim at tt is 14.9 ppm/C, against 13.9 ppm/C for the twenty seeds. The 6th and 15th of the sorted seed values are 10.7 and 15.3 ppm/C, and the model's median lies inside that band.
+The model's median drift after trim at tt is 14.3 ppm/C, against 10.6 ppm/C for the twenty seeds. The 6th and 15th of the sorted seed values are 9.4 and 12.3 ppm/C, and the model's median lies outside that band.
 
 Each seed value is placed on the model's 3000 parts at tt below, as the share of parts that drift no more than it.
 
 | Place | Seed drift (ppm/C) | Model percentile |
 |---|---|---|
-| 1 | 7.16 | 0.0 |
-| 2 | 8.36 | 0.0 |
-| 3 | 9.29 | 0.1 |
-| 4 | 9.46 | 0.3 |
-| 5 | 9.93 | 3.6 |
-| 6 | 10.67 | 11.0 |
-| 7 | 11.48 | 19.7 |
-| 8 | 12.33 | 28.5 |
-| 9 | 12.46 | 29.4 |
-| 10 | 13.24 | 36.4 |
-| 11 | 14.51 | 46.7 |
-| 12 | 14.66 | 48.1 |
-| 13 | 14.83 | 49.5 |
-| 14 | 15.07 | 50.9 |
-| 15 | 15.26 | 52.5 |
-| 16 | 15.46 | 53.9 |
-| 17 | 18.54 | 73.0 |
-| 18 | 19.59 | 78.1 |
-| 19 | 19.86 | 78.7 |
-| 20 | 29.77 | 96.6 |
+| 1 | 7.87 | 0.0 |
+| 2 | 7.95 | 0.0 |
+| 3 | 8.65 | 0.0 |
+| 4 | 8.94 | 0.0 |
+| 5 | 9.19 | 0.0 |
+| 6 | 9.38 | 0.1 |
+| 7 | 9.79 | 2.0 |
+| 8 | 10.07 | 5.3 |
+| 9 | 10.08 | 5.4 |
+| 10 | 10.18 | 6.2 |
+| 11 | 10.98 | 15.8 |
+| 12 | 11.23 | 19.1 |
+| 13 | 11.36 | 20.6 |
+| 14 | 12.17 | 30.1 |
+| 15 | 12.26 | 31.1 |
+| 16 | 13.04 | 38.6 |
+| 17 | 15.63 | 60.6 |
+| 18 | 16.32 | 65.4 |
+| 19 | 16.68 | 67.5 |
+| 20 | 17.74 | 73.9 |
 
-0 of the twenty seeds lie above the model's 99th percentile and 4 below its 1st. Were the two distributions the same, at least one of twenty seeds would lie beyond each of them with a chance of 18%.
+0 of the twenty seeds lie above the model's 99th percentile and 6 below its 1st. Were the two distributions the same, at least one of twenty seeds would lie beyond each of them with a chance of 18%.
 
-The parts without mismatch drift 10.2 ppm/C after trim in the model (over its 23 temperatures) and 8.1 ppm/C in the transistors (row drift at tt, in 1 C steps). The model's lowest part drifts 9.2 ppm/C and the transistors' lowest seed 7.2 ppm/C.
+The parts without mismatch drift 10.2 ppm/C after trim in the model (over its 23 temperatures) and 8.2 ppm/C in the transistors (row drift at tt, in steps of about 7 C). The model's lowest part drifts 9.2 ppm/C and the transistors' lowest seed 7.9 ppm/C.
 
 ## Runs
 
-- model_spread, tt: `signoff sim signoff/hantap.toml model_spread --corner tt --samples 0 --out build/yield/tt`, parameters.json written on 2026-12-26 08:22 UTC
-- model_spread, slow: `signoff sim signoff/hantap.toml model_spread --corner slow --samples 0 --out build/yield/slow`, parameters.json written on 2026-12-26 08:29 UTC
-- model_spread, fast: `signoff sim signoff/hantap.toml model_spread --corner fast --samples 0 --out build/yield/fast`, parameters.json written on 2026-12-26 08:36 UTC
+- model_spread, tt: `signoff sim signoff/hantap.toml model_spread --corner tt --samples 0 --out build/yield/tt`, parameters.json written on 2026-12-26 15:33 UTC
+- model_spread, slow: `signoff sim signoff/hantap.toml model_spread --corner slow --samples 0 --out build/yield/slow`, parameters.json written on 2026-12-26 15:42 UTC
+- model_spread, fast: `signoff sim signoff/hantap.toml model_spread --corner fast --samples 0 --out build/yield/fast`, parameters.json written on 2026-12-26 15:50 UTC
 - Sweeps: `python3 -m hantap.yield_sweep --seeds build/drift_seeds`, as `make yield` runs it
-- Transistor seeds: `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, read from build/drift_seeds/spec/values.csv, values.csv written on 2026-12-26 08:20 UTC
+- Transistor seeds: `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, read from build/drift_seeds/spec/values.csv, values.csv written on 2026-12-26 15:29 UTC
 
-Made on 2026-12-26 from commit 5a8f20a.
+Made on 2026-12-26 from commit a847f1e with local changes.
