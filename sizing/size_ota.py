@@ -12,15 +12,19 @@ PAIR = 0.5e-6
 CASCODE = 0.3e-6
 SINK = PAIR + CASCODE
 PBIAS = 0.5e-6
-SINK_REFERENCE = 0.5e-6
+SINK_REFERENCE = 1.0e-6
 CASCODE_BIAS = 0.25e-6
+CASCODE_REFERENCE = 0.16e-6
+TAIL_REFERENCE = 0.25e-6
 OUTPUT = 2.0e-6
 LOOP_GAIN_FACTOR = 0.43     # gm_p*Rk of the replica load
-CROSSOVER = 150e3
+CROSSOVER = 200e3
 CMIM_DENSITY = 1.5e-15      # F/um2
+CC_NETLIST = 4.0e-12
 
-# series devices of L = 8 um
-STACK_SINK = 4
+# Stacks in units of L = 8 um. The sinks and their copies are drawn as four devices of
+# L = 16 um, which is eight units.
+STACK_SINK = 8
 STACK_MIRROR = 2
 STACK_CASCODE_BIAS = 4
 
@@ -39,51 +43,57 @@ def main():
     rows.append(("MNB", bias.width_um, 4.0, 1, bias))
     rows.append(("MNP", bias.width_um * PBIAS / IBIAS, 4.0, 1, bias))
     pbias = size("pmos", 5, PBIAS, 4.0)
-    for name, current in (("MPB", PBIAS), ("MPS", SINK_REFERENCE), ("MPK", CASCODE_BIAS),
-                          ("MPT", 2 * PAIR), ("MPO", OUTPUT)):
+    for name, current in (("MPB", PBIAS), ("MPS", SINK_REFERENCE), ("MPK", CASCODE_BIAS)):
         rows.append((name, pbias.width_um * current / PBIAS, 4.0, 1, pbias))
 
-    # SINKS AND THEIR REFERENCE
+    # SINKS, THEIR REFERENCE AND THEIR COPIES
     sink, width = stacked("nmos", 7.5, SINK, STACK_SINK)
-    rows.append(("MNS", width, 8.0, STACK_SINK, sink))
-    rows.append(("MNR", width * SINK_REFERENCE / SINK, 8.0, STACK_SINK, sink))
+    for name, current in (("MNS", SINK), ("MNR", SINK_REFERENCE), ("MNQ", CASCODE_REFERENCE),
+                          ("MNT", TAIL_REFERENCE)):
+        rows.append((name, width * current / SINK, 16.0, STACK_SINK // 2, sink))
 
-    # CASCODE BIAS
-    cascode_bias, width = stacked("nmos", 3, CASCODE_BIAS, STACK_CASCODE_BIAS)
+    # CASCODE BIASES AND TAIL
+    cascode_bias, width = stacked("nmos", 4, CASCODE_BIAS, STACK_CASCODE_BIAS)
     rows.append(("MNK", width, 8.0, STACK_CASCODE_BIAS, cascode_bias))
+    cascode_reference, width = stacked("pmos", 3.5, CASCODE_REFERENCE, 2)
+    rows.append(("MPQ", width, 16.0, 1, cascode_reference))
+    tail = size("pmos", 7, TAIL_REFERENCE, 4.0)
+    rows.append(("MPTD", tail.width_um, 4.0, 1, tail))
+    rows.append(("MPT", tail.width_um * 2 * PAIR / TAIL_REFERENCE, 4.0, 1, tail))
 
     # INPUT PAIR AND CASCODES
     pair = size("pmos", 20, PAIR, 8.0)
     rows.append(("MP1 MP2", pair.width_um, 8.0, 1, pair))
     ncascode = size("nmos", 20, CASCODE, 4.0)
     rows.append(("MNC", ncascode.width_um, 4.0, 1, ncascode))
-    pcascode = size("pmos", 18, CASCODE, 4.0)
-    rows.append(("MPC", pcascode.width_um, 4.0, 1, pcascode))
+    pcascode = size("pmos", 12, CASCODE, 8.0)
+    rows.append(("MPC", pcascode.width_um, 8.0, 1, pcascode))
     mirror, width = stacked("pmos", 8, CASCODE, STACK_MIRROR)
     rows.append(("MPM", width, 8.0, STACK_MIRROR, mirror))
 
     # OUTPUT STAGE
-    stage = size("nmos", 4, OUTPUT, 4.0)
-    rows.append(("MNO", stage.width_um, 4.0, 1, stage))
+    stage = size("pmos", 10, OUTPUT, 1.0)
+    rows.append(("MPO", stage.width_um, 1.0, 1, stage))
+    load = size("nmos", 16, OUTPUT, 4.0)
+    rows.append(("MNL", load.width_um, 4.0, 1, load))
 
     print(f"{'device':8} {'W/um':>7} {'L/um':>5} {'stack':>5} {'gm/ID':>6} {'VGS/V':>6} {'vdsat/V':>7}")
     for name, width, length, count, point in rows:
         print(f"{name:8} {width:7.2f} {length:5.1f} {count:5d} {point.gm_id:6.1f} {point.vgs:6.3f} {point.vdsat:7.3f}")
 
     # COMPENSATION
-    # The output stage runs at a gm/ID of 4 and the local bias loop loads VG as well,
-    # so the Miller gain of the output stage is low and the cap is set from the
-    # simulated crossover rather than from gm1/Cc alone.
+    # The PMOS output stage gives the full Miller gain, so the crossover is the loop factor
+    # times gm1/Cc. The netlist rounds Cc up for the lag of the core's string.
     unity = CROSSOVER / LOOP_GAIN_FACTOR
     cc_ideal = pair.gm / (2 * math.pi * unity)
     print(f"\ngm1 {pair.gm * 1e6:.1f} uS, Cc from gm1/Cc {cc_ideal * 1e12:.2f} pF, "
-          f"netlist 1.35 pF (cap_cmim w=l={math.sqrt(1.35e-12 / CMIM_DENSITY):.0f} um)")
-    print(f"gm2 {stage.gm * 1e6:.1f} uS, RZ 150 kOhm (rppd w=0.5 um l=288 um) is {150e3 * stage.gm:.1f}/gm2")
+          f"netlist {CC_NETLIST * 1e12:.1f} pF (cap_cmim w=l={math.sqrt(CC_NETLIST / CMIM_DENSITY):.1f} um)")
+    print(f"gm2 {stage.gm * 1e6:.1f} uS, RZ 100 kOhm (rppd w=0.5 um l=192 um) is {100e3 * stage.gm:.1f}/gm2")
 
     # RANDOM OFFSET
     # Mismatch coefficients of the kit: 7 mV um (nmos) and 4.5 mV um (pmos) per device.
     area_pair = pair.width_um * 8.0
-    area_sink = STACK_SINK * (sink.width_um * STACK_SINK) * 8.0
+    area_sink = (sink.width_um * STACK_SINK) * 8.0 * STACK_SINK
     area_mirror = STACK_MIRROR * (mirror.width_um * STACK_MIRROR) * 8.0
     parts = {
         "pair": math.sqrt(2) * 4.5 / math.sqrt(area_pair),
