@@ -66,13 +66,13 @@ Met while the OTA was changed so that VG follows VDD, in ngspice runs of the who
 
 - **Seen:** with the NMOS load on IBIAS, the start-up ran away to 58 uA and then relaxed with a period near 20 us. With the load on the sink gate VBNS, the loop bench gave 40.8 degrees of phase margin against 51 with an ideal fixed load bias, with the Miller capacitor at 2.7 pF.
 - **Cause:** the OTA bias is a copy of the core current, which rises as VG falls. A load biased from it pulls VG further down as VG falls, which is a positive loop around VG of about 8/(gm/ID of the output device) at mid-band.
-- **Fix:** the load XMNL sits on VBNS behind a 100 kOhm degeneration resistor, which cuts its share of the bias change to about a quarter, and the Miller capacitor is 4 pF, which puts the crossover near 200 kHz. The loop bench gives 71 degrees at tt.
+- **Fix:** the load XMNL sits on VBNS behind a 100 kOhm degeneration resistor, which cuts its share of the bias change to about a quarter, and the Miller capacitor is 4 pF, which puts the crossover near 200 kHz. The loop bench gives 72 degrees at tt.
 
 ### Input pair wells on VDD
 
 - **Seen:** with the PMOS output stage in place, the rejection at 10 kHz was 36 dB at tt. Splitting the supply of the OTA into separate sources showed the output stage and the core sources cancelling each other to within 0.5%, the tail and its bias likewise, and 15 mV per volt at Vref left from the supply of the input pair alone.
 - **Cause:** the wells of the 880 um2 input devices were tied to VDD, so supply ripple reached the pair through the well and the gate-to-body capacitance, and differently on TAP and on A.
-- **Fix:** the pair's wells are tied to TAIL. The rejection at 10 kHz rose to 57 dB at tt. The tail then sits lower at the fast corner, so the fold nodes were moved down (XMNK at gm/ID 4) to keep the pair's drain room there.
+- **Fix:** the pair's wells are tied to TAIL. The rejection at 10 kHz rose to 57 dB at tt on that circuit, and is 53.9 to 55.2 dB over the corners on the final one. The tail then sits lower at the fast corner, so the fold nodes were moved down (XMNK at gm/ID 4) to keep the pair's drain room there.
 
 ### PMOS output against the injector
 
