@@ -12,6 +12,7 @@ We time every landing's `.ci/run` in a clean clone with an empty HOME, once on a
 | cc56769 | 14.1 min | 49.3 min | SIGNOFF PASS on both configurations | documents only |
 | cbaedb2 | 19.1 min (14.3 of whole-circuit rows, 3.9 of planted faults) | | SIGNOFF PASS on both configurations | the PMOS output stage of the OTA, the psrr sweep to 10 MHz and the supply steps of the startup bench, 7,414 CPU-seconds in all |
 | fb79715 | 14.4 min (9.9 and 3.6) | 44.8 min (37.6 and 6.0), identical values.csv | SIGNOFF PASS on both configurations | the drift bench finds its code by search from code 8 and sweeps in 7 C steps, and the static power-ups print every 200 ns, 5,376 CPU-seconds in all |
+| a55e5f3 | 14.7 min | | SIGNOFF PASS on both configurations, identical values.csv | documents and the sizing printout only |
 
 Between 3266343 and 7ebe29b the trim, drift and model benches moved from transient walks to operating points at each code, and a comparison at the three corners and three seeds gave the same figures within 0.01 mV, 0.0002 LSB and 0.001 ppm/C (note Static rows from operating points). `make` alone, in a fresh clone of 7ebe29b with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s.
 
