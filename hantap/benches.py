@@ -514,13 +514,14 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
         session.transient(f"startup_{name}", session.deck(f"start-up, {name}", circuit, control))
         table = measure.read_table(session.folder / f"{name}.txt", ["time"] + STARTUP_TRACES)
         vdes = measure.value_at(table["time"], table["v(vdes)"], table["time"][-1])
-        whole_vce = max(float(np.max(table[f"v({node})"])) for node in COLLECTORS.values())
+        whole_vce = 0.0
         if name == STEPPED_ORDER:
             steps = step_figures(table, vdes)
 
             # Every power-up figure of the stepped order is read from its record up to the end
             # of the power-up, exactly as from a run that stops there. Only the largest VCE
             # takes the whole run.
+            whole_vce = max(float(np.max(table[f"v({node})"])) for node in COLLECTORS.values())
             table = measure.up_to(table, STARTUP_ORDERS[STEPPED_ORDER][1] * 1e-6)
 
         time = table["time"]

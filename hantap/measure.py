@@ -343,10 +343,7 @@ def tail_mean(time, v, span):
     span = float(as_number(span, "span"))
     if not 0 < span <= time[-1] - time[0]:
         raise ValueError(f"span {span} outside the record of {time[-1] - time[0]}")
-    start = time[-1] - span
-    grid = np.concatenate(([start], time[time > start]))
-    values = np.interp(grid, time, v)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / (2 * span))
+    return mean_of(*between(time, v, time[-1] - span, time[-1]))
 
 
 def between(time, v, begin, end):
