@@ -13,7 +13,10 @@ We time every landing's `.ci/run` in a clean clone with an empty HOME, once on a
 | cbaedb2 | 19.1 min (14.3 of whole-circuit rows, 3.9 of planted faults) | | SIGNOFF PASS on both configurations | the PMOS output stage of the OTA, the psrr sweep to 10 MHz and the supply steps of the startup bench, 7,414 CPU-seconds in all |
 | fb79715 | 14.4 min (9.9 and 3.6) | 44.8 min (37.6 and 6.0), identical values.csv | SIGNOFF PASS on both configurations | the drift bench finds its code by search from code 8 and sweeps in 7 C steps, and the static power-ups print every 200 ns, 5,376 CPU-seconds in all |
 | a55e5f3 | 14.7 min | | SIGNOFF PASS on both configurations, identical values.csv | documents and the sizing printout only |
+| e216f29 | 16.5 min | | SIGNOFF PASS on both configurations, identical values.csv | two helpers of the measurement and startup code shared, with the same figures |
 
 Between 3266343 and 7ebe29b the trim, drift and model benches moved from transient walks to operating points at each code, and a comparison at the three corners and three seeds gave the same figures within 0.01 mV, 0.0002 LSB and 0.001 ppm/C (note Static rows from operating points). `make` alone, in a fresh clone of 7ebe29b with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s.
 
 On cbaedb2 the whole-circuit rows took about 6,650 CPU-seconds, of which the trim bench took 2,720 in 69 runs, the drift bench 2,140 in 23, the walk 540, the startup bench 460 and every other bench under 200. On fb79715 they took about 4,660: trim 2,680, drift 550, walk 430, startup 360, and every other bench under 140. The run held to two cores of fb79715 ran while `make crossings`, `make plots` and `make yield` used the other six cores, each held to them with `taskset -c 2-7`, so it shared the memory bandwidth of the machine with them.
+
+The three 8-core runs of the same circuit and benches (fb79715, a55e5f3, e216f29) took 14.4, 14.7 and 16.5 minutes with nothing else of ours running, so the 15-minute aim on 8 cores holds only about two runs in three. No run held to two cores was made after fb79715.
