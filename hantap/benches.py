@@ -400,7 +400,7 @@ def loop_circuit():
     top = (BENCHES.parent / "ip" / "hantap.spice").read_text()
     top = replace_once(top, ".subckt hantap ", ".subckt hantap_loop ")
     top = replace_once(top, ".ends hantap", ".ends hantap_loop")
-    top = replace_once(top, "XOTA VDD VSS TAP A VG IBIAS OUT1 hantap_ota", "XOTA VDD VSS TAP A DRIVE IBIAS OUT1 hantap_ota\n"
+    top = replace_once(top, "XOTA VDD VSS TAP A VG IBIAS OUT1 RUN hantap_ota", "XOTA VDD VSS TAP A DRIVE IBIAS OUT1 RUN hantap_ota\n"
                        "VLOOP DRIVE VG DC 0 AC 0\nILOOP VSS DRIVE DC 0 AC 0")
     return inline_dut(top, "hantap_loop") + held_pins(8)
 

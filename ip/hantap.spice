@@ -1,8 +1,8 @@
 .subckt hantap VDD VDDD VSS TRIM3 TRIM2 TRIM1 TRIM0 VREF
 
 XMIRROR VDD VG A B VREF IBIAS hantap_mirror
-XOTA VDD VSS TAP A VG IBIAS OUT1 hantap_ota
-XSTART VDD VSS VG OUT1 IBIAS hantap_startup
+XOTA VDD VSS TAP A VG IBIAS OUT1 RUN hantap_ota
+XSTART VDD VSS VG OUT1 IBIAS RUN hantap_startup
 XCORE VDD VSS A B TAP VREF
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15

@@ -1,4 +1,4 @@
-.subckt hantap_ota VDD VSS INP INN VG IBIAS OUT1
+.subckt hantap_ota VDD VSS INP INN VG IBIAS OUT1 RUN
 
 * BIAS INPUT
 * IBIAS rises and falls with VG. Its nodes carry small gates only, so their poles sit in
@@ -27,11 +27,11 @@ XMNK4 nk3 VBNC VSS VSS sg13_hv_nmos w=0.55u l=8u
 * PMOS CASCODE BIAS
 * A strong-inversion diode one cascode VSG plus 0.2 to 0.4 V below VDD, which leaves the
 * mirror near the edge of saturation and OUT1 room up to one output VSG below VDD.
-XMNQ1 VBPC VBNS nq1 VSS sg13_hv_nmos w=3.9u l=16u          ; 0.16 uA, a sink stack
-XMNQ2 nq1 VBNS nq2 VSS sg13_hv_nmos w=3.9u l=16u
-XMNQ3 nq2 VBNS nq3 VSS sg13_hv_nmos w=3.9u l=16u
-XMNQ4 nq3 VBNS VSS VSS sg13_hv_nmos w=3.9u l=16u
-XMPQ VBPC VBPC VDD VDD sg13_hv_pmos w=0.5u l=16u          ; gm/ID 3.5
+XMNQ1 VBPC VBNS nq1 VSS sg13_hv_nmos w=15.6u l=16u         ; 0.64 uA, a sink stack
+XMNQ2 nq1 VBNS nq2 VSS sg13_hv_nmos w=15.6u l=16u
+XMNQ3 nq2 VBNS nq3 VSS sg13_hv_nmos w=15.6u l=16u
+XMNQ4 nq3 VBNS VSS VSS sg13_hv_nmos w=15.6u l=16u
+XMPQ VBPC VBPC VDD VDD sg13_hv_pmos w=2u l=16u            ; gm/ID 3.5
 
 * TAIL
 * The tail follows the sink gates, so that the pair never outruns the sinks while the sink
@@ -79,6 +79,7 @@ XMPC2 MIRROR VBPC pm22 pm22 sg13_hv_pmos w=10u l=8u
 * The bias rises as VG falls, so a plain mirror load would close a positive loop around VG.
 * XRL degenerates the load to a quarter of that, where the plain load cost 13 degrees of
 * phase margin.
+XMPW OUT1 RUN VG VDD sg13_hv_pmos w=1u l=1u               ; OUT1 on VG until RUN, so XMPO is a diode that sets VG at start-up
 XMPO VG OUT1 VDD VDD sg13_hv_pmos w=5u l=1u               ; 2 uA, gm/ID 10
 XMNL VG VBNS nl VSS sg13_hv_nmos w=26u l=4u               ; 2 uA load, gm/ID 16
 XRL nl VSS VSS rppd w=0.5u l=192u                         ; 100 kOhm

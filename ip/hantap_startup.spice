@@ -1,48 +1,100 @@
-.subckt hantap_startup VDD VSS VG OUT1 IBIAS
-
-* SUPPLY DETECTOR
-* A latch that powers up holding, and a diode stack that releases it once VDD passes about
-* 2.1 V at 27 C (1.5 to 2.5 V over the corners on a slow ramp, up to 2.8 V within a 10 us
-* ramp). The stack is switched off with the hold, so the detector then draws only leakage,
-* and a supply dip does not set the hold again unless VDD falls to near zero.
-XMPL HOLD HOLDB VDD VDD sg13_hv_pmos w=0.3u l=10u        ; latch pull-up, about 1 uA that the stack must beat
-XMNL HOLD HOLDB VSS VSS sg13_hv_nmos w=0.3u l=2u         ; keeps HOLD low once released
-XMPI HOLDB HOLD VDD VDD sg13_hv_pmos w=0.3u l=20u        ; weak, so the latch powers up holding
-XMNI HOLDB HOLD VSS VSS sg13_hv_nmos w=1u l=1u
-XCUP HOLD VDD cap_cmim w=4u l=4u                         ; 24 fF, so the latch powers up holding at a fast ramp
-XCDN HOLDB VSS cap_cmim w=4u l=4u                        ; 24 fF, so the latch powers up holding at a fast ramp
-XMST TOP HOLDB VDD VDD sg13_hv_pmos w=1u l=1u            ; stack switch, open after release
-XMDP STACK STACK TOP TOP sg13_hv_pmos w=0.3u l=15u       ; near 1 uA per 1/10, where VSG barely moves with temperature
-XMDN STACK STACK VSS VSS sg13_hv_nmos w=0.3u l=8u
-XMDM HOLD STACK VSS VSS sg13_hv_nmos w=2.4u l=8u         ; eight copies of the stack current against the latch
-
-* HOLD
-* VG and OUT1 are held at VDD, so the core sources and the OTA's PMOS output stay off
-* through the ramp.
-XMPH VG HOLDB VDD VDD sg13_hv_pmos w=1u l=1u             ; switch, tens of uA against the ramp current of VG
-XMPG OUT1 HOLDB VDD VDD sg13_hv_pmos w=1u l=1u           ; switch, carries the Miller current of XCC
-
-* SENSE COPY
-XMS SENSE VG VDD VDD sg13_hv_pmos w=3u l=8u              ; an eighth of a core unit, 0.25 uA when the core runs
-XMSD SENSE SENSE VSS VSS sg13_hv_nmos w=1u l=4u
-XMSM KICK SENSE VSS VSS sg13_hv_nmos w=4u l=4u           ; four times the copy, so the injector stops near a quarter of the core current
+.subckt hantap_startup VDD VSS VG OUT1 IBIAS RUN
 
 * REFERENCE
-XMPR KICK VSS VDD VDD sg13_hv_pmos w=0.3u l=100u         ; 0.2 to 0.4 uA over the corners
-XMKH KICK HOLD VSS VSS sg13_hv_nmos w=0.3u l=1u          ; no injection while held
+* A small copy of the core's PTAT law, one npn13G2 against eight with an rppd resistor, so
+* that the injector's threshold follows the core current over corners and temperature.
+XMRD RD RD VDD VDD sg13_hv_pmos w=2u l=8u              ; 0.5 uA
+XMRA BA RD VDD VDD sg13_hv_pmos w=2u l=8u
+XMPX BA HOLDB VDD VDD sg13_hv_pmos w=0.3u l=20u        ; trickle while held, so the reference runs before the hold lets go
+XMPY BA VSS VDD VDD sg13_hv_pmos w=0.3u l=200u         ; a smaller one always, so the reference has no zero-current state
+XQA BA BA VSS VSS npn13G2 Nx=1 selft=0
+XQB0 RD BA RE VSS npn13G2 Nx=1 selft=0
+XQB1 RD BA RE VSS npn13G2 Nx=1 selft=0
+XQB2 RD BA RE VSS npn13G2 Nx=1 selft=0
+XQB3 RD BA RE VSS npn13G2 Nx=1 selft=0
+XQB4 RD BA RE VSS npn13G2 Nx=1 selft=0
+XQB5 RD BA RE VSS npn13G2 Nx=1 selft=0
+XQB6 RD BA RE VSS npn13G2 Nx=1 selft=0
+XQB7 RD BA RE VSS npn13G2 Nx=1 selft=0
+XRW RE VSS VSS rppd w=0.5u l=207u                       ; 108 kOhm, four times Rk at code 8
+
+* SENSE COPY
+XMS SENSE VG VDD VDD sg13_hv_pmos w=12u l=8u             ; half a core unit, 1 uA when the core runs
+XMSD SENSE SENSE VSS VSS sg13_hv_nmos w=2u l=4u
+XMRT SENSE RD VDD VDD sg13_hv_pmos w=0.3u l=16u            ; a trickle that holds SENSE near threshold, so the copies answer at once
+
+* COMPARATORS
+* LOW is high while the core runs below about a sixth of its current, STOP below a
+* twelfth.
+XMRH LOW RD VDD VDD sg13_hv_pmos w=1u l=8u
+XMSH LOW SENSE VSS VSS sg13_hv_nmos w=3.6u l=4u
+XMRL STOP RD VDD VDD sg13_hv_pmos w=0.5u l=8u
+XMSL STOP SENSE VSS VSS sg13_hv_nmos w=1.55u l=4u
+
+XMPO1 ALIVE LOW VDD VDD sg13_hv_pmos w=0.3u l=2u
+XMNO1 ALIVE LOW VSS VSS sg13_hv_nmos w=0.3u l=2u
+
+* SUPPLY DETECTOR
+* The stack runs always. It holds HOLD low above the release level, about 2.1 V at 27 C,
+* and lets the arming current pull it up again below a lower level. The latch's own
+* pull-up adds to the arming current while holding, which gives the hysteresis.
+XMDP STACK STACK VDD VDD sg13_hv_pmos w=0.3u l=15u
+XMDN STACK STACK VSS VSS sg13_hv_nmos w=0.3u l=8u
+XMDM HOLD STACK VSS VSS sg13_hv_nmos w=2.4u l=8u           ; eight copies of the stack current
+XMRM HOLD RD VDD VDD sg13_hv_pmos w=0.5u l=8u              ; arming current, a quarter of the reference
+XMPL HOLD HOLDB VDD VDD sg13_hv_pmos w=0.3u l=10u          ; about 1 uA while holding
+XMPI HOLDB HOLD VDD VDD sg13_hv_pmos w=0.3u l=20u
+XMNI HOLDB HOLD VSS VSS sg13_hv_nmos w=1u l=1u
+XCUP HOLD VDD cap_cmim w=4u l=4u                           ; 24 fF, so HOLD rises with a fast supply edge
+XCDN HOLDB VSS cap_cmim w=4u l=4u
+
+* RUN LATCH
+* Set once the injector has faded out with the core alive, cleared by the hold. While it
+* is clear the OTA takes the start-up bias and its output stage is a diode.
+XMPR1 RUN RUNB VDD VDD sg13_hv_pmos w=0.3u l=4u
+XMNR1 RUN RUNB VSS VSS sg13_hv_nmos w=0.3u l=4u
+XMPR2 RUNB RUN VDD VDD sg13_hv_pmos w=0.3u l=4u
+XMNR2 RUNB RUN VSS VSS sg13_hv_nmos w=0.3u l=4u
+XMNS1 RUNB ALIVE rs1 VSS sg13_hv_nmos w=1u l=1u
+XMNS2 rs1 FADED rs2 VSS sg13_hv_nmos w=1u l=1u
+XMNS3 rs2 HOLDB VSS VSS sg13_hv_nmos w=1u l=1u
+XMNC RUN HOLD VSS VSS sg13_hv_nmos w=1u l=1u               ; clear
+XCRUN RUN VSS cap_cmim w=4u l=4u                           ; powers up clear
+XCRUNB RUNB VDD cap_cmim w=4u l=4u
+
+* RE-ARM
+* A core that stops after it ran sets the hold again, which clears RUN, so every restart
+* is a power-up from the held state.
+XMPN1 NSTOP RUN VDD VDD sg13_hv_pmos w=0.3u l=2u
+XMPN2 NSTOP STOP VDD VDD sg13_hv_pmos w=0.3u l=2u
+XMNN1 NSTOP RUN nn VSS sg13_hv_nmos w=0.3u l=2u
+XMNN2 nn STOP VSS VSS sg13_hv_nmos w=0.3u l=2u
+XMPSET HOLD NSTOP VDD VDD sg13_hv_pmos w=2u l=1u           ; outweighs the stack at 3.6 V
+
+* HOLD
+* VG and OUT1 are held at VDD, so the core sources and the OTA's PMOS output stay off.
+XMPH VG HOLDB VDD VDD sg13_hv_pmos w=1u l=1u               ; tens of uA against the OTA's load
+XMPG OUT1 HOLDB VDD VDD sg13_hv_pmos w=1u l=1u             ; carries the Miller current of XCC
 
 * INJECTOR
-* A mirror of what is left of the reference after the sense copy, so the injector is
-* limited to 4 to 8 uA and fades as the core comes up. It must stay stronger than the OTA's
-* PMOS output until the OTA, biased below while the injector runs, holds the loop.
-XMKD KICK KICK VSS VSS sg13_hv_nmos w=0.5u l=4u          ; moderate inversion at 0.25 uA
-XMKI VG KICK VSS VSS sg13_hv_nmos w=10u l=4u             ; twenty copies
+* What is left of a reference copy after the sense copy, mirrored six times onto VG. It
+* fades out as the core passes about half its current. FADED rises once KICK can no longer
+* drive the injector, and RUN or the hold then shut it off for good.
+XMRI KICK RD VDD VDD sg13_hv_pmos w=2u l=8u
+XMSK KICK SENSE VSS VSS sg13_hv_nmos w=2.2u l=4u
+XMKD KICK KICK VSS VSS sg13_hv_nmos w=0.5u l=2u
+XMKI VG KICK VSS VSS sg13_hv_nmos w=1.5u l=2u
+XMKH KICK HOLD VSS VSS sg13_hv_nmos w=0.3u l=1u
+XMKR KICK RUN VSS VSS sg13_hv_nmos w=0.3u l=1u
+XMKS FADED KICK VSS VSS sg13_hv_nmos w=0.5u l=2u          ; a copy of the injector's own gate
+XMRF FADED RD VDD VDD sg13_hv_pmos w=0.5u l=8u              ; against a small pull-up
 
-* OTA BIAS WHILE INJECTING
-* A copy of the injector current biases the OTA until the core runs, so that the OTA holds
-* the loop through the start rather than waking late with its integrator wound up.
-XMKO KICKP KICK VSS VSS sg13_hv_nmos w=0.5u l=4u         ; one injector copy
-XMPKD KICKP KICKP VDD VDD sg13_hv_pmos w=1u l=4u
-XMPKB IBIAS KICKP VDD VDD sg13_hv_pmos w=7u l=4u          ; seven copies into the OTA bias
+* OTA BIAS
+* The OTA is biased from the supply while held, from about 1.2 V of the ramp, so that its
+* large sink gates are charged when the hold lets go. Four reference copies keep it biased
+* until RUN.
+XMPBH IBIAS HOLDB VDD VDD sg13_hv_pmos w=0.3u l=8u
+XMRB boost RD VDD VDD sg13_hv_pmos w=8u l=8u
+XMPB IBIAS RUN boost VDD sg13_hv_pmos w=2u l=1u
 
 .ends hantap_startup
