@@ -467,14 +467,62 @@ STARTUP_ORDERS = {
 # Emitters are at VSS, so each collector voltage is its VCE. Under a layout key these
 # nets keep their names only where they are labelled in the core's top cell.
 COLLECTORS = {"q1": "xdut.a", "q2": "xdut.xcore.e2", "q3": "xdut.xcore.n"}
+
+# The injector is read through 0 V sources at block pins in the bench's copy of the top,
+# because the extraction of a drawn block renumbers the devices that a probe would name.
+# Each source carries the current into its pin: VINJECTOR what the start-up circuit sinks
+# from VG, and VCORE minus the core current of branch 1, which XMIRROR sources into A.
+PROBES = {"VINJECTOR": ("XSTART", "VG"), "VCORE": ("XMIRROR", "A")}
+INJECTOR = "i(v.xdut.vinjector)"
+CORE = "i(v.xdut.vcore)"
 STARTUP_TRACES = list(dict.fromkeys(
-    ["v(vdd)", "v(vref)", "v(vdes)", "v(xdut.tap)", "v(xdut.a)", "v(xdut.vg)", "v(xdut.out1)", "i(vvdd)", "i(vvddd)"]
+    ["v(vdd)", "v(vref)", "v(vdes)", "v(xdut.tap)", "v(xdut.a)", "v(xdut.vg)", "v(xdut.out1)", "i(vvdd)", "i(vvddd)",
+     INJECTOR, CORE]
     + [f"v({node})" for node in COLLECTORS.values()]))
+
+
+def subckt_pins(cell):
+    """Pins of a block in the order of its schematic."""
+    path = BENCHES.parent / "ip" / f"{cell}.spice"
+    for line in joined_lines(path.read_text()):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word.upper() for word in words[2:]]
+    raise RuntimeError(f"{path} defines no subcircuit {cell}")
+
+
+def series_source(top, instance, pin, source):
+    """top with a 0 V source named source from the net on instance's pin to that pin, which
+    moves to a net of its own, so that the source carries the current into the pin."""
+    lines = top.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
+    if len(found) != 1:
+        raise RuntimeError(f"expected instance {instance} once in the top, found it {len(found)} times")
+    words = lines[found[0]].split()
+    nodes = [word for word in words[1:] if "=" not in word]
+    pins = subckt_pins(nodes[-1])
+    if len(nodes) - 1 != len(pins) or pin not in pins:
+        raise RuntimeError(f"{instance} does not match the pins {' '.join(pins)} of {nodes[-1]}")
+    position = 1 + pins.index(pin)
+    net = words[position]
+    words[position] = f"{instance}_{pin}"
+    lines[found[0]] = " ".join(words) + f"\n{source} {net} {instance}_{pin} DC 0"
+    return "\n".join(lines)
+
+
+def probed_top():
+    """The top with the injector's probes in series with the block pins of PROBES."""
+    top = "\n".join(joined_lines((BENCHES.parent / "ip" / "hantap.spice").read_text()))
+    top = replace_once(top, ".subckt hantap ", ".subckt hantap_probed ")
+    top = replace_once(top, ".ends hantap", ".ends hantap_probed")
+    for source, (instance, pin) in PROBES.items():
+        top = series_source(top, instance, pin, source)
+    return top
 
 
 def startup_circuit(vddd_source, vdd_source=None):
     """Code 8 on pins that follow VDDD, and VDD ramped from zero unless vdd_source is given."""
-    pins = replace_once(inline_dut(), "VVDDD vddd_pin 0 DC {vddd} PWL(0 0 10u {vddd})",
+    pins = replace_once(inline_dut(probed_top(), "hantap_probed"), "VVDDD vddd_pin 0 DC {vddd} PWL(0 0 10u {vddd})",
                         f"VVDDD vddd_pin 0 {vddd_source}")
     if vdd_source is not None:
         pins = replace_once(pins, "VVDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})", f"VVDD vdd 0 {vdd_source}")
@@ -498,12 +546,18 @@ def startup_runs():
     yield "zero_state", circuit, f"tran {STEP} {ZERO_STATE_US}u", 0.0, None
 
 
+def injector_figures(table):
+    return measure.injector_run(table["time"], table[INJECTOR], -table[CORE], tail=TAIL_US * 1e-6,
+                                least=INJECTION_LEAST_A)
+
+
 def startup(session):
     runs = []
+    injectors = {}
     extra = {}
     regulation = []
     current = None
-    steps = None
+    steps = dips = None
     for name, circuit, analysis, start, ramp_end in startup_runs():
         control = f"""
 set wr_vecnames
@@ -517,6 +571,7 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
         whole_vce = 0.0
         if name == STEPPED_ORDER:
             steps = step_figures(table, vdes)
+            dips = dip_figures(table, vdes)
 
             # Every power-up figure of the stepped order is read from its record up to the end
             # of the power-up, exactly as from a run that stops there. Only the largest VCE
@@ -530,6 +585,7 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
         runs.append(measure.startup_run(time, table["v(vref)"], collectors, supply, vdes, start,
                                         tail=TAIL_US * 1e-6))
         runs[-1]["vce_max_v"] = max(runs[-1]["vce_max_v"], whole_vce)
+        injectors[name] = injector_figures(table)
 
         tail = time >= time[-1] - TAIL_US * 1e-6
         regulation.append(1e3 * float(np.max(np.abs(table["v(xdut.tap)"][tail] - table["v(xdut.a)"][tail]))))
@@ -543,7 +599,8 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
                 extra[f"out1_{label}_{name}_v"] = measure.value_at(time, table["v(xdut.out1)"], at)
         extra[f"vref_final_{name}_v"] = runs[-1]["final_v"]
 
-    figures = measure.startup_worst(runs)
+    # Each dip's window counts as one more power-up
+    figures = measure.startup_worst(runs + [dip["startup"] for dip in dips.values()])
     emit({"settle_us": figures["settle_us"], "idd_ua": current, "loop_error_mv": max(regulation),
           "level_error_mv": figures["level_error_mv"], "idd_settled_min_ua": figures["idd_settled_min_ua"],
           "overshoot_pct": max(figures["overshoot_pct"], steps["step_10us"]["peak_pct"]),
@@ -553,6 +610,31 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
     for name, step in steps.items():
         emit({f"{name}_peak_pct": step["peak_pct"], f"{name}_dip_pct": step["dip_pct"],
               f"vref_before_{name}_v": step["level_v"]})
+    for name, dip in dips.items():
+        emit(dip_named(name, dip))
+    for name, injector in injectors.items():
+        emit({f"injector_peak_{name}_na": injector["peak_na"], f"injector_end_{name}_na": injector["end_na"]})
+        if injector["injected"]:
+            emit({f"release_fraction_{name}": injector["release_fraction"]})
+
+    # Every power-up must be started by the injector
+    idle = [name for name, injector in injectors.items() if not injector["injected"]]
+    if idle:
+        raise RuntimeError(f"the injector never reached {1e9 * INJECTION_LEAST_A:g} nA in the power-up "
+                           f"{', '.join(idle)}, so it has no release fraction")
+    emit(measure.injector_worst(list(injectors.values()) + [dip["injector"] for dip in dips.values()]))
+
+
+def dip_named(name, dip):
+    """A dip's figures under its own name; one without injection has no release fraction."""
+    run, injector = dip["startup"], dip["injector"]
+    named = {"bottom_v": dip["bottom_v"], "vref_before_v": dip["vref_before_v"], "vref_bottom_v": dip["vref_bottom_v"],
+             "settle_us": run["settle_us"], "final_v": run["final_v"], "level_error_mv": run["level_error_mv"],
+             "overshoot_pct": run["overshoot_pct"], "idd_ua": run["idd_ua"], "injected": injector["injected"],
+             "injector_peak_na": injector["peak_na"], "injector_end_na": injector["end_na"]}
+    if injector["injected"]:
+        named["release_fraction"] = injector["release_fraction"]
+    return {f"{name}_{key}": value for key, value in named.items()}
 
 
 def check_zero_state(time, vg):
@@ -595,10 +677,10 @@ def supply_steps():
 
 def stepped_vdd():
     """The VDD source of the stepped order, and the end of its run in us."""
-    points, steps = supply_steps()
+    points, _ = supply_steps()
     length = STARTUP_ORDERS[STEPPED_ORDER][1]
-    after = " ".join(f"{at:g}u {level:g}" for at, level in points)
-    end = max(step[-1] for step in steps.values())
+    after = " ".join(f"{at:g}u {level:g}" for at, level in points + dip_points())
+    end = max(dip[-1] for dip in dip_schedule().values())
     return f"DC {{vdd}} PWL(0 0 {RAMP_US}u {{vdd}} {length}u {{vdd}} {after})", end
 
 
@@ -609,20 +691,28 @@ def supply_events():
     for start, bottom, bottom_end, top, end in steps.values():
         events += [(start, STEP_HIGH_V), (bottom, STEP_LOW_V), (bottom_end, STEP_LOW_V), (top, STEP_HIGH_V),
                    (end, STEP_HIGH_V)]
+    level = vdd()
+    events.append(dip_points()[1])
+    bottoms = dip_bottoms()
+    for name, (start, bottom, bottom_end, top, end) in dip_schedule().items():
+        events += [(start, level), (bottom, bottoms[name]), (bottom_end, bottoms[name]), (top, level), (end, level)]
     return events
 
 
 def check_supply_steps(time, supply):
-    """VDD reaches each level of the steps on time and never leaves 3.0 to 3.6 V after its ramp."""
+    """VDD reaches each level of the steps and dips on time, and stays within 3.0 to 3.6 V
+    from the end of its ramp to the first dip."""
     for at, expected in supply_events():
         seen = measure.value_at(time, supply, at * 1e-6)
         if not abs(seen - expected) <= SUPPLY_TOLERANCE_V:
             raise RuntimeError(f"the stepped run has VDD at {seen:.4g} V at {at:g} us, not {expected:g} V")
-    after = np.asarray(time) >= RAMP_US * 1e-6
-    low, high = float(np.min(supply[after])), float(np.max(supply[after]))
+    first_dip = min(dip[0] for dip in dip_schedule().values())
+    time = np.asarray(time)
+    inside = (time >= RAMP_US * 1e-6) & (time <= first_dip * 1e-6)
+    low, high = float(np.min(supply[inside])), float(np.max(supply[inside]))
     if low < STEP_LOW_V - SUPPLY_TOLERANCE_V or high > STEP_HIGH_V + SUPPLY_TOLERANCE_V:
-        raise RuntimeError(f"the stepped run has VDD from {low:.4g} to {high:.4g} V after its ramp, "
-                           f"outside {STEP_LOW_V:g} to {STEP_HIGH_V:g} V")
+        raise RuntimeError(f"the stepped run has VDD from {low:.4g} to {high:.4g} V between its ramp and its "
+                           f"first dip, outside {STEP_LOW_V:g} to {STEP_HIGH_V:g} V")
 
 
 def step_figures(table, vdes):
@@ -633,6 +723,106 @@ def step_figures(table, vdes):
     return {name: measure.line_step(time, table["v(vref)"], start * 1e-6, end * 1e-6, vdes,
                                     before=STEP_LEVEL_US * 1e-6)
             for name, (start, *_, end) in steps.items()}
+
+
+# SUPPLY DIPS
+# After its last step the stepped order returns to the corner's VDD and dips six times in
+# the same transient. Each dip falls in 1 us, stays 20 us at its bottom, returns in 10 or
+# 1 us and is then left 60 us, longer than the start-up row's 50 us, so that a return that
+# never settles fails that row. Each window is judged as a power-up from the end of its
+# return.
+DIP_RETURN_US = 10      # edge from 3.6 V back to the corner's VDD
+DIP_SETTLE_US = 30
+DIP_FALL_US = 1
+DIP_BOTTOM_US = 20
+DIP_WINDOW_US = 60
+DIP_KINDS = ("0v5", "dropout", "rearm")
+DIP_EDGES_US = (10, 1)
+DIP_FLOOR_V = 0.5
+DROPOUT_FALL = 0.01     # of Vref's level, at the end of a dip below the dropout
+INJECTION_LEAST_A = 100e-9
+
+# Bottoms of the dips just below the core's dropout and just above the level at which the
+# hold re-arms, by corner. Every entry is a placeholder, 2.0 and 1.6 V, until the dropout
+# and re-arm level of the new start-up circuit are entered for each corner.
+DIP_BOTTOMS_V = {
+    # corner: (below the dropout, above the re-arm level)
+    "tt": (2.0, 1.6),
+    "slow": (2.0, 1.6),
+    "fast": (2.0, 1.6),
+    "slow_cold_high": (2.0, 1.6),
+    "fast_hot_low": (2.0, 1.6),
+    "ss_bcs_cold": (2.0, 1.6),
+    "ss_bcs_hot": (2.0, 1.6),
+    "ff_wcs_cold": (2.0, 1.6),
+    "ff_wcs_hot": (2.0, 1.6),
+}
+
+
+def dip_bottoms():
+    """Each dip's bottom by name, at the corner that signoff runs."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in DIP_BOTTOMS_V:
+        raise RuntimeError(f"no dip bottoms for corner '{corner}' in DIP_BOTTOMS_V, which holds "
+                           f"{', '.join(DIP_BOTTOMS_V)}")
+    dropout, rearm = DIP_BOTTOMS_V[corner]
+    levels = {"0v5": DIP_FLOOR_V, "dropout": dropout, "rearm": rearm}
+    return {f"dip_{kind}_{edge}us": levels[kind] for kind in DIP_KINDS for edge in DIP_EDGES_US}
+
+
+def dip_schedule():
+    """Start, bottom, end of the bottom, top and end of the window of each dip, in us, by name."""
+    _, steps = supply_steps()
+    at = max(step[-1] for step in steps.values()) + DIP_RETURN_US + DIP_SETTLE_US
+    dips = {}
+    for kind in DIP_KINDS:
+        for edge in DIP_EDGES_US:
+            bottom_end = at + DIP_FALL_US + DIP_BOTTOM_US
+            times = (at, at + DIP_FALL_US, bottom_end, bottom_end + edge)
+            at = times[3] + DIP_WINDOW_US
+            dips[f"dip_{kind}_{edge}us"] = times + (at,)
+    return dips
+
+
+def dip_points():
+    """VDD points (us, V) from the end of the steps to the top of the last dip."""
+    _, steps = supply_steps()
+    level = vdd()
+    steps_end = max(step[-1] for step in steps.values())
+    points = [(steps_end, STEP_HIGH_V), (steps_end + DIP_RETURN_US, level)]
+    bottoms = dip_bottoms()
+    for name, (start, bottom, bottom_end, top, _) in dip_schedule().items():
+        points += [(start, level), (bottom, bottoms[name]), (bottom_end, bottoms[name]), (top, level)]
+    return points
+
+
+def dip_figures(table, vdes):
+    """Each dip's power-up figures and injector figures over its window, with its bottom, and
+    Vref's level before it and at the end of its bottom.
+
+    A dip meant to fall below the core's dropout must leave Vref more than DROPOUT_FALL
+    below its level before the dip at the end of its bottom, or it tests less than it claims.
+    """
+    time, vref = table["time"], table["v(vref)"]
+    bottoms = dip_bottoms()
+    dips = {}
+    for name, (start, _, bottom_end, top, end) in dip_schedule().items():
+        before = measure.mean_of(*measure.between(*measure.record(time, vref), (start - STEP_LEVEL_US) * 1e-6,
+                                                  start * 1e-6))
+        at_bottom = measure.value_at(time, vref, bottom_end * 1e-6)
+        if name.startswith("dip_dropout_") and not at_bottom < (1 - DROPOUT_FALL) * before:
+            raise RuntimeError(f"{name} to {bottoms[name]:g} V leaves Vref at {at_bottom:.4g} V against "
+                               f"{before:.4g} V before it, so it is not below the core's dropout at corner "
+                               f"{os.environ.get('SIGNOFF_CORNER')}; its bottom in DIP_BOTTOMS_V must be lower")
+        cut = measure.window(table, start * 1e-6, end * 1e-6)
+        supply = -(cut["i(vvdd)"] + cut["i(vvddd)"])
+        collectors = [cut[f"v({node})"] for node in COLLECTORS.values()]
+        dips[name] = {
+            "bottom_v": bottoms[name], "vref_before_v": before, "vref_bottom_v": at_bottom,
+            "startup": measure.startup_run(cut["time"], cut["v(vref)"], collectors, supply, vdes, top * 1e-6,
+                                           tail=TAIL_US * 1e-6),
+            "injector": injector_figures(cut)}
+    return dips
 
 
 # FLIP

@@ -413,15 +413,72 @@ def up_to(table, end, margin=1e-12):
     A sample within margin of end gives way to the interpolated point, so that a time
     printed as 9.9999999999e-05 does not stand beside 1e-4.
     """
+    return window(table, None, end, margin)
+
+
+def window(table, begin, end, margin=1e-12):
+    """The columns of a wrdata table from time begin to end (s), each interpolated at both,
+    as up_to cuts its end. With begin None the window starts with the record."""
     if "time" not in table:
         raise ValueError("the table has no column 'time'")
     columns = {name: record(table["time"], column)[1] for name, column in table.items()}
     time = columns["time"]
+    begin = time[0] if begin is None else float(as_number(begin, "begin"))
     end = float(as_number(end, "end"))
-    if not time[0] < end <= time[-1]:
-        raise ValueError(f"end {end} outside the record {time[0]} to {time[-1]}")
-    keep = time < end - margin
-    return {name: np.append(column[keep], np.interp(end, time, column)) for name, column in columns.items()}
+    if not time[0] <= begin < end <= time[-1]:
+        raise ValueError(f"window {begin} to {end} outside the record {time[0]} to {time[-1]}")
+    keep = (time > begin + margin) & (time < end - margin)
+    return {name: np.concatenate(([np.interp(begin, time, column)], column[keep], [np.interp(end, time, column)]))
+            for name, column in columns.items()}
+
+
+# INJECTOR
+
+def injector_run(time, injector, core, tail=5e-6, least=100e-9, let_go=0.1):
+    """Figures of the start-up injector over one power-up, from the current that the start-up
+    circuit sinks from VG (injector) and the core current of one branch (core), in A.
+
+    The injector lets go where it first falls below let_go times its peak after that peak.
+    release_fraction is the core current at that moment over the core current's mean over
+    the last tail. A record whose injector peaks below least had no injection and has no
+    fraction (None). An injector that never lets go, or a core that ends without current,
+    gives an infinite fraction, which fails any upper bar.
+    """
+    time, injector = record(time, injector)
+    _, core = paired(time, core, "time", "core", 2)
+    least = float(as_number(least, "least"))
+    let_go = float(as_number(let_go, "let_go"))
+    if not least > 0 or not 0 < let_go < 1:
+        raise ValueError(f"least {least} must be positive and let_go {let_go} between 0 and 1")
+    end = tail_mean(time, injector, tail)
+    core_end = tail_mean(time, core, tail)
+
+    peak_index = int(np.argmax(injector))
+    peak = float(injector[peak_index])
+    figures = {"injected": 0, "peak_na": 1e9 * peak, "end_na": 1e9 * end, "release_fraction": None}
+    if peak < least:
+        return figures
+
+    below = np.flatnonzero(injector[peak_index:] < let_go * peak)
+    if below.size == 0 or core_end <= 0:
+        return {**figures, "injected": 1, "release_fraction": math.inf}
+    after = peak_index + int(below[0])
+    share = (let_go * peak - injector[after - 1]) / (injector[after] - injector[after - 1])
+    released = time[after - 1] + share * (time[after] - time[after - 1])
+    return {**figures, "injected": 1, "release_fraction": float(np.interp(released, time, core)) / core_end}
+
+
+def injector_worst(runs):
+    """The least and largest release fraction over the runs that injected, and the injector's
+    largest current at the end of any run, in magnitude (nA)."""
+    runs = list(runs)
+    if not runs:
+        raise ValueError("no injector runs")
+    fractions = [run["release_fraction"] for run in runs if run["injected"]]
+    if not fractions:
+        raise ValueError("no run injected, so there is no release fraction")
+    return {"release_fraction_min": min(fractions), "release_fraction_max": max(fractions),
+            "injector_end_na": max(abs(run["end_na"]) for run in runs)}
 
 
 def line_step(time, vref, start, end, vdes, before=5e-6, working_mv=60.0):

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from hantap import measure
-from hantap.benches import STARTUP_ORDERS, STEP_EDGES_US, STEP_LEVEL_US, STEPPED_ORDER, TEMP_RANGE, supply_steps
+from hantap.benches import (STARTUP_ORDERS, STEP_EDGES_US, STEP_LEVEL_US, STEPPED_ORDER, TEMP_RANGE, dip_schedule,
+                            supply_steps)
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/hantap.toml"
@@ -21,9 +22,11 @@ ROOM_TEMP = 27.0
 UNTRIMMED_CODE = 8
 TRIM_CORNERS = ("tt", "slow", "fast")
 PSRR_CORNERS = ("tt", "slow", "fast")
+DIP_CORNERS = ("tt", "slow", "fast")
 TYPICAL = "tt"
 STARTUP_ORDER = "together"
-STEP_LEAD_US = 5        # record shown before each supply step
+STEP_LEAD_US = 5        # record shown before each supply step and the first dip
+DIP_LABELS = {"0v5": "to 0.5 V", "dropout": "below dropout", "rearm": "above re-arm"}
 NOISE_AT_HZ = 1e3
 FIGURE_INCHES = (6.4, 4.0)
 DPI = 100
@@ -203,6 +206,23 @@ def line_step_curves(run):
     return curves
 
 
+def dip_curves(run):
+    """Time from the start of the first supply dip, VDD and VREF over the dips of the stepped order."""
+    table = run.table(f"{STEPPED_ORDER}.txt", ["time", "v(vdd)", "v(vref)"])
+    time, vdd = measure.record(table["time"], table["v(vdd)"])
+    _, vref = measure.record(table["time"], table["v(vref)"])
+    dips = dip_schedule()
+    logged = run.figures([f"{name}_final_v" for name in dips])
+    for name, (*_, end) in dips.items():
+        agrees(measure.value_at(time, vref, end * 1e-6), logged[f"{name}_final_v"], f"{name}_final_v", run.folder)
+    first = min(start for start, *_ in dips.values())
+    last = max(end for *_, end in dips.values())
+    begin = (first - STEP_LEAD_US) * 1e-6
+    grid, window_vdd = measure.between(time, vdd, begin, last * 1e-6)
+    _, window_vref = measure.between(time, vref, begin, last * 1e-6)
+    return grid - first * 1e-6, window_vdd, window_vref
+
+
 def noise_curve(run):
     """Frequency, output noise density and its value at 1 kHz."""
     table = run.table("noise.txt", ["frequency", "onoise_spectrum"])
@@ -236,8 +256,10 @@ def read_runs(runs):
     startup = Run(runs, "startup", TYPICAL)
     noise = Run(runs, "noise", TYPICAL)
     psrr = {corner: Run(runs, "psrr", corner, temp=None) for corner in PSRR_CORNERS}
+    dips = {corner: Run(runs, "startup", corner, temp=None) for corner in DIP_CORNERS}
     sweep = f"{TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} °C"
     psrr_temps = ", ".join(f"{corner} at {run.temp:g} °C" for corner, run in psrr.items())
+    dip_temps = ", ".join(f"{corner} at {run.temp:g} °C" for corner, run in dips.items())
     return [
         ("vref_code.png", list(trim.values()), "27 °C", draw_trim,
          {corner: trim_curve(run) for corner, run in trim.items()}),
@@ -246,6 +268,8 @@ def read_runs(runs):
          startup_curves(startup)),
         ("line_step.png", [startup], "27 °C, code 8, VDD from 3.6 to 3.0 V for 20 µs and back", draw_line_step,
          line_step_curves(startup)),
+        ("dips.png", list(dips.values()), f"code 8, {dip_temps}, VDD dips of 20 µs falling in 1 µs", draw_dips,
+         {corner: dip_curves(run) for corner, run in dips.items()}),
         ("noise.png", [noise], "27 °C, code 8", draw_noise, noise_curve(noise)),
         ("psrr.png", list(psrr.values()), f"code 8, {psrr_temps}", draw_psrr,
          {corner: psrr_curve(run) for corner, run in psrr.items()}),
@@ -360,6 +384,28 @@ def draw_line_step(curves, note):
     plain_volts(top, 1)
     plain_volts(bottom, 2)
     top.legend(loc="lower right")
+    return finish(fig, note)
+
+
+def draw_dips(curves, note):
+    fig, (top, bottom) = figure(rows=2)
+    for corner, (time, vdd, vref) in curves.items():
+        top.plot(1e6 * time, vdd, linewidth=1.0, label=corner)
+        bottom.plot(1e6 * time, vref, linewidth=1.0, label=corner)
+    dips = dip_schedule()
+    first = min(start for start, *_ in dips.values())
+    # Each label stands in the window after its dip, where VDD is back up
+    for name, (*_, back, _) in dips.items():
+        kind, edge = name.split("_")[1:]
+        top.annotate(f"{DIP_LABELS[kind]}\nback in {edge[:-2]} µs", (back - first + 2, 0.6), fontsize=6.5,
+                     color="0.35", va="bottom")
+    bottom.set_xlim(-STEP_LEAD_US, max(1e6 * time[-1] for time, _, _ in curves.values()))
+    bottom.set_xlabel("Time from the start of the first dip (µs)")
+    top.set_ylabel("VDD (V)")
+    bottom.set_ylabel("VREF (V)")
+    plain_volts(top, 1)
+    plain_volts(bottom, 1)
+    bottom.legend(loc="upper right")
     return finish(fig, note)
 
 

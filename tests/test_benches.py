@@ -112,6 +112,7 @@ def test_a_loop_gain_that_crosses_0_db_twice_is_refused():
 def test_startup_runs_cover_three_orders_and_the_zero_state(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     runs = {name: (circuit, analysis, start, ramp_end)
             for name, circuit, analysis, start, ramp_end in benches.startup_runs()}
     assert list(runs) == ["together", "absent", "late", "zero_state"]
@@ -122,56 +123,182 @@ def test_startup_runs_cover_three_orders_and_the_zero_state(monkeypatch):
     for name in ("absent", "late"):
         assert "VVDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})\n" in runs[name][0]
     circuit, analysis, _, _ = runs["together"]
-    assert analysis == "tran @STEP@ 262u uic"
+    assert analysis == "tran @STEP@ 821u uic"
     assert ("VVDD vdd 0 DC {vdd} PWL(0 0 10u {vdd} 100u {vdd} 110u 3.6 140u 3.6 150u 3 170u 3 180u 3.6 "
-            "210u 3.6 211u 3 231u 3 232u 3.6)\n") in circuit
+            "210u 3.6 211u 3 231u 3 232u 3.6 262u 3.6 272u 3.3 "
+            "302u 3.3 303u 0.5 323u 0.5 333u 3.3 393u 3.3 394u 0.5 414u 0.5 415u 3.3 "
+            "475u 3.3 476u 2 496u 2 506u 3.3 566u 3.3 567u 2 587u 2 588u 3.3 "
+            "648u 3.3 649u 1.6 669u 1.6 679u 3.3 739u 3.3 740u 1.6 760u 1.6 761u 3.3)\n") in circuit
     assert "VVDDD vddd_pin 0 PWL(0 0 10u {vddd})\n" in circuit
     circuit, analysis, start, ramp_end = runs["zero_state"]
     assert "uic" not in analysis
     assert "VVDD vdd 0 DC {vdd}\n" in circuit
     assert ".ic v(xdut.vg)=3.3 v(xdut.out1)=3.3" in circuit
     assert (start, ramp_end) == (0.0, None)
+    for circuit, *_ in runs.values():
+        assert "XDUT vdd vddd 0 trim3 trim2 trim1 trim0 vref hantap_probed\n" in circuit
+        assert "\nVINJECTOR VG XSTART_VG DC 0\n" in circuit
 
 
-# SUPPLY STEPS
+# PROBES
+
+def test_probes_sit_between_the_block_pins_and_their_nets():
+    top = open("ip/hantap.spice").read()
+    probed = benches.probed_top()
+    assert "XSTART VDD VSS XSTART_VG OUT1 IBIAS hantap_startup\nVINJECTOR VG XSTART_VG DC 0\n" in probed
+    assert "XMIRROR VDD VG XMIRROR_A B VREF IBIAS hantap_mirror\nVCORE A XMIRROR_A DC 0\n" in probed
+    assert probed.startswith(".subckt hantap_probed ")
+    # Every other instance is the top's own
+    kept = [line for line in benches.joined_lines(top) if line.split()[:1] not in (["XSTART"], ["XMIRROR"])]
+    assert [line for line in kept if line.startswith("X")] == [
+        line for line in probed.splitlines()
+        if line.startswith("X") and line.split()[0] not in ("XSTART", "XMIRROR")]
+
+
+def test_probe_pins_come_from_the_block_definition():
+    assert benches.subckt_pins("hantap_startup") == ["VDD", "VSS", "VG", "OUT1", "IBIAS"]
+    assert benches.subckt_pins("hantap_mirror") == ["VDD", "VG", "A", "B", "VREF", "IBIAS"]
+
+
+@pytest.mark.parametrize(
+    "top, instance, pin, reason",
+    [
+        ("XSTART VDD VSS VG OUT1 IBIAS hantap_startup\n", "XSTART", "PD", "does not match the pins"),
+        ("XSTART VDD VSS VG OUT1 hantap_startup\n", "XSTART", "VG", "does not match the pins"),
+        ("XOTHER VDD VSS VG OUT1 IBIAS hantap_startup\n", "XSTART", "VG", "found it 0 times"),
+        ("XSTART VDD VSS VG OUT1 IBIAS hantap_startup\nXSTART VDD VSS VG OUT1 IBIAS hantap_startup\n",
+         "XSTART", "VG", "found it 2 times"),
+        ("XSTART VDD VSS VG OUT1 IBIAS hantap_nothing\n", "XSTART", "VG", "No such file"),
+    ],
+)
+def test_a_probe_that_does_not_fit_the_top_fails(top, instance, pin, reason):
+    with pytest.raises((RuntimeError, FileNotFoundError), match=reason):
+        benches.series_source(top, instance, pin, "VPROBE")
+
+
+# SUPPLY STEPS AND DIPS
+
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
 
 def test_supply_steps_follow_the_power_up_with_10_us_then_1_us_edges():
     _, steps = benches.supply_steps()
     assert steps == {"step_10us": (140, 150, 170, 180, 210), "line_step": (210, 211, 231, 232, 262)}
 
 
-def stepped_record(points=None, end_us=262, step_us=0.25):
-    """The stepped order's VDD as the record would hold it, on a grid with every corner point."""
-    points = points or [(0, 0.0), (10, 3.3), (100, 3.3)] + benches.supply_steps()[0]
+def test_dips_follow_the_steps_after_30_us_at_the_corner_vdd():
+    assert benches.dip_schedule() == {
+        "dip_0v5_10us": (302, 303, 323, 333, 393), "dip_0v5_1us": (393, 394, 414, 415, 475),
+        "dip_dropout_10us": (475, 476, 496, 506, 566), "dip_dropout_1us": (566, 567, 587, 588, 648),
+        "dip_rearm_10us": (648, 649, 669, 679, 739), "dip_rearm_1us": (739, 740, 760, 761, 821)}
+
+
+def test_dip_windows_outlast_the_start_up_row():
+    for start, bottom, bottom_end, top, end in benches.dip_schedule().values():
+        assert end - top == 60
+
+
+def test_dip_bottoms_of_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
+    monkeypatch.setitem(benches.DIP_BOTTOMS_V, "fast", (1.7, 1.4))
+    assert benches.dip_bottoms() == {"dip_0v5_10us": 0.5, "dip_0v5_1us": 0.5, "dip_dropout_10us": 1.7,
+                                     "dip_dropout_1us": 1.7, "dip_rearm_10us": 1.4, "dip_rearm_1us": 1.4}
+
+
+@pytest.mark.parametrize("name", [None, "", "typical", "TT"])
+def test_a_corner_without_dip_bottoms_fails(monkeypatch, name):
+    if name is None:
+        monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CORNER", name)
+    with pytest.raises(RuntimeError, match="no dip bottoms for corner"):
+        benches.dip_bottoms()
+
+
+def corner_names(path):
+    import tomllib
+
+    with open(path, "rb") as config:
+        return [corner["name"] for corner in tomllib.load(config)["corner"]]
+
+
+def test_every_corner_and_crossing_has_dip_bottoms():
+    names = corner_names("signoff/hantap.limits.toml") + corner_names("benches/crossings/crossings.toml")
+    assert set(names) == set(benches.DIP_BOTTOMS_V)
+    for dropout, rearm in benches.DIP_BOTTOMS_V.values():
+        assert benches.DIP_FLOOR_V < rearm < 3.0 and benches.DIP_FLOOR_V < dropout < 3.0
+
+
+def supply_points(bottoms=None):
+    """The stepped order's VDD from zero through the last dip, at tt."""
+    points = [(0, 0.0), (10, 3.3), (100, 3.3)] + benches.supply_steps()[0] + [(262, 3.6), (272, 3.3)]
+    bottoms = bottoms or benches.dip_bottoms()
+    for name, (start, bottom, bottom_end, top, end) in benches.dip_schedule().items():
+        points += [(start, 3.3), (bottom, bottoms[name]), (bottom_end, bottoms[name]), (top, 3.3)]
+    return points + [(821, 3.3)]
+
+
+def on_grid(points, end_us=821, step_us=0.25):
+    """A piecewise-linear waveform through points, on a grid that holds every corner point."""
     corners = [at for at, _ in points]
     time = np.union1d(np.arange(0, end_us + step_us / 2, step_us), [at for at in corners if at <= end_us])
     return 1e-6 * time, np.interp(time, corners, [level for _, level in points])
 
 
-def test_supply_check_passes_the_stepped_record():
+def stepped_record(points=None, end_us=821):
+    return on_grid(points or supply_points(), end_us)
+
+
+def test_supply_dips_in_the_source(corner):
+    points = supply_points()
+    assert benches.dip_points() == points[points.index((262, 3.6)):-1]
+
+
+def test_supply_check_passes_the_stepped_record(corner):
     benches.check_supply_steps(*stepped_record())
 
 
-def test_supply_check_fails_a_step_that_stops_short_of_3_v():
-    points = [(at, 3.1 if level == 3.0 else level) for at, level in
-              [(0, 0.0), (10, 3.3), (100, 3.3)] + benches.supply_steps()[0]]
+def test_supply_check_fails_a_step_that_stops_short_of_3_v(corner):
+    points = [(at, 3.1 if level == 3.0 else level) for at, level in supply_points()]
     with pytest.raises(RuntimeError, match="VDD at 3.1 V at 150 us, not 3 V"):
         benches.check_supply_steps(*stepped_record(points))
 
 
-def test_supply_check_fails_a_record_that_ends_before_the_last_step():
+def test_supply_check_fails_a_dip_that_stops_short_of_its_bottom(corner):
+    bottoms = {**benches.dip_bottoms(), "dip_dropout_1us": 2.1}
+    with pytest.raises(RuntimeError, match="VDD at 2.1 V at 567 us, not 2 V"):
+        benches.check_supply_steps(*stepped_record(supply_points(bottoms)))
+
+
+def test_supply_check_fails_a_dip_that_returns_late(corner):
+    points = [(at + 2 if at in (761, 821) else at, level) for at, level in supply_points()]
+    with pytest.raises(RuntimeError, match="VDD at 2.x V at 761 us, not 3.3 V".replace("x", r"\d+")):
+        benches.check_supply_steps(*stepped_record(points, end_us=823))
+
+
+def test_supply_check_fails_a_record_that_ends_before_the_last_dip(corner):
     with pytest.raises(ValueError, match="outside the record"):
-        benches.check_supply_steps(*stepped_record(end_us=240))
+        benches.check_supply_steps(*stepped_record(end_us=800))
 
 
-def test_supply_check_fails_vdd_above_the_range_between_its_events():
+def test_supply_check_fails_vdd_above_the_range_between_its_events(corner):
     time, supply = stepped_record()
     supply[np.argmin(np.abs(time - 125e-6))] = 3.65
-    with pytest.raises(RuntimeError, match="VDD from 3 to 3.65 V after its ramp"):
+    with pytest.raises(RuntimeError, match="VDD from 3 to 3.65 V between its ramp and its first dip"):
         benches.check_supply_steps(time, supply)
 
 
-def test_step_figures_read_each_step_in_its_own_window():
+def test_supply_check_fails_vdd_below_the_range_before_the_first_dip(corner):
+    time, supply = stepped_record()
+    supply[np.argmin(np.abs(time - 290e-6))] = 2.5
+    with pytest.raises(RuntimeError, match="VDD from 2.5 to 3.6 V"):
+        benches.check_supply_steps(time, supply)
+
+
+def test_step_figures_read_each_step_in_its_own_window(corner):
     time, supply = stepped_record()
     vref = np.full(time.size, 1.2)
     for at, level in ((150, 1.164), (180, 1.26), (212, 0.84), (232.5, 1.5)):
@@ -181,6 +308,100 @@ def test_step_figures_read_each_step_in_its_own_window():
     assert steps["step_10us"]["dip_pct"] == pytest.approx(3.0, abs=1e-9)
     assert steps["line_step"]["peak_pct"] == pytest.approx(25.0, abs=1e-9)
     assert steps["line_step"]["departure_pct"] == pytest.approx(30.0, abs=1e-9)
+
+
+# Vref through the dips: 25% down at the bottom of each dip below the dropout, twice its
+# level after the 1 us return from 0.5 V, and never back after the last dip.
+DIP_VREF = [(0, 0.0), (20, 1.2),
+            (393, 1.2), (394, 0.0), (414, 0.0), (415, 0.6), (416, 2.4), (420, 1.2),
+            (475, 1.2), (476, 0.9), (496, 0.9), (506, 1.2),
+            (566, 1.2), (567, 0.9), (587, 0.9), (588, 1.2),
+            (739, 1.2), (740, 0.2), (821, 0.3)]
+# An injection of 4 uA at 335 us after the 0.5 V dip with its 10 us return, which lets go at
+# 0.4 uA between 335 and 337 us, while the core current climbs from zero at 335 us to 2 uA
+# at 345 us.
+DIP_INJECTOR = [(0, 0.0), (333, 0.0), (335, 4e-6), (337, 0.2e-6), (340, 0.0), (821, 1e-9)]
+DIP_CORE = [(0, 2e-6), (302, 2e-6), (303, 0.0), (335, 0.0), (345, 2e-6), (821, 2e-6)]  # out of XMIRROR's pin A
+DIP_RELEASE_US = 335 + 2 * 3.6 / 3.8
+
+
+def dip_table(vref=DIP_VREF):
+    time, supply = stepped_record()
+    table = {"time": time, "v(vdd)": supply, "v(vref)": on_grid(vref)[1],
+             "i(vvdd)": -on_grid([(0, 15e-6), (761, 15e-6), (762, 1e-6), (821, 1e-6)])[1],
+             "i(vvddd)": np.full(time.size, -1e-9),
+             benches.INJECTOR: on_grid(DIP_INJECTOR)[1], benches.CORE: -on_grid(DIP_CORE)[1]}
+    for node in benches.COLLECTORS.values():
+        table[f"v({node})"] = np.full(time.size, 0.7)
+    return table
+
+
+def test_dip_figures_judge_each_window_from_its_return(corner):
+    dips = benches.dip_figures(dip_table(), 1.2)
+    assert list(dips) == list(benches.dip_schedule())
+
+    # Twice its level after the 1 us return, last out of the 12 mV band at 419.96 us
+    run = dips["dip_0v5_1us"]["startup"]
+    assert run["overshoot_pct"] == pytest.approx(100.0, abs=1e-9)
+    assert run["settle_us"] == pytest.approx(420 - 4 * 0.012 / 1.2 - 415, abs=1e-9)
+    assert run["level_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert run["idd_ua"] == pytest.approx(15.001, abs=1e-9)
+
+    below = dips["dip_dropout_10us"]
+    assert below["vref_before_v"] == pytest.approx(1.2, abs=1e-12)
+    assert below["vref_bottom_v"] == pytest.approx(0.9, abs=1e-12)
+    assert below["bottom_v"] == 2.0
+    assert below["startup"]["settle_us"] == pytest.approx(0.0, abs=1e-12)
+
+    # Never back: judged against Vdes, settled only at the end of its window
+    last = dips["dip_rearm_1us"]["startup"]
+    assert last["settle_us"] == pytest.approx(60.0, abs=1e-9)
+    assert last["level_error_mv"] == pytest.approx(900.0, abs=1e-9)
+    assert last["idd_ua"] == pytest.approx(1.001, abs=1e-9)
+    assert last["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dip_figures_give_the_release_of_the_window_that_injected(corner):
+    dips = benches.dip_figures(dip_table(), 1.2)
+    injected = dips["dip_0v5_10us"]["injector"]
+    assert injected["injected"] == 1
+    assert injected["peak_na"] == pytest.approx(4000.0, abs=1e-9)
+    assert injected["release_fraction"] == pytest.approx((DIP_RELEASE_US - 335) / 10, abs=1e-9)
+    for name in list(dips)[1:]:
+        assert dips[name]["injector"]["injected"] == 0
+        assert dips[name]["injector"]["release_fraction"] is None
+    # 0.99 nA over the last 5 us of the ramp to 1 nA at 821 us
+    assert dips["dip_rearm_1us"]["injector"]["end_na"] == pytest.approx(1 - 2.5 / 481, abs=1e-9)
+
+
+def test_dip_figures_under_their_own_names(corner):
+    dips = benches.dip_figures(dip_table(), 1.2)
+    named = benches.dip_named("dip_0v5_10us", dips["dip_0v5_10us"])
+    assert named["dip_0v5_10us_release_fraction"] == pytest.approx((DIP_RELEASE_US - 335) / 10, abs=1e-9)
+    assert named["dip_0v5_10us_injected"] == 1
+    assert named["dip_0v5_10us_bottom_v"] == 0.5
+    idle = benches.dip_named("dip_0v5_1us", dips["dip_0v5_1us"])
+    assert idle["dip_0v5_1us_injected"] == 0
+    assert "dip_0v5_1us_release_fraction" not in idle
+    assert idle["dip_0v5_1us_overshoot_pct"] == pytest.approx(100.0, abs=1e-9)
+    assert {key[len("dip_0v5_1us_"):] for key in idle} == {
+        "bottom_v", "vref_before_v", "vref_bottom_v", "settle_us", "final_v", "level_error_mv", "overshoot_pct",
+        "idd_ua", "injected", "injector_peak_na", "injector_end_na"}
+
+
+def test_a_dip_that_leaves_vref_up_is_not_below_the_dropout(corner):
+    # Vref falls by 0.9% at the bottom of the 1 us dip to 2 V
+    vref = [(at, 1.1892 if 567 <= at <= 587 else level) for at, level in DIP_VREF]
+    with pytest.raises(RuntimeError, match="dip_dropout_1us to 2 V leaves Vref at 1.189 V against 1.2 V before it, "
+                                           "so it is not below the core's dropout at corner tt"):
+        benches.dip_figures(dip_table(vref), 1.2)
+
+
+def test_a_missing_probe_column_fails(corner):
+    table = dip_table()
+    del table[benches.CORE]
+    with pytest.raises(KeyError):
+        benches.dip_figures(table, 1.2)
 
 
 def test_collector_probes_name_nets_of_the_netlist():

@@ -6,6 +6,8 @@ import pytest
 
 from hantap.measure import (
     box_drift_ppm,
+    injector_run,
+    injector_worst,
     line_step,
     nearest_code,
     nearest_of,
@@ -22,6 +24,7 @@ from hantap.measure import (
     trim_figures,
     up_to,
     value_at,
+    window,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -753,3 +756,147 @@ def test_record_cut_replaces_a_sample_just_before_its_end():
 def test_bad_record_cut_fails(table, end, reason):
     with pytest.raises(ValueError, match=reason):
         up_to(table, end)
+
+
+def test_window_between_samples_and_at_samples():
+    table = {"time": np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6]), "v": np.array([0.0, 2.0, 4.0, 6.0, 8.0])}
+    cut = window(table, 1.5e-6, 3.5e-6)
+    assert list(cut["time"]) == pytest.approx([1.5e-6, 2e-6, 3e-6, 3.5e-6], abs=1e-18)
+    assert list(cut["v"]) == pytest.approx([3.0, 4.0, 6.0, 7.0], abs=1e-12)
+    cut = window(table, 1e-6, 3e-6)
+    assert list(cut["time"]) == pytest.approx([1e-6, 2e-6, 3e-6], abs=1e-18)
+    assert list(cut["v"]) == pytest.approx([2.0, 4.0, 6.0], abs=1e-12)
+
+
+def test_window_replaces_samples_just_inside_its_ends():
+    table = {"time": np.array([0.0, 9.9999999999e-06, 15e-6, 20.00000000001e-6, 30e-6]),
+             "v": np.array([0.0, 1.0, 2.0, 3.0, 4.0])}
+    cut = window(table, 10e-6, 20e-6)
+    assert list(cut["time"]) == [10e-6, 15e-6, 20e-6]
+
+
+@pytest.mark.parametrize(
+    "table, begin, end, reason",
+    [
+        ({"v": [0.0, 1.0]}, 0.0, 0.5, "no column 'time'"),
+        ({"time": [0.0, 1.0, 2.0], "v": [0.0, 1.0]}, 0.0, 0.5, "against"),
+        ({"time": [0.0, 1.0, 1.0], "v": [0.0, 1.0, 2.0]}, 0.0, 0.5, "not strictly increasing"),
+        ({"time": [0.0, 1.0, 2.0], "v": [0.0, "1", 2.0]}, 0.0, 0.5, "is not a number"),
+        ({"time": [0.0, 1.0, 2.0], "v": [0.0, 1.0, 2.0]}, -0.5, 1.5, "outside the record"),
+        ({"time": [0.0, 1.0, 2.0], "v": [0.0, 1.0, 2.0]}, 0.5, 2.5, "outside the record"),
+        ({"time": [0.0, 1.0, 2.0], "v": [0.0, 1.0, 2.0]}, 1.5, 0.5, "outside the record"),
+        ({"time": [0.0, 1.0, 2.0], "v": [0.0, 1.0, 2.0]}, 1.0, 1.0, "outside the record"),
+        ({"time": [0.0, 1.0, 2.0], "v": [0.0, 1.0, 2.0]}, math.nan, 1.0, "non-finite"),
+    ],
+)
+def test_bad_window_fails(table, begin, end, reason):
+    with pytest.raises(ValueError, match=reason):
+        window(table, begin, end)
+
+
+# INJECTOR
+
+INJECTOR_TIMES = [1e-6 * at for at in range(11)]
+# 4 uA at 3 us, falling through 0.4 uA between 5 us (1 uA) and 6 us (0.2 uA), at 5.75 us
+INJECTION = [0.0, 0.0, 2e-6, 4e-6, 3e-6, 1e-6, 0.2e-6, 0.1e-6, 0.05e-6, 0.05e-6, 0.05e-6]
+# 1.1 uA at 5.75 us, 2 uA over the last 2 us
+CORE_RAMP = [0.0, 0.0, 0.0, 0.0, 0.4e-6, 0.8e-6, 1.2e-6, 1.6e-6, 2e-6, 2e-6, 2e-6]
+
+
+def injector_case(injector, core=CORE_RAMP, **options):
+    return injector_run(INJECTOR_TIMES, injector, core, tail=2e-6, **options)
+
+
+def test_injector_with_a_known_release():
+    figures = injector_case(INJECTION)
+    assert figures["injected"] == 1
+    assert figures["peak_na"] == pytest.approx(4000.0, abs=1e-9)
+    assert figures["end_na"] == pytest.approx(50.0, abs=1e-9)
+    assert figures["release_fraction"] == pytest.approx(1.1 / 2.0, abs=1e-9)
+
+
+def test_injector_lets_go_at_its_fall_after_the_peak_not_at_its_rise():
+    # A second pulse after the release and a slow rise to the peak leave the release where it was
+    injector = INJECTION[:8] + [3e-6, 0.05e-6, 0.05e-6]
+    assert injector_case(injector)["release_fraction"] == pytest.approx(0.55, abs=1e-9)
+    # At 30% the injector lets go between 4 us (3 uA) and 5 us (1 uA), at 4.9 us
+    figures = injector_case(INJECTION, let_go=0.3)
+    assert figures["release_fraction"] == pytest.approx((0.4 + 0.9 * 0.4) / 2.0, abs=1e-9)
+
+
+def test_injector_current_that_the_start_up_circuit_sources_is_negative():
+    hold = [-5e-6] * 3 + INJECTION[3:8] + [-20e-9] * 3
+    figures = injector_case(hold)
+    assert figures["end_na"] == pytest.approx(-20.0, abs=1e-9)
+    assert figures["release_fraction"] == pytest.approx(0.55, abs=1e-9)
+
+
+def test_window_without_injection():
+    figures = injector_case([0.0, 20e-9, 90e-9, 60e-9, 30e-9, 10e-9, 5e-9, 5e-9, 5e-9, 5e-9, 5e-9])
+    assert figures["injected"] == 0
+    assert figures["release_fraction"] is None
+    assert figures["peak_na"] == pytest.approx(90.0, abs=1e-9)
+    assert figures["end_na"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_injector_that_never_lets_go():
+    figures = injector_case([0.0, 1e-6, 2e-6, 4e-6, 3e-6, 2e-6, 1e-6, 1e-6, 1e-6, 1e-6, 1e-6])
+    assert figures["injected"] == 1
+    assert figures["release_fraction"] == math.inf
+    assert figures["end_na"] == pytest.approx(1000.0, abs=1e-9)
+
+
+def test_injector_with_a_dead_core_has_no_finite_fraction():
+    assert injector_case(INJECTION, core=[0.0] * 11)["release_fraction"] == math.inf
+
+
+@pytest.mark.parametrize(
+    "time, injector, core, options, reason",
+    [
+        (INJECTOR_TIMES, INJECTION[:10], CORE_RAMP, {}, "against"),
+        (INJECTOR_TIMES, INJECTION, CORE_RAMP[:10], {}, "against"),
+        (INJECTOR_TIMES, INJECTION[:5] + [math.nan] + INJECTION[6:], CORE_RAMP, {}, "non-finite"),
+        (INJECTOR_TIMES, INJECTION, CORE_RAMP[:5] + ["1e-6"] + CORE_RAMP[6:], {}, "is not a number"),
+        (INJECTOR_TIMES[:3] + INJECTOR_TIMES[2:10], INJECTION, CORE_RAMP, {}, "not strictly increasing"),
+        (INJECTOR_TIMES, INJECTION, CORE_RAMP, {"tail": 20e-6}, "outside the record"),
+        (INJECTOR_TIMES, INJECTION, CORE_RAMP, {"least": 0.0}, "must be positive"),
+        (INJECTOR_TIMES, INJECTION, CORE_RAMP, {"let_go": 1.0}, "between 0 and 1"),
+        ([], [], [], {}, "need at least 2"),
+    ],
+)
+def test_bad_injector_input_fails(time, injector, core, options, reason):
+    with pytest.raises(ValueError, match=reason):
+        injector_run(time, injector, core, **{"tail": 2e-6, **options})
+
+
+EARLY = {"injected": 1, "release_fraction": 0.25, "end_na": 3.0}
+LATE = {"injected": 1, "release_fraction": 0.75, "end_na": -12.0}
+IDLE = {"injected": 0, "release_fraction": None, "end_na": 8.0}
+
+
+@pytest.mark.parametrize("runs", [[EARLY, LATE, IDLE], [IDLE, LATE, EARLY], [LATE, IDLE, EARLY]])
+def test_injector_worst_in_every_order(runs):
+    assert injector_worst(runs) == {"release_fraction_min": 0.25, "release_fraction_max": 0.75,
+                                    "injector_end_na": 12.0}
+
+
+def test_injector_worst_takes_the_end_of_a_run_without_injection():
+    assert injector_worst([EARLY, {**IDLE, "end_na": -40.0}])["injector_end_na"] == 40.0
+
+
+def test_injector_worst_keeps_an_injector_that_never_let_go():
+    assert injector_worst([EARLY, {**LATE, "release_fraction": math.inf}])["release_fraction_max"] == math.inf
+
+
+@pytest.mark.parametrize(
+    "runs, reason",
+    [
+        ([], "no injector runs"),
+        ([IDLE, IDLE], "no run injected"),
+        ([EARLY, {"injected": 1, "end_na": 1.0}], "release_fraction"),
+        ([EARLY, {"injected": 1, "release_fraction": 0.5}], "end_na"),
+    ],
+)
+def test_bad_injector_runs_fail(runs, reason):
+    with pytest.raises((ValueError, KeyError), match=reason):
+        injector_worst(runs)

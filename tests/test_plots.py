@@ -47,6 +47,7 @@ STARTUP = {"command.log": "startup.log", "together.txt": "together.txt"}
 NOISE = {"command.log": "noise.log", "noise.txt": "noise.txt"}
 PSRR = {"command.log": "psrr.log", "psrr.txt": "psrr.txt"}
 PSRR_TEMPS = {"tt": 27, "slow": -40, "fast": 125}  # each corner at its own temperature
+DIP_TEMPS = PSRR_TEMPS
 
 
 @pytest.fixture
@@ -56,6 +57,8 @@ def runs(tmp_path):
         make_trim(folder, corner)
     make_run(folder, "drift", "tt", DRIFT_CODE9)
     make_run(folder, "startup", "tt", STARTUP)
+    for corner in ("slow", "fast"):
+        make_run(folder, "startup", corner, STARTUP, temps=(DIP_TEMPS[corner],))
     make_run(folder, "noise", "tt", NOISE)
     for corner, temp in PSRR_TEMPS.items():
         make_run(folder, "psrr", corner, PSRR, temps=(temp,))
@@ -108,6 +111,37 @@ def test_line_step_curves_from_each_step_start(runs):
     assert fast_vref.min() == pytest.approx(1.1986 * 0.69)
 
 
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_dip_curves_from_the_start_of_the_first_dip(runs, corner):
+    run = plots.Run(runs, "startup", corner, temp=None)
+    assert run.temp == DIP_TEMPS[corner]
+    time, vdd, vref = plots.dip_curves(run)
+    assert 1e6 * time[[0, -1]] == pytest.approx([-5.0, 519.0])
+    assert vdd.min() == pytest.approx(0.5)
+    assert vdd[0] == vdd[-1] == pytest.approx(3.3)
+    # Twice Vref after the return from 0.5 V in 1 us, at 416 us
+    assert vref.max() == pytest.approx(2.4)
+    assert 1e6 * time[np.argmax(vref)] == pytest.approx(114.0)
+
+
+def test_dips_that_disagree_with_their_log(tmp_path):
+    make_run(tmp_path, "startup", "tt", {**STARTUP, "command.log": "startup_wrong_dip.log"})
+    with pytest.raises(ValueError, match="dip_0v5_1us_final_v is 1.25 in the log"):
+        plots.dip_curves(plots.Run(tmp_path, "startup", "tt"))
+
+
+def test_dips_from_a_record_that_ends_with_the_steps(tmp_path):
+    make_run(tmp_path, "startup", "tt", {**STARTUP, "together.txt": "together_power_up.txt"})
+    with pytest.raises(ValueError, match="outside the record"):
+        plots.dip_curves(plots.Run(tmp_path, "startup", "tt"))
+
+
+def test_dips_without_their_figures(tmp_path):
+    make_run(tmp_path, "startup", "tt", {**STARTUP, "command.log": "startup_wrong_step.log"})
+    with pytest.raises(ValueError, match="no value for dip_0v5_10us_final_v"):
+        plots.dip_curves(plots.Run(tmp_path, "startup", "tt"))
+
+
 def test_noise_at_1_khz_between_points(runs):
     frequency, density, at = plots.noise_curve(plots.Run(runs, "noise", "tt"))
     assert len(frequency) == 4
@@ -129,10 +163,13 @@ def test_psrr_at_the_temperature_of_each_corner(runs, corner):
 def test_every_plot_is_read(runs):
     read = plots.read_runs(runs)
     assert [entry[0] for entry in read] == ["vref_code.png", "vref_temp.png", "startup.png", "line_step.png",
-                                            "noise.png", "psrr.png"]
+                                            "dips.png", "noise.png", "psrr.png"]
     assert list(read[0][4]) == ["tt", "slow", "fast"]
-    assert list(read[5][4]) == ["tt", "slow", "fast"]
-    assert read[5][2] == "code 8, tt at 27 °C, slow at -40 °C, fast at 125 °C"
+    assert list(read[4][4]) == ["tt", "slow", "fast"]
+    assert [run.name for run in read[4][1]] == ["startup-tt", "startup-slow", "startup-fast"]
+    assert read[4][2] == "code 8, tt at 27 °C, slow at -40 °C, fast at 125 °C, VDD dips of 20 µs falling in 1 µs"
+    assert list(read[6][4]) == ["tt", "slow", "fast"]
+    assert read[6][2] == "code 8, tt at 27 °C, slow at -40 °C, fast at 125 °C"
 
 
 # FAILURES
@@ -293,6 +330,7 @@ def png_size(path):
 def test_draws_every_plot(runs, tmp_path):
     out = tmp_path / "out"
     plots.main([str(runs), str(out)])
-    for name in ("vref_code.png", "vref_temp.png", "startup.png", "line_step.png", "noise.png", "psrr.png"):
+    for name in ("vref_code.png", "vref_temp.png", "startup.png", "line_step.png", "dips.png", "noise.png",
+                 "psrr.png"):
         assert png_size(out / name) == (640, 400)
-    assert (out / "runs.md").read_text().count("| 2026-01-01 |") == 10
+    assert (out / "runs.md").read_text().count("| 2026-01-01 |") == 13
