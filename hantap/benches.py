@@ -740,6 +740,7 @@ DIP_KINDS = ("0v5", "dropout", "rearm")
 DIP_EDGES_US = (10, 1)
 DIP_FLOOR_V = 0.5
 DROPOUT_FALL = 0.01     # of Vref's level, at the end of a dip below the dropout
+WORKING_MV = 60         # Vref this near Vdes before a dip shows a running core, as in measure.startup_run
 INJECTION_LEAST_A = 100e-9
 
 # Bottoms of the dips just below the core's dropout and just above the level at which the
@@ -802,6 +803,8 @@ def dip_figures(table, vdes):
 
     A dip meant to fall below the core's dropout must leave Vref more than DROPOUT_FALL
     below its level before the dip at the end of its bottom, or it tests less than it claims.
+    This is checked where the core runs before the dip. A dead core fails the level and
+    settling rows in every window.
     """
     time, vref = table["time"], table["v(vref)"]
     bottoms = dip_bottoms()
@@ -810,9 +813,10 @@ def dip_figures(table, vdes):
         before = measure.mean_of(*measure.between(*measure.record(time, vref), (start - STEP_LEVEL_US) * 1e-6,
                                                   start * 1e-6))
         at_bottom = measure.value_at(time, vref, bottom_end * 1e-6)
-        if name.startswith("dip_dropout_") and not at_bottom < (1 - DROPOUT_FALL) * before:
-            raise RuntimeError(f"{name} to {bottoms[name]:g} V leaves Vref at {at_bottom:.4g} V against "
-                               f"{before:.4g} V before it, so it is not below the core's dropout at corner "
+        running = 1e3 * abs(before - vdes) <= WORKING_MV
+        if name.startswith("dip_dropout_") and running and not at_bottom < (1 - DROPOUT_FALL) * before:
+            raise RuntimeError(f"{name} to {bottoms[name]:g} V leaves Vref at {at_bottom:.4f} V against "
+                               f"{before:.4f} V before it, so it is not below the core's dropout at corner "
                                f"{os.environ.get('SIGNOFF_CORNER')}; its bottom in DIP_BOTTOMS_V must be lower")
         cut = measure.window(table, start * 1e-6, end * 1e-6)
         supply = -(cut["i(vvdd)"] + cut["i(vvddd)"])

@@ -392,9 +392,17 @@ def test_dip_figures_under_their_own_names(corner):
 def test_a_dip_that_leaves_vref_up_is_not_below_the_dropout(corner):
     # Vref falls by 0.9% at the bottom of the 1 us dip to 2 V
     vref = [(at, 1.1892 if 567 <= at <= 587 else level) for at, level in DIP_VREF]
-    with pytest.raises(RuntimeError, match="dip_dropout_1us to 2 V leaves Vref at 1.189 V against 1.2 V before it, "
+    with pytest.raises(RuntimeError, match="dip_dropout_1us to 2 V leaves Vref at 1.1892 V against 1.2000 V before it, "
                                            "so it is not below the core's dropout at corner tt"):
         benches.dip_figures(dip_table(vref), 1.2)
+
+
+def test_a_dead_core_is_left_to_the_level_rows_not_to_the_dropout_check(corner):
+    dead = [(0, 0.0), (20, 0.002), (821, 0.002)]
+    dips = benches.dip_figures(dip_table(dead), 1.2)
+    for dip in dips.values():
+        assert dip["startup"]["level_error_mv"] == pytest.approx(1198.0, abs=0.1)
+        assert dip["startup"]["settle_us"] == pytest.approx(60.0, abs=1e-9)
 
 
 def test_a_missing_probe_column_fails(corner):
