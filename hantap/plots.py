@@ -268,7 +268,7 @@ def read_runs(runs):
          startup_curves(startup)),
         ("line_step.png", [startup], "27 °C, code 8, VDD from 3.6 to 3.0 V for 20 µs and back", draw_line_step,
          line_step_curves(startup)),
-        ("dips.png", list(dips.values()), f"code 8, {dip_temps}, VDD dips of 20 µs falling in 1 µs", draw_dips,
+        ("dips.png", list(dips.values()), f"code 8, {dip_temps}", draw_dips,
          {corner: dip_curves(run) for corner, run in dips.items()}),
         ("noise.png", [noise], "27 °C, code 8", draw_noise, noise_curve(noise)),
         ("psrr.png", list(psrr.values()), f"code 8, {psrr_temps}", draw_psrr,
@@ -405,7 +405,7 @@ def draw_dips(curves, note):
     bottom.set_ylabel("VREF (V)")
     plain_volts(top, 1)
     plain_volts(bottom, 1)
-    bottom.legend(loc="upper right")
+    bottom.legend(loc="lower center", ncol=len(curves))
     return finish(fig, note)
 
 

@@ -167,7 +167,7 @@ def test_every_plot_is_read(runs):
     assert list(read[0][4]) == ["tt", "slow", "fast"]
     assert list(read[4][4]) == ["tt", "slow", "fast"]
     assert [run.name for run in read[4][1]] == ["startup-tt", "startup-slow", "startup-fast"]
-    assert read[4][2] == "code 8, tt at 27 °C, slow at -40 °C, fast at 125 °C, VDD dips of 20 µs falling in 1 µs"
+    assert read[4][2] == "code 8, tt at 27 °C, slow at -40 °C, fast at 125 °C"
     assert list(read[6][4]) == ["tt", "slow", "fast"]
     assert read[6][2] == "code 8, tt at 27 °C, slow at -40 °C, fast at 125 °C"
 
