@@ -11,7 +11,7 @@ PYTHON = $(VENV)/bin/python3
 PACKAGES = $(VENV)/installed
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all gmid sizes core gds extracted layout-png test unit signoff corners flow yield plots clean
+.PHONY: all gmid sizes core gds extracted layout-png test unit signoff corners flow yield plots levels clean
 
 # Whole circuit at typical: Vref at every code, at 27 C and both temperature ends
 all: extracted
@@ -72,15 +72,34 @@ BENCHES = vref8 trim loop loop_step psrr flip startup
 CROSSING_JOBS ?= 2
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(addprefix build/crossings/$(crossing)-,$(BENCHES)))
 
-.PHONY: crossings $(CROSSING_RUNS)
+CROSSING_SEEDS = build/crossings/ss_bcs_hot-startup-seeds
+
+.PHONY: crossings $(CROSSING_RUNS) $(CROSSING_SEEDS)
 crossings:
-	$(MAKE) -k -j$(CROSSING_JOBS) $(CROSSING_RUNS)
+	$(MAKE) -k -j$(CROSSING_JOBS) $(CROSSING_RUNS) $(CROSSING_SEEDS)
+
+# The start-up bench with eight mismatch seeds at the hot crossing of slow MOS and fast passives
+$(CROSSING_SEEDS): | $(PACKAGES)
+	mkdir -p build/crossings
+	signoff sim benches/crossings/crossings.toml startup --corner ss_bcs_hot --samples 8 -j 1 \
+	  --out $@ > $@.log 2>&1 || (cat $@.log; exit 1)
+	cat $@.log
 
 $(CROSSING_RUNS): build/crossings/%: | $(PACKAGES)
 	mkdir -p build/crossings
 	signoff sim benches/crossings/crossings.toml $(lastword $(subst -, ,$*)) --corner $(firstword $(subst -, ,$*)) \
 	  --samples 0 -j 1 --out $@ > $@.log 2>&1 || (cat $@.log; exit 1)
 	cat $@.log
+
+# Dropout, re-arm and release levels of VDD at each corner and crossing, which set the
+# bottoms of the start-up bench's dips
+LEVEL_CORNERS = tt slow fast $(CROSSINGS)
+.PHONY: levels
+levels: extracted | $(PACKAGES)
+	for corner in $(sort $(LEVEL_CORNERS)); do \
+	  signoff sim benches/crossings/crossings.toml levels --corner $$corner --samples 0 -j 1 \
+	    --out build/levels/$$corner | grep "^levels" || exit 1; \
+	done
 
 # The trim logic through the OpenROAD flow: slack at both corners and routing violations
 flow: $(PACKAGES)

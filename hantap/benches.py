@@ -455,6 +455,10 @@ def loop_figures(log):
 
 RAMP_US = 10
 LATE_US = 100
+# The zero-current state has the start-up latches released and RUN clear, as just after the
+# hold lets go. Without them the operating point lands in no state at some corners and
+# ngspice falls back to a transient operating point, which the benches refuse.
+ZERO_STATE_LATCHES = "v(xdut.run)=0 v(xdut.xstart.hold)=0"
 ZERO_STATE_US = 60
 TAIL_US = 5
 STARTUP_ORDERS = {
@@ -542,13 +546,14 @@ def startup_runs():
     # The zero-current state: supplies up, VG at VDD so every core source is off, and the OTA
     # output device off. The .ic holds these nodes only during the operating point, so only
     # the start-up circuit can leave this state.
-    circuit = startup_circuit("DC {vddd}", "DC {vdd}") + f"\n.ic v(xdut.vg)={vdd():g} v(xdut.out1)={vdd():g}"
+    circuit = startup_circuit("DC {vddd}", "DC {vdd}") + (f"\n.ic v(xdut.vg)={vdd():g} v(xdut.out1)={vdd():g} "
+                                                          + ZERO_STATE_LATCHES)
     yield "zero_state", circuit, f"tran {STEP} {ZERO_STATE_US}u", 0.0, None
 
 
 def injector_figures(table):
     return measure.injector_run(table["time"], table[INJECTOR], -table[CORE], tail=TAIL_US * 1e-6,
-                                least=INJECTION_LEAST_A)
+                                least=INJECTION_LEAST_A, hold=INJECTION_HOLD_S)
 
 
 def startup(session):
@@ -617,12 +622,16 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
         if injector["injected"]:
             emit({f"release_fraction_{name}": injector["release_fraction"]})
 
-    # Every power-up must be started by the injector
+    # Every power-up must be started by the injector. Where one was not, the release rows get
+    # no figure and fail as not measured, while the other rows still judge the run.
+    every = list(injectors.values()) + [dip["injector"] for dip in dips.values()]
     idle = [name for name, injector in injectors.items() if not injector["injected"]]
     if idle:
-        raise RuntimeError(f"the injector never reached {1e9 * INJECTION_LEAST_A:g} nA in the power-up "
-                           f"{', '.join(idle)}, so it has no release fraction")
-    emit(measure.injector_worst(list(injectors.values()) + [dip["injector"] for dip in dips.values()]))
+        print(f"no release fraction: the injector never reached {1e9 * INJECTION_LEAST_A:g} nA in the power-up "
+              f"{', '.join(idle)}")
+        emit({"injector_end_na": max(abs(injector["end_na"]) for injector in every)})
+    else:
+        emit(measure.injector_worst(every))
 
 
 def dip_named(name, dip):
@@ -742,21 +751,24 @@ DIP_FLOOR_V = 0.5
 DROPOUT_FALL = 0.01     # of Vref's level, at the end of a dip below the dropout
 WORKING_MV = 60         # Vref this near Vdes before a dip shows a running core, as in measure.startup_run
 INJECTION_LEAST_A = 100e-9
+# The hold re-arming or letting go switches VG within nanoseconds, and the current through
+# the injector's probe then spikes. The injector's peak and release must each last this long.
+INJECTION_HOLD_S = 100e-9
 
 # Bottoms of the dips just below the core's dropout and just above the level at which the
-# hold re-arms, by corner. Every entry is a placeholder, 2.0 and 1.6 V, until the dropout
-# and re-arm level of the new start-up circuit are entered for each corner.
+# hold re-arms, by corner: 40 mV either side of what the levels bench printed for each
+# (make levels). Where the hold re-arms above the dropout, both levels are the re-arm level.
 DIP_BOTTOMS_V = {
     # corner: (below the dropout, above the re-arm level)
-    "tt": (2.0, 1.6),
-    "slow": (2.0, 1.6),
-    "fast": (2.0, 1.6),
-    "slow_cold_high": (2.0, 1.6),
-    "fast_hot_low": (2.0, 1.6),
-    "ss_bcs_cold": (2.0, 1.6),
-    "ss_bcs_hot": (2.0, 1.6),
-    "ff_wcs_cold": (2.0, 1.6),
-    "ff_wcs_hot": (2.0, 1.6),
+    "tt": (1.42, 1.50),
+    "slow": (1.54, 1.62),
+    "fast": (1.37, 1.36),
+    "slow_cold_high": (1.54, 1.62),
+    "fast_hot_low": (1.37, 1.36),
+    "ss_bcs_cold": (1.58, 1.66),
+    "ss_bcs_hot": (1.49, 1.57),
+    "ff_wcs_cold": (1.33, 1.41),
+    "ff_wcs_hot": (1.37, 1.29),
 }
 
 
@@ -825,8 +837,56 @@ def dip_figures(table, vdes):
             "bottom_v": bottoms[name], "vref_before_v": before, "vref_bottom_v": at_bottom,
             "startup": measure.startup_run(cut["time"], cut["v(vref)"], collectors, supply, vdes, top * 1e-6,
                                            tail=TAIL_US * 1e-6),
-            "injector": injector_figures(cut)}
+            "injector": injector_figures(measure.window(table, bottom_end * 1e-6, end * 1e-6))}
     return dips
+
+
+# SUPPLY LEVELS
+# A slow fall of VDD after the power-up and a slow rise back, read at the pins: the dropout
+# where Vref leaves 1% of its level, the re-arm where the hold takes VG to VDD, and the
+# release where the injector pulls VG down again.
+LEVELS_SETTLE_US = 40
+LEVELS_SWEEP_US = 300
+LEVELS_LOW_V = 0.5
+LEVELS_LOW_US = 20
+HELD_V = 0.15           # VG this near VDD is held
+RELEASED_V = 0.3        # VG this far below VDD is driven
+
+
+def levels(session):
+    rise_start = LEVELS_SETTLE_US + LEVELS_SWEEP_US + LEVELS_LOW_US
+    stop = rise_start + LEVELS_SWEEP_US
+    source = (f"DC {{vdd}} PWL(0 0 {RAMP_US}u {{vdd}} {LEVELS_SETTLE_US}u {{vdd}} "
+              f"{LEVELS_SETTLE_US + LEVELS_SWEEP_US}u {LEVELS_LOW_V:g} {rise_start}u {LEVELS_LOW_V:g} {stop}u {{vdd}})")
+    circuit = startup_circuit(f"PWL(0 0 {RAMP_US}u {{vddd}})", source)
+    control = f"""
+set wr_vecnames
+set wr_singlescale
+tran {STEP} {stop}u uic
+wrdata levels.txt v(vdd) v(vref) v(xdut.vg)
+"""
+    session.transient("levels", session.deck("supply levels", circuit, control))
+    table = measure.read_table(session.folder / "levels.txt", ["time", "v(vdd)", "v(vref)", "v(xdut.vg)"])
+    emit(level_figures(table, LEVELS_SETTLE_US * 1e-6, rise_start * 1e-6))
+
+
+def level_figures(table, fall_start, rise_start):
+    """Dropout, re-arm and release levels of VDD from a record that falls from fall_start and
+    rises from rise_start."""
+    time, supply, vref, gate = (np.asarray(table[name], dtype=float)
+                                for name in ("time", "v(vdd)", "v(vref)", "v(xdut.vg)"))
+    level = measure.mean_of(*measure.between(time, vref, fall_start - STEP_LEVEL_US * 1e-6, fall_start))
+    falling = (time > fall_start) & (time < rise_start)
+    rising = time > rise_start
+    found = {}
+    for name, where in (("dropout_v", falling & (vref < (1 - DROPOUT_FALL) * level)),
+                        ("rearm_v", falling & (supply - gate < HELD_V)),
+                        ("release_v", rising & (supply - gate > RELEASED_V) & (supply > 1.0))):
+        index = np.flatnonzero(where)
+        if index.size == 0:
+            raise RuntimeError(f"the levels run never shows its {name[:-2]}")
+        found[name] = float(supply[index[0]])
+    return found
 
 
 # FLIP
@@ -1121,7 +1181,7 @@ meas tran vdd_check find v(vdd) at={stop}u
 
 
 BENCHES_BY_NAME = {"vref8": vref8, "trim": trim, "drift": drift, "psrr": psrr, "noise": noise, "loop": loop,
-                   "startup": startup, "flip": flip, "walk": walk}
+                   "startup": startup, "flip": flip, "walk": walk, "levels": levels}
 
 
 def main(argv=None):

@@ -434,7 +434,7 @@ def window(table, begin, end, margin=1e-12):
 
 # INJECTOR
 
-def injector_run(time, injector, core, tail=5e-6, least=100e-9, let_go=0.1):
+def injector_run(time, injector, core, tail=5e-6, least=100e-9, let_go=0.1, hold=0.0):
     """Figures of the start-up injector over one power-up, from the current that the start-up
     circuit sinks from VG (injector) and the core current of one branch (core), in A.
 
@@ -443,21 +443,40 @@ def injector_run(time, injector, core, tail=5e-6, least=100e-9, let_go=0.1):
     the last tail. A record whose injector peaks below least had no injection and has no
     fraction (None). An injector that never lets go, or a core that ends without current,
     gives an infinite fraction, which fails any upper bar.
+
+    With hold (s) above zero, the peak is the highest level that the current keeps for hold,
+    and the injector lets go where it stays below let_go times that peak for hold, so that a
+    switching edge of a few nanoseconds neither makes a peak nor ends one.
     """
     time, injector = record(time, injector)
     _, core = paired(time, core, "time", "core", 2)
     least = float(as_number(least, "least"))
     let_go = float(as_number(let_go, "let_go"))
+    hold = float(as_number(hold, "hold"))
     if not least > 0 or not 0 < let_go < 1:
         raise ValueError(f"least {least} must be positive and let_go {let_go} between 0 and 1")
+    if not 0 <= hold < time[-1] - time[0]:
+        raise ValueError(f"hold {hold} must be at least 0 and shorter than the record")
     end = tail_mean(time, injector, tail)
     core_end = tail_mean(time, core, tail)
 
-    peak_index = int(np.argmax(injector))
-    peak = float(injector[peak_index])
+    if hold > 0:
+        starts, kept_above, kept_below = held_levels(time, injector, hold)
+        peak_index = int(np.argmax(kept_above))
+        peak = float(kept_above[peak_index])
+    else:
+        peak_index = int(np.argmax(injector))
+        peak = float(injector[peak_index])
     figures = {"injected": 0, "peak_na": 1e9 * peak, "end_na": 1e9 * end, "release_fraction": None}
     if peak < least:
         return figures
+
+    if hold > 0:
+        below = np.flatnonzero(kept_below[peak_index:] < let_go * peak)
+        if below.size == 0 or core_end <= 0:
+            return {**figures, "injected": 1, "release_fraction": math.inf}
+        released = float(starts[peak_index + int(below[0])])
+        return {**figures, "injected": 1, "release_fraction": float(np.interp(released, time, core)) / core_end}
 
     below = np.flatnonzero(injector[peak_index:] < let_go * peak)
     if below.size == 0 or core_end <= 0:
@@ -466,6 +485,19 @@ def injector_run(time, injector, core, tail=5e-6, least=100e-9, let_go=0.1):
     share = (let_go * peak - injector[after - 1]) / (injector[after] - injector[after - 1])
     released = time[after - 1] + share * (time[after] - time[after - 1])
     return {**figures, "injected": 1, "release_fraction": float(np.interp(released, time, core)) / core_end}
+
+
+HELD_POINTS = 10        # grid points per hold
+
+
+def held_levels(time, values, hold):
+    """Start times of the stretches of length hold on a grid of hold / HELD_POINTS over the
+    record, with the lowest and the highest value of the record in each."""
+    step = hold / HELD_POINTS
+    grid = time[0] + step * np.arange(int(np.floor((time[-1] - time[0]) / step)) + 1)
+    sampled = np.interp(grid, time, values)
+    stretches = np.lib.stride_tricks.sliding_window_view(sampled, HELD_POINTS + 1)
+    return grid[:len(stretches)], stretches.min(axis=1), stretches.max(axis=1)
 
 
 def injector_worst(runs):

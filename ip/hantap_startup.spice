@@ -2,8 +2,9 @@
 
 * REFERENCE
 * A small copy of the core's PTAT law, one npn13G2 against eight with an rppd resistor, so
-* that the injector's threshold follows the core current over corners and temperature.
-XMRD RD RD VDD VDD sg13_hv_pmos w=2u l=8u              ; 0.5 uA
+* that every threshold below follows the core current over corners and temperature (the
+* reference carries 0.29 to 0.32 of the core current over the corners and crossings).
+XMRD RD RD VDD VDD sg13_hv_pmos w=2u l=8u              ; 0.6 uA at 27 C
 XMRA BA RD VDD VDD sg13_hv_pmos w=2u l=8u
 XMPX BA HOLDB VDD VDD sg13_hv_pmos w=0.3u l=20u        ; trickle while held, so the reference runs before the hold lets go
 XMPY BA VSS VDD VDD sg13_hv_pmos w=0.3u l=200u         ; a smaller one always, so the reference has no zero-current state
@@ -24,8 +25,8 @@ XMSD SENSE SENSE VSS VSS sg13_hv_nmos w=2u l=4u
 XMRT SENSE RD VDD VDD sg13_hv_pmos w=0.3u l=16u            ; a trickle that holds SENSE near threshold, so the copies answer at once
 
 * COMPARATORS
-* LOW is high while the core runs below about a sixth of its current, STOP below a
-* twelfth.
+* LOW is high while the core runs below about 12% of its working current, STOP below
+* about 15%.
 XMRH LOW RD VDD VDD sg13_hv_pmos w=1u l=8u
 XMSH LOW SENSE VSS VSS sg13_hv_nmos w=3.6u l=4u
 XMRL STOP RD VDD VDD sg13_hv_pmos w=0.5u l=8u
@@ -35,9 +36,10 @@ XMPO1 ALIVE LOW VDD VDD sg13_hv_pmos w=0.3u l=2u
 XMNO1 ALIVE LOW VSS VSS sg13_hv_nmos w=0.3u l=2u
 
 * SUPPLY DETECTOR
-* The stack runs always. It holds HOLD low above the release level, about 2.1 V at 27 C,
-* and lets the arming current pull it up again below a lower level. The latch's own
-* pull-up adds to the arming current while holding, which gives the hysteresis.
+* The stack runs always. It holds HOLD low above the release level, 2.3 V at 27 C (2.0 to
+* 2.6 V over the corners), and lets the arming current pull HOLD up again below the re-arm
+* level, 1.5 V at 27 C (1.3 to 1.6 V). The latch's own pull-up adds to the arming current
+* while holding, which gives the hysteresis.
 XMDP STACK STACK VDD VDD sg13_hv_pmos w=0.3u l=15u
 XMDN STACK STACK VSS VSS sg13_hv_nmos w=0.3u l=8u
 XMDM HOLD STACK VSS VSS sg13_hv_nmos w=2.4u l=8u           ; eight copies of the stack current
@@ -77,7 +79,7 @@ XMPH VG HOLDB VDD VDD sg13_hv_pmos w=1u l=1u               ; tens of uA against 
 XMPG OUT1 HOLDB VDD VDD sg13_hv_pmos w=1u l=1u             ; carries the Miller current of XCC
 
 * INJECTOR
-* What is left of a reference copy after the sense copy, mirrored six times onto VG. It
+* What is left of a reference copy after the sense copy, mirrored three times onto VG. It
 * fades out as the core passes about half its current. FADED rises once KICK can no longer
 * drive the injector, and RUN or the hold then shut it off for good.
 XMRI KICK RD VDD VDD sg13_hv_pmos w=2u l=8u

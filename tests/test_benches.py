@@ -113,6 +113,7 @@ def test_startup_runs_cover_three_orders_and_the_zero_state(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setitem(benches.DIP_BOTTOMS_V, "tt", (2.0, 1.6))
     runs = {name: (circuit, analysis, start, ramp_end)
             for name, circuit, analysis, start, ramp_end in benches.startup_runs()}
     assert list(runs) == ["together", "absent", "late", "zero_state"]
@@ -145,7 +146,7 @@ def test_startup_runs_cover_three_orders_and_the_zero_state(monkeypatch):
 def test_probes_sit_between_the_block_pins_and_their_nets():
     top = open("ip/hantap.spice").read()
     probed = benches.probed_top()
-    assert "XSTART VDD VSS XSTART_VG OUT1 IBIAS hantap_startup\nVINJECTOR VG XSTART_VG DC 0\n" in probed
+    assert "XSTART VDD VSS XSTART_VG OUT1 IBIAS RUN hantap_startup\nVINJECTOR VG XSTART_VG DC 0\n" in probed
     assert "XMIRROR VDD VG XMIRROR_A B VREF IBIAS hantap_mirror\nVCORE A XMIRROR_A DC 0\n" in probed
     assert probed.startswith(".subckt hantap_probed ")
     # Every other instance is the top's own
@@ -156,7 +157,7 @@ def test_probes_sit_between_the_block_pins_and_their_nets():
 
 
 def test_probe_pins_come_from_the_block_definition():
-    assert benches.subckt_pins("hantap_startup") == ["VDD", "VSS", "VG", "OUT1", "IBIAS"]
+    assert benches.subckt_pins("hantap_startup") == ["VDD", "VSS", "VG", "OUT1", "IBIAS", "RUN"]
     assert benches.subckt_pins("hantap_mirror") == ["VDD", "VG", "A", "B", "VREF", "IBIAS"]
 
 
@@ -178,10 +179,15 @@ def test_a_probe_that_does_not_fit_the_top_fails(top, instance, pin, reason):
 
 # SUPPLY STEPS AND DIPS
 
+# Bottoms of the test records, apart from the design's own
+TEST_BOTTOMS_V = (2.0, 1.6)
+
+
 @pytest.fixture
 def corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setitem(benches.DIP_BOTTOMS_V, "tt", TEST_BOTTOMS_V)
 
 
 def test_supply_steps_follow_the_power_up_with_10_us_then_1_us_edges():
@@ -365,8 +371,9 @@ def test_dip_figures_give_the_release_of_the_window_that_injected(corner):
     dips = benches.dip_figures(dip_table(), 1.2)
     injected = dips["dip_0v5_10us"]["injector"]
     assert injected["injected"] == 1
-    assert injected["peak_na"] == pytest.approx(4000.0, abs=1e-9)
-    assert injected["release_fraction"] == pytest.approx((DIP_RELEASE_US - 335) / 10, abs=1e-9)
+    # Peak and release are each held for 100 ns, on a grid of 10 ns
+    assert injected["peak_na"] == pytest.approx(4000.0, abs=150.0)
+    assert injected["release_fraction"] == pytest.approx((DIP_RELEASE_US - 335) / 10, abs=2e-3)
     for name in list(dips)[1:]:
         assert dips[name]["injector"]["injected"] == 0
         assert dips[name]["injector"]["release_fraction"] is None
@@ -377,7 +384,7 @@ def test_dip_figures_give_the_release_of_the_window_that_injected(corner):
 def test_dip_figures_under_their_own_names(corner):
     dips = benches.dip_figures(dip_table(), 1.2)
     named = benches.dip_named("dip_0v5_10us", dips["dip_0v5_10us"])
-    assert named["dip_0v5_10us_release_fraction"] == pytest.approx((DIP_RELEASE_US - 335) / 10, abs=1e-9)
+    assert named["dip_0v5_10us_release_fraction"] == pytest.approx((DIP_RELEASE_US - 335) / 10, abs=2e-3)
     assert named["dip_0v5_10us_injected"] == 1
     assert named["dip_0v5_10us_bottom_v"] == 0.5
     idle = benches.dip_named("dip_0v5_1us", dips["dip_0v5_1us"])
@@ -689,3 +696,35 @@ def test_search_stops_at_the_end_codes(monkeypatch):
     staircase = [1.150 + 0.006 * code for code in range(16)]
     assert fake_search(monkeypatch, staircase, 2.0)[0] == 15
     assert fake_search(monkeypatch, staircase, 0.5)[0] == 0
+
+
+# SUPPLY LEVELS
+
+def levels_record(dropout=1.4, rearm=1.5, release=2.3, held=True):
+    """A slow fall of VDD from 3.3 V to 0.5 V over 300 us after 40 us, 20 us at 0.5 V and a
+    rise back, with Vref leaving its level below dropout and VG held above rearm on the way
+    down until release on the way up."""
+    time = np.linspace(0, 660e-6, 6601)
+    supply = np.interp(time, [0, 40e-6, 340e-6, 360e-6, 660e-6], [3.3, 3.3, 0.5, 0.5, 3.3])
+    falling = time < 350e-6
+    vref = np.where(supply >= dropout, 1.2, 1.2 * supply / dropout)
+    holding = np.where(falling, supply < rearm, supply < release) if held else np.zeros_like(time, dtype=bool)
+    gate = np.where(holding, supply, supply - 0.9)
+    return {"time": time, "v(vdd)": supply, "v(vref)": vref, "v(xdut.vg)": gate}
+
+
+def test_supply_levels_of_a_known_record():
+    found = benches.level_figures(levels_record(), 40e-6, 360e-6)
+    assert found["dropout_v"] == pytest.approx(1.4 * 0.99, abs=2e-3)
+    assert found["rearm_v"] == pytest.approx(1.5, abs=2e-3)
+    assert found["release_v"] == pytest.approx(2.3, abs=2e-3)
+
+
+def test_supply_levels_keep_rearm_above_dropout_apart():
+    found = benches.level_figures(levels_record(dropout=1.3, rearm=1.7), 40e-6, 360e-6)
+    assert found["rearm_v"] > found["dropout_v"] + 0.3
+
+
+def test_a_hold_that_never_rearms_fails_the_levels():
+    with pytest.raises(RuntimeError, match="re-?arm"):
+        benches.level_figures(levels_record(held=False), 40e-6, 360e-6)

@@ -900,3 +900,50 @@ def test_injector_worst_keeps_an_injector_that_never_let_go():
 def test_bad_injector_runs_fail(runs, reason):
     with pytest.raises((ValueError, KeyError), match=reason):
         injector_worst(runs)
+
+
+# INJECTOR WITH A HOLD
+# The same injection sampled every 10 ns, with a spike of a few nanoseconds
+
+FINE_TIMES = np.arange(0, 10.001e-6, 10e-9)
+
+
+def fine(values):
+    return np.interp(FINE_TIMES, INJECTOR_TIMES, values)
+
+
+def with_spike(values, at, height):
+    spiked = np.array(values)
+    spiked[int(round(at / 10e-9))] = height
+    return spiked
+
+
+def test_a_held_injector_gives_the_known_release():
+    figures = injector_run(FINE_TIMES, fine(INJECTION), fine(CORE_RAMP), tail=2e-6, hold=100e-9)
+    # The best 100 ns stretch starts at 2.97 us, 2 uA/us up and 1 uA/us down from 4 uA
+    assert figures["peak_na"] == pytest.approx(3930.0, abs=1.0)
+    # The current stays below 0.39 uA from about 5.76 us
+    assert figures["release_fraction"] == pytest.approx(1.1 / 2.0, abs=0.01)
+
+
+def test_a_spike_before_the_injection_is_no_peak():
+    spiked = with_spike(fine(INJECTION), 1.0e-6, 20e-6)
+    figures = injector_run(FINE_TIMES, spiked, fine(CORE_RAMP), tail=2e-6, hold=100e-9)
+    assert figures["peak_na"] == pytest.approx(3930.0, abs=1.0)
+    assert figures["release_fraction"] == pytest.approx(0.55, abs=0.01)
+    # Without the hold the spike is the peak, and the injector lets go at once
+    bare = injector_run(FINE_TIMES, spiked, fine(CORE_RAMP), tail=2e-6)
+    assert bare["peak_na"] == pytest.approx(20000.0, abs=1.0)
+    assert bare["release_fraction"] < 0.1
+
+
+def test_a_notch_in_the_injection_does_not_let_it_go():
+    notched = with_spike(fine(INJECTION), 3.5e-6, 0.0)
+    figures = injector_run(FINE_TIMES, notched, fine(CORE_RAMP), tail=2e-6, hold=100e-9)
+    assert figures["release_fraction"] == pytest.approx(0.55, abs=0.01)
+
+
+@pytest.mark.parametrize("hold", [-1e-9, 20e-6])
+def test_a_hold_outside_the_record_fails(hold):
+    with pytest.raises(ValueError, match="hold"):
+        injector_run(FINE_TIMES, fine(INJECTION), fine(CORE_RAMP), tail=2e-6, hold=hold)
