@@ -81,7 +81,7 @@ crossings:
 # The start-up bench with eight mismatch seeds at the hot crossing of slow MOS and fast passives
 $(CROSSING_SEEDS): | $(PACKAGES)
 	mkdir -p build/crossings
-	signoff sim benches/crossings/crossings.toml startup --corner ss_bcs_hot --samples 8 -j 1 \
+	signoff sim benches/crossings/crossings.toml startup --corner ss_bcs_hot --samples 8 -j $(CROSSING_JOBS) \
 	  --out $@ > $@.log 2>&1 || (cat $@.log; exit 1)
 	cat $@.log
 

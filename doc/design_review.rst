@@ -9,7 +9,8 @@ drawn core and the model was reviewed once more (R15 to R18). The finished
 macro was then run as a new user would, and the plan for its model spread was
 read again (R19 and R26 to R28). Reviews of the plans for supply events and for the
 drawn macro, and of the static rows, added R22, R33 and R35, which the OTA now
-answers. Every finding is listed below with the run
+answers, and R20, R21, R23, R25 and R34, which the start-up circuit and the
+startup bench now answer. Every finding is listed below with the run
 that covers it. The rows named here are rows of ``signoff run
 signoff/hantap.toml``, with the core simulated from its extracted layout and the
 other blocks from their schematics, and the README gives their figures and the
@@ -289,6 +290,78 @@ run that made them.
      - psrr_10k at every corner (at least 50 dB); the stretch row psrr_worst
        (at least 30 dB); the locked psrr row at DC; the rejection plot of the
        datasheet
+   * - R20
+     - After the hold let go, Vref waited on a plateau (0.8 V for 15 us at tt,
+       0.5 V for 30 us at ss MOS, 125 C, 3.0 V with bcs passives) while VG rang,
+       and the loop took over late. At that crossing the start took 40 to 45 us
+       over eight mismatch seeds.
+     - serious
+     - The OTA is biased straight from the supply while the hold is on and from
+       four copies of the start-up reference until RUN, its output stage is a
+       diode (XMPW ties OUT1 to VG) until RUN, and the injector fades where the
+       sense copy passes a threshold that follows the core current, after which
+       the latch RUN ends it. There is no loop left between the injector and the
+       sense copy. The cause of the plateau is in the design failures, section
+       Plateau and hand-over dip. The start now ends 6.0, 9.0 and 5.7 us after
+       the ramp, the zero-state run and the dips' returns at tt, slow and fast
+       (schematic blocks, extracted core), and the crossings and the eight
+       seeds are in the note Crossings.
+     - own row startup_fast (at most 15 us) at every corner; startup_crossing
+       (at most 25 us) in ``make crossings``, with eight seeds at ss_bcs_hot
+   * - R21
+     - VDD falling from 3.3 V to 1.5, 1.0 or 0.5 V for 20 us and returning in
+       1 us sent Vref to 2.1 to 2.8 V, because the hold was armed only from
+       zero.
+     - serious
+     - The hold is re-armed at a low supply by the always-on detector, with
+       hysteresis, and whenever the running core falls below about 15% of its
+       current (STOP with RUN set), so every return is a power-up from the held
+       state. The PMOS output stage of R22 also carries VG with VDD on the
+       edges. The startup bench dips VDD six times after its power-up, in one
+       transient: to 0.5 V, just below the core's dropout and just above the
+       re-arm level, each returning in 10 and in 1 us. The largest peak of
+       Vref over the dips is 2.7, 2.8 and 0.2% at tt, slow and fast.
+     - startup, startup_fast, startup_level, startup_current,
+       startup_overshoot and startup_vce, each over the dips too, at every
+       corner
+   * - R23
+     - The detector released at 1.55 V at fast, below the core's dropout, and a
+       dip to 1.6 V there stopped the core without re-arming the hold. At tt a
+       dip to 2.2 V peaked 74% on a 1 us return.
+     - serious
+     - The detector's stack runs always and re-arms the hold below 1.25 to
+       1.62 V over the corners and crossings, and releases it above 1.95 to
+       2.63 V, which the levels bench reads from a slow fall and rise of VDD
+       (``make levels``). Where the re-arm level lies above the core's dropout
+       (tt, slow, ss_bcs_hot and the cold crossings), the re-arm is what ends
+       regulation.
+       The dips' bottoms sit 40 mV either side of these levels at each corner
+       and crossing.
+     - the dips of the startup bench; the levels bench in ``make levels``
+   * - R25
+     - XMPR gave 0.28 to 0.30 uA over the corners while four times the sense
+       copy sank 0.79 to 1.60 uA, so the injector let go at 18 to 35% of the
+       working current, and scaling it up would have kept it on at slow.
+     - serious
+     - The injector's reference is a small PTAT cell of its own (one npn13G2
+       against eight, with an rppd resistor), which carries 0.29 to 0.32 of the
+       core current over the corners and crossings. A 45 nA trickle holds the
+       sense node near threshold, so the release does not wait for it to
+       charge. The release fraction is 0.37 to 0.51 over every power-up and
+       dip at tt, slow and fast, and 0.37 to 0.44 over eight seeds at tt in
+       development runs (note Crossings for the seeds at ss_bcs_hot).
+     - own rows release_low (at least 0.3), release_high (at most 0.7) and
+       injector_off (at most 10 nA) at every corner, and in ``make crossings``
+   * - R34
+     - A probe of XMKI's drain current would break once the start-up circuit
+       is drawn, because the extraction renumbers its devices.
+     - minor
+     - The startup bench's copy of the top has a 0 V source between XSTART's
+       VG pin and VG, which gives the injector's current, and one between
+       XMIRROR's A pin and A, which gives the core current. Both are block
+       pins of the top. KICK, SENSE, FADED, HOLD and RUN are named nets of the
+       start-up circuit, and RUN is a net of the top.
+     - release_low, release_high and injector_off, read from those sources
    * - Layout rules
      - The specification asks for a script of our own that measures LU.b and
        the wide-metal spacing rules.

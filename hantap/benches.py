@@ -459,6 +459,10 @@ LATE_US = 100
 # hold lets go. Without them the operating point lands in no state at some corners and
 # ngspice falls back to a transient operating point, which the benches refuse.
 ZERO_STATE_LATCHES = "v(xdut.run)=0 v(xdut.xstart.hold)=0"
+# The start-up runs take steps of up to 200 ns where the waveforms are quiet, and ngspice's
+# truncation-error control shortens them at the edges. Against steps of at most 50 ns this
+# halves the stepped run and moved its figures at tt by at most 0.16 us and 0.04% of Vref.
+STARTUP_TMAX = "200n"
 ZERO_STATE_US = 60
 TAIL_US = 5
 STARTUP_ORDERS = {
@@ -540,15 +544,15 @@ def startup_runs():
         vdd_source = None
         if name == STEPPED_ORDER:
             vdd_source, length = stepped_vdd()
-        yield (name, startup_circuit(vddd_source, vdd_source), f"tran {STEP} {length:g}u uic", RAMP_US * 1e-6,
-               RAMP_US * 1e-6)
+        yield (name, startup_circuit(vddd_source, vdd_source), f"tran {STEP} {length:g}u 0 {STARTUP_TMAX} uic",
+               RAMP_US * 1e-6, RAMP_US * 1e-6)
 
     # The zero-current state: supplies up, VG at VDD so every core source is off, and the OTA
     # output device off. The .ic holds these nodes only during the operating point, so only
     # the start-up circuit can leave this state.
     circuit = startup_circuit("DC {vddd}", "DC {vdd}") + (f"\n.ic v(xdut.vg)={vdd():g} v(xdut.out1)={vdd():g} "
                                                           + ZERO_STATE_LATCHES)
-    yield "zero_state", circuit, f"tran {STEP} {ZERO_STATE_US}u", 0.0, None
+    yield "zero_state", circuit, f"tran {STEP} {ZERO_STATE_US}u 0 {STARTUP_TMAX}", 0.0, None
 
 
 def injector_figures(table):
@@ -862,7 +866,7 @@ def levels(session):
     control = f"""
 set wr_vecnames
 set wr_singlescale
-tran {STEP} {stop}u uic
+tran {STEP} {stop}u 0 {STARTUP_TMAX} uic
 wrdata levels.txt v(vdd) v(vref) v(xdut.vg)
 """
     session.transient("levels", session.deck("supply levels", circuit, control))

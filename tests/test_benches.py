@@ -124,7 +124,7 @@ def test_startup_runs_cover_three_orders_and_the_zero_state(monkeypatch):
     for name in ("absent", "late"):
         assert "VVDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})\n" in runs[name][0]
     circuit, analysis, _, _ = runs["together"]
-    assert analysis == "tran @STEP@ 821u uic"
+    assert analysis == "tran @STEP@ 821u 0 200n uic"
     assert ("VVDD vdd 0 DC {vdd} PWL(0 0 10u {vdd} 100u {vdd} 110u 3.6 140u 3.6 150u 3 170u 3 180u 3.6 "
             "210u 3.6 211u 3 231u 3 232u 3.6 262u 3.6 272u 3.3 "
             "302u 3.3 303u 0.5 323u 0.5 333u 3.3 393u 3.3 394u 0.5 414u 0.5 415u 3.3 "

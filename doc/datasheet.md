@@ -149,20 +149,27 @@ The output noise density at 1 kHz from ngspice's .noise is 0.804 uV/rtHz at the 
 
 ## Start-up
 
-While VDD ramps, the start-up circuit holds VG and OUT1 at VDD, so neither the core sources nor the OTA's PMOS output conduct. A supply detector releases the hold at 2.1 to 2.7 V within a 10 us ramp. A current-limited injector then pulls VG down until the sense copy of the core current shuts it off, and seven copies of the injector current bias the OTA meanwhile, so that the OTA's sink gates are charged and the loop holds the hand-over. The startup bench runs three power-up orders of VDD and VDDD and one start from the zero-current state at every corner.
+While VDD ramps, the start-up circuit holds VG and OUT1 at VDD, so neither the core sources nor the OTA's PMOS output conduct, and it biases the OTA straight from the supply so that the OTA's large sink gates are charged by the time the hold lets go. An always-on supply detector releases the hold above 2.0 to 2.6 V and re-arms it below 1.25 to 1.62 V over the corners and crossings (levels bench, `make levels`). A current-limited injector then pulls VG down while the OTA's output stage is a diode (OUT1 tied to VG). The injector is a reference minus a sense copy of the core current, and the reference is a small PTAT cell of one npn13G2 against eight, so it follows the core current over corners and temperature. The injector fades as the core passes about 40% of its current, and the latch RUN then ends it, releases OUT1 and hands the loop to the OTA. Once RUN is set, a core that falls below about 15% of its current sets the hold again, so every restart is a power-up from the held state.
+
+The startup bench runs three power-up orders of VDD and VDDD (VDDD with VDD, absent, 100 us late) and one start from the zero-current state at every corner. After its first power-up the run with VDDD alongside steps VDD inside its range and then dips it six times: each dip falls in 1 us, stays 20 us at 0.5 V, just below the core's dropout or just above the re-arm level, returns in 10 or 1 us, and is then watched for 60 us. The release fraction is the core current at which the injector lets go over its settled value, read from 0 V sources at the start-up circuit's VG pin and at the mirror's A pin.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| End of the 10 us ramp to Vref within 1% | 15.3 us | 20.2 us | 12.8 us | at most 50 us |
-| Settled supply current | 15.2 uA | 10.8 uA | 22.3 uA | |
-| Largest VCE of any npn13G2, start-ups and steps | 0.748 V | 0.856 V | 0.583 V | at most 1.5 V |
-| Vref overshoot, start-ups and steps with 10 us edges | 0.17% | 0.19% | 0.93% | at most 10% |
+| Start-up to within 1%, worst of the ramps, the zero state and the dips' returns | 6.03 us | 8.99 us | 5.66 us | at most 50 us (own row at most 15 us) |
+| Release fraction, least and largest | 0.38 to 0.43 | 0.37 to 0.51 | 0.42 to 0.50 | 0.3 to 0.7 (own rows) |
+| Injector current at the end of each run | 0.005 nA | 0.004 nA | 0.003 nA | at most 10 nA (own row) |
+| Vref overshoot, start-ups, dips and steps with 10 us edges | 2.69% | 2.78% | 0.17% | at most 10% |
+| Largest VCE of any npn13G2, start-ups, steps and dips | 0.749 V | 0.858 V | 0.582 V | at most 1.5 V |
+| Settled supply current | 19.5 uA | 13.8 uA | 28.8 uA | at most 30 uA at tt |
+| Bottoms of the dips below the dropout and above the re-arm level | 1.42, 1.50 V | 1.54, 1.62 V | 1.37, 1.36 V | |
 
-The figures are from the extracted core in the same CI run, worst over the power-up orders.
+@@STARTUP_RUN@@
 
-At the typical corner Vref rises to about 0.76 V within 6 us of the end of the ramp while the injector runs. Near 20 us, as the OTA takes over the loop, it lifts VG by up to 0.26 V for about 2 us and Vref falls back to 0.68 V, and then Vref settles by 25 us. That dip at the hand-over sets most of the start-up time. These details are read off the waveform of the startup bench at the typical corner (`signoff sim signoff/hantap.toml startup --corner tt --samples 0`, commit cbaedb2), and the plot below is drawn from the plot run.
+At the typical corner the hold lets go near 7.8 us of the 10 us ramp, the injector fades within 1 us, and Vref settles about 2 us after the ramp. The largest overshoot, 2.7% at tt and 2.8% at slow, comes about 1 us after the fast fall of a dip to just below the dropout or just above the re-arm level, with VDD at its bottom, not on a return. After the dip to 0.5 V with a 1 us return at slow, the stop detection re-arms the hold about 1 us after the return and the core starts again from the held state, which sets the worst start-up time there.
 
 ![Start-up](plots/startup.png)
+
+![Supply dips](plots/dips.png)
 
 ## Trim procedure
 

@@ -138,6 +138,76 @@ These were met while the supply detector, the hold and the zero-state run were a
 - **Cause:** the injector faded at about 30% of the core current, where it balanced the OTA pull-up XMPO. OUT1 started from VSS and climbed slowly, because the OTA ran at a quarter of its bias.
 - **Fix:** the reference is one 0.3/100 um device (about 0.25 uA) and the injector twenty copies of its diode, so the injection stops near half the core current. Settling after the ramp is now 17.9 us (tt), 24.9 us (slow) and 21.5 us (fast), with no overshoot.
 
+## Start-up hand-over and supply dips
+
+Met while the start-up circuit was rebuilt around a reference that follows the core current. Figures come from the whole circuit on the extracted core, in ngspice decks like those of the startup bench (a 10 us ramp, the zero-state run and supply dips), with one device or net changed, at the corners named.
+
+### Plateau and hand-over dip
+
+- **Seen:** on the circuit before this work (commit 6bb7c8f) at tt, after the hold let go near 7 us, the core current sat at 0.45 to 0.49 uA (23% of its 2.06 uA) from 10 to 17 us while Vref crept up to 0.77 V. Then VG rose to 2.66 V near 21 us, the core current fell to 0.085 uA, and only then did the loop take over, with Vref settled 15.3 us after the ramp. At ss MOS, 125 C, 3.0 V with bcs passives the core sat at 0.27 to 0.29 uA (9% of 3.03 uA) from 10 to 22 us, VG rose to 2.44 V at 26 us with the core at 0.15 uA, and Vref settled 24 us after the ramp. VG moved by about 0.1 V over several microseconds in both runs. The 1 us ringing of the review was seen on the NMOS output stage of commit 0e74324 and did not appear here.
+- **Cause:** the injector was its reference minus four sense copies, so it faded where its pull balanced the OTA's output device, at 23% and 9% of the working current, and the core waited there. The OTA was biased from the starved core and seven injector copies. Its sink gate VBNS, on about 4,800 um2 of gate, charged from 0.09 to 0.7 V over 20 us at the hot crossing, so the first stage had no sink current and its fold nodes and tail sat near the inputs. As the sinks came up, the PMOS mirror gate fell from 2.9 to 1.6 V before the first stage was in its working state, OUT1 fell, and the output device pulled VG up, which is the dip.
+- **Fix:** the start-up circuit of the entries below, with the OTA biased from the supply ramp on, a reference that follows the core current, and the OTA's output tied to VG until the latch RUN hands over.
+
+### Injector released by a comparator
+
+- **Seen:** with the injector switched off only by a latch that a comparator of the sense copy against the reference set, the core current at the release was 1.9 times its working value at tt.
+- **Cause:** the comparator's node swung 1.5 V on a net current near 0.15 uA, about 0.3 us, while the OTA, biased by then, took the core from 0.1 to 2 uA in 0.2 us.
+- **Fix:** the injector is the reference minus the sense copy again, so it fades as the sense copy passes its threshold with no swing to make, and the latch only ends it for good.
+
+### OUT1 held through the injection
+
+- **Seen:** with OUT1 held at VDD until RUN, Vref overshot 33.7% at tt.
+- **Cause:** with the output device off, the OTA's load kept pulling VG down while the first stage slewed OUT1 down by 0.8 V against the 4 pF Miller capacitor.
+- **Fix:** OUT1 is held at VDD only with the hold, and tied to VG until RUN (the entry on the zero-state start).
+
+### Cascode gates lifted by their sources
+
+- **Seen:** at tt, soon after the release, VG rose while TAP sat 30 mV below A, and the core current fell to near zero for 1.5 us. VBPC went to 2.7 V with VDD at 3.1 V.
+- **Cause:** VBPC came from a 0.16 uA diode, near 0.5 MOhm, and the gate-source capacitance of the two 10/8 um cascodes pulled it up with their sources when the mirror turned on hard. With VBPC near VDD the cascodes cut the mirror, OUT1 fell and the output device lifted VG.
+- **Fix:** XMNQ is four times wider and XMPQ is 2/16 um, so VBPC carries 0.64 uA. A 2 pF capacitor from VBPC to VDD held the cascodes off through the ramp (the core stayed at zero for 5 us). One to VSS made the start clean, but a supply fall from 3.6 to 2.0 V in 1 us at fast left VBPC above VDD and Vref overshot 37% on the recovery.
+
+### Zero-state operating point lost
+
+- **Seen:** ngspice found no operating point of the zero-current state and fell back to a transient operating point, which started from the running core.
+- **Cause:** the two latches and the reference each have more than one state there, and Newton wandered between them.
+- **Fix:** the zero-state run also holds RUN and HOLD at 0 V during the operating point. RUN alone was not enough at slow.
+
+### Zero-state start with OUT1 at VDD
+
+- **Seen:** at fast, Vref overshot 27% in the zero-state run.
+- **Cause:** OUT1 started at VDD, so the output device was off while the OTA's load, biased by then, pulled VG down. The core current reached 160% before the first stage brought OUT1 down through the Miller capacitor.
+- **Fix:** XMPW in the OTA ties OUT1 to VG until RUN, so the output device is a diode that follows VG, and OUT1 sits near its working point when RUN lets go. A 0.3/4 um switch in its place let the first stage drive OUT1, but cut its gain through the switch to about 3, and the core stayed at 54% at ff MOS, -40 C, 3.6 V with wcs passives.
+
+### Gap between the injector's fade and RUN
+
+- **Seen:** at ff MOS, -40 C, 3.6 V with wcs passives, the zero-state run stayed at 40% of the core current, with the injector faded and RUN clear.
+- **Cause:** RUN had its own comparator at about half the core current, above the point where the injector fades, and with OUT1 on VG nothing else moved the core.
+- **Fix:** RUN is set once FADED, a copy of the injector's own gate device, shows the injector off and LOW shows the core alive, so no gap is left between the two.
+
+### Hand-over during the ramp at cold and 3.6 V
+
+- **Seen:** at ff and at ss MOS, -40 C and 3.6 V, the core current fell after RUN from 37% to under 5% while VDD was still ramping, the stop detection re-armed the hold, and the start took a second try.
+- **Cause:** the input pair's tail had to rise by about 0.7 V with the input common mode, through several picofarads of gate-to-body and well capacitance, and for about 1 us the pair carried no current, so the first stage could not follow the ramp.
+- **Fix:** while held, the OTA takes a bias straight from the supply (XMPBH, from about 1.2 V of the ramp), so its sinks, tail and cascode bias are charged when the hold lets go.
+
+### Release fraction spread by the sense node
+
+- **Seen:** over the corners and crossings the release fraction ran from 0.33 to 0.79, while the static threshold was 0.23 to 0.26.
+- **Cause:** the sense diode started from 0 V and charged its 0.3 pF of mirror gates to threshold from the sense current itself, which took up to 0.7 us at cold while the core rose.
+- **Fix:** a trickle of about 45 nA from the reference (XMRT) holds SENSE near threshold. The spread fell to 0.19 to 0.33 at the same threshold, and the threshold was then raised to give 0.36 to 0.55.
+
+### Deep dips left the latches released
+
+- **Seen:** at slow, after a dip to 0.5 V with a 1 us return, the core restarted at 5% of its current and took 31 us to settle, with the hold not re-armed and RUN still set.
+- **Cause:** below 1 V both latches keep their states, and STOP, then set at about 5% of the core current, did not reach a logic level with the core at 5 to 7%.
+- **Fix:** STOP at about 15%, so the stop detection re-arms the hold and the return is a power-up from the held state (6.7 us). A weaker pull-up on HOLDB instead let the hold switches conduct on the fast edge of a dip to 1.37 V at fast, and Vref overshot 51%.
+
+### Injector spike at the re-arm
+
+- **Seen:** the release fraction of the 1 us return from 0.5 V at slow read 0.07.
+- **Cause:** the re-arm switched VG within about a nanosecond, and the current through the injector's probe spiked to 755 nA just before the hold's 43 uA. The bench took the spike as the injection's peak and its fall as the release.
+- **Fix:** the bench takes as peak the highest level that the current keeps for 100 ns, and as release the time from which it stays under 10% of that for 100 ns. That dip then reads 0.37.
+
 ## Drawn core
 
 ### E2 shorted to VSS
