@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import shutil
@@ -131,6 +132,7 @@ echo "vdes_v = $&v(vdes)"
 ANALOG_BLOCKS = ("XMIRROR", "XOTA", "XSTART", "XCORE")
 DECODER_NET = re.compile(r"^v\((xdut\.xdecoder\..*|xdut\.selb?\d+|trim\d(_src)?)\)$")
 ANCHOR_TEMP = 27.0
+FINE_STEP_C = 6.7       # largest temperature step of a sweep tried again
 # The power-up only gives node sets, and Newton then settles each code to reltol=1e-6 from
 # them, so it runs at a reltol of 1e-3, which takes it in about half the time. At 3e-3 it
 # had not started the core by 80 us at slow.
@@ -181,12 +183,15 @@ def header_temp(session):
     return measure.parse_number(found.group(1), str(session.header))
 
 
-def temp_sweep(temp):
-    """A DC sweep from 27 C to temp in two equal steps, each a point that Newton reaches from
-    the one before. One step of 67 C to -40 C failed."""
+def temp_sweep(temp, largest=None):
+    """A DC sweep from 27 C to temp in two equal steps, or in equal steps of at most largest
+    (C), each a point that Newton reaches from the one before. One step of 67 C to -40 C
+    failed. Whether two steps of 33.5 C or five of 13.4 C reach -40 C at slow changes with
+    small changes of the circuit, while steps of 6.7 C have reached it every time."""
     if temp == ANCHOR_TEMP:
         return f"dc temp {ANCHOR_TEMP:g} {ANCHOR_TEMP:g} 1"
-    return f"dc temp {ANCHOR_TEMP:g} {temp:g} {(temp - ANCHOR_TEMP) / 2:g}"
+    steps = 2 if largest is None else max(1, math.ceil(abs(temp - ANCHOR_TEMP) / largest - 1e-9))
+    return f"dc temp {ANCHOR_TEMP:g} {temp:g} {(temp - ANCHOR_TEMP) / steps:g}"
 
 
 class CodeStates:
@@ -214,20 +219,24 @@ class CodeStates:
             raise RuntimeError(f"the decoder run at code {code} left no decoder nets")
         return "\n".join(circuit + decoder)
 
-    def sweeps(self, name, codes, control):
+    def sweeps(self, name, codes, control, finer=None):
         """Run control, a template of DC sweeps from 27 C whose {code} is the code, at each code.
 
         control must echo sweep_done_{code} once its last sweep has converged. A code that
-        did not is tried once more with node sets on every net, the devices' inner nodes
-        included. Returns the log in which each code converged.
+        did not is tried again with finer, a template with smaller steps where one is given,
+        and then once more with node sets on every net, the devices' inner nodes included.
+        Returns the log in which each code converged.
         """
+        attempts = [(name, False, control)]
+        if finer is not None:
+            attempts.append((f"{name}_finer", False, finer))
+        attempts.append((f"{name}_every_node", True, finer or control))
         logs = {}
         missing = list(codes)
-        for every_node in (False, True):
+        for label, every_node, template in attempts:
             if not missing:
                 break
-            label = f"{name}_every_node" if every_node else name
-            circuits = [(code, fixed_code(code), self.nodesets(code, every_node), control.format(code=code))
+            circuits = [(code, fixed_code(code), self.nodesets(code, every_node), template.format(code=code))
                         for code in missing]
             log = self.session.newton(label, circuits)
             for code in missing:
@@ -235,7 +244,8 @@ class CodeStates:
                     logs[code] = log
             missing = [code for code in missing if code not in logs]
         if missing:
-            raise RuntimeError(f"no operating point by Newton at codes {missing} (see {self.session.folder / name}_every_node.log)")
+            raise RuntimeError(f"no operating point by Newton at codes {missing} "
+                               f"(see {self.session.folder / attempts[-1][0]}.log)")
         return logs
 
 
@@ -245,15 +255,17 @@ def swept(log, code):
 
 def code_values(states, name, codes, temp, label=None):
     """Vref at each of codes and Vdes, at temp, from the node sets of states."""
-    states.sweeps(label or name, codes, f"""
+    control = """
 set wr_vecnames
 set wr_singlescale
-{temp_sweep(temp)}
+{sweep}
 if $sim_status = 0
 echo "sweep_done_{{code}} = 1"
 wrdata {name}_code{{code}}.txt v(vref) v(vdes) v(vdd)
 end
-""")
+"""
+    states.sweeps(label or name, codes, control.format(sweep=temp_sweep(temp), name=name),
+                  finer=control.format(sweep=temp_sweep(temp, FINE_STEP_C), name=name))
     vref, vdes = {}, None
     for code in codes:
         table = measure.read_table(states.session.folder / f"{name}_code{code}.txt",

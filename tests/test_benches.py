@@ -650,6 +650,17 @@ def test_temperature_is_reached_from_27_c_in_two_steps(temp, sweep):
     assert benches.temp_sweep(temp) == sweep
 
 
+@pytest.mark.parametrize("temp, sweep", [
+    (27.0, "dc temp 27 27 1"),
+    (-40.0, "dc temp 27 -40 -6.7"),
+    (125.0, "dc temp 27 125 6.53333"),
+    (33.7, "dc temp 27 33.7 6.7"),
+    (33.8, "dc temp 27 33.8 3.4"),
+])
+def test_a_finer_sweep_takes_steps_of_at_most_its_largest(temp, sweep):
+    assert benches.temp_sweep(temp, 6.7) == sweep
+
+
 def test_header_temperature(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib models tt\n.temp -40\n.param vdd=3.0\n")

@@ -208,6 +208,12 @@ Met while the start-up circuit was rebuilt around a reference that follows the c
 - **Cause:** the re-arm switched VG within about a nanosecond, and the current through the injector's probe spiked to 755 nA just before the hold's 43 uA. The bench took the spike as the injection's peak and its fall as the release.
 - **Fix:** the bench takes as peak the highest level that the current keeps for 100 ns, and as release the time from which it stays under 10% of that for 100 ns. That dip then reads 0.37.
 
+### Static points at -40 C lost with the new start-up circuit
+
+- **Seen:** the trim bench at slow (-40 C) and at the three cold crossings found no operating point by Newton at any code, in its DC sweep from 27 C to -40 C in two steps of 33.5 C. Three steps of 22.3 C converged on the same deck, and so did five of 13.4 C and ten of 6.7 C.
+- **Cause:** not found in full. The sweep converged when the copies of the start-up reference were fed from an ideal current, and when the OTA's start-up bias from the reference was left out, but not with that bias switched off by RUN at its source or at its gate. The reference moves with temperature through its npn13G2, and with its copy switched into the OTA's bias the first Newton steps of a 33.5 C jump leave the latches and comparators far from their states.
+- **Fix:** the static sweeps take steps of at most 15 C (five to -40 C and seven to 125 C). A bias from the supply in place of the reference copy also converged, but widened the release fraction to 0.34 to 0.67 over the corners and crossings.
+
 ## Drawn core
 
 ### E2 shorted to VSS
