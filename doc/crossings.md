@@ -23,12 +23,71 @@ The passive crossings keep the supply that their MOS corner has in the sign-off 
 | Core and mirror | vref8, trim | Vref at code 8, span at 27 C, smallest and largest step, DNL and monotonic at the crossing's temperature |
 | OTA and loop | loop, loop_step | phase margin and loop gain at DC; phase margin estimated from a current step into VG (section Loop stability from a step response) |
 | Level shifters and decoder | flip | codes 8, 7 and 8 through the pins |
-| Start-up | startup | settling, final level, settled current, overshoot and largest VCE over three power-up orders and a run from the zero-current state, with the supply steps after the first power-up |
+| Start-up | startup | settling, final level, settled current, overshoot and largest VCE over three power-up orders, a run from the zero-current state and six supply dips, with the supply steps after the first power-up; the injector's release fraction and its current at the end of each run |
 | Supply rejection | psrr | rejection at DC, at 10 kHz and its least from 1 Hz to 10 MHz |
 
-The trim bench walks all sixteen codes through the TRIM pins, so it exercises the decoder too. It runs twice at each crossing, at 27 C for the span and at the crossing's temperature for the steps. No run has mismatch samples.
+The trim bench walks all sixteen codes through the TRIM pins, so it exercises the decoder too. It runs twice at each crossing, at 27 C for the span and at the crossing's temperature for the steps. The startup bench also runs with eight mismatch seeds at ss_bcs_hot, and no other run has mismatch samples.
 
 ## Results
+
+The figures come from `make crossings` on commits 2988a7b and 1d82be4, which differ only in the startup bench's largest time step (50 and 200 ns, Design failures and the comment in `hantap/benches.py`), 49 runs and the eight seeds, two to four at a time beside other work. The runs that began before 1d82be4 (every bench at tt and slow_cold_high) used 50 ns. The crossings configuration simulates every block from its schematic, the core included, with the estimated wire loads of the top cell, and no figure comes from an extracted layout. Each run keeps its decks and logs in `build/crossings/<crossing>-<bench>`. "n/m" marks a figure that was not measured, and the paragraphs below give the reasons.
+
+| Crossing | Vref code 8 (V) | Span at 27 C (mV) | Smallest step (mV) | Largest step (mV) | DNL (LSB) | Monotonic | Phase margin (deg) | Loop gain (dB) | PSRR at DC (dB) | PSRR at 10 kHz (dB) | Least PSRR (dB) | Flip |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | | at least 70 | at least 3.5 | at most 9.5 | at most 0.3 | 1 | at least 50 | | at least 48 | | | 1 |
+| tt | 1.1986 | 90.011 | 5.971 | 6.029 | 0.0050 | 1 | 72.1 | 84.9 | 84.2 | 55.7 | 29.5 | 1 |
+| slow_cold_high | 1.2024 | 89.848 | n/m | n/m | n/m | n/m | 75.8 | 83.2 | 69.0 | 54.9 | 30.8 | 1 |
+| fast_hot_low | 1.1905 | 90.293 | 7.993 | 8.074 | 0.0051 | 1 | 64.8 | 86.3 | 91.7 | 56.3 | 28.0 | 1 |
+| ss_bcs_cold | 1.1939 | 90.293 | n/m | n/m | n/m | n/m | 71.0 | 85.5 | 81.3 | 55.9 | 28.9 | 1 |
+| ss_bcs_hot | n/m | 90.293 | 7.993 | 8.074 | 0.0051 | 1 | n/m | n/m | n/m | n/m | n/m | 1 |
+| ff_wcs_cold | 1.2024 | 89.842 | n/m | n/m | n/m | n/m | 75.1 | 83.8 | 66.5 | 55.2 | 30.7 | 1 |
+| ff_wcs_hot | n/m | 89.842 | 7.967 | 8.049 | 0.0057 | 1 | n/m | n/m | n/m | n/m | n/m | 1 |
+
+| Crossing | Settling (us) | Level error (mV) | Least settled current (uA) | Overshoot (%) | Largest VCE (V) | TAP minus A (mV) | Line step, 1 us edges (%) | Step estimate of the phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| Limit | at most 50 | at most 60 | at least 5 | at most 10 | at most 1.5 | at most 1 | | |
+| tt | 5.95 | 1.40 | 19.53 | 2.58 | 0.749 | 0.0022 | 0.87 | 29.9 |
+| slow_cold_high | 8.32 | 2.42 | 14.52 | 3.80 | 0.859 | 0.0060 | 0.81 | 31.4 |
+| fast_hot_low | 5.66 | 9.45 | 27.87 | 0.19 | 0.582 | 0.0065 | 0.95 | 27.3 |
+| ss_bcs_cold | 7.10 | 6.06 | 16.76 | 2.04 | 0.849 | 0.0005 | 0.92 | 31.5 |
+| ss_bcs_hot | 5.05 | 9.35 | 27.72 | 2.82 | 0.584 | 0.0049 | 0.94 | 28.6 |
+| ff_wcs_cold | 7.34 | 2.37 | 14.85 | 4.10 | 0.859 | 0.0098 | 0.83 | 30.5 |
+| ff_wcs_hot | 6.47 | 6.66 | 23.71 | 0.22 | 0.598 | 0.0154 | 0.84 | 27.4 |
+
+The start-up rows of this work, with the dips of the startup bench at each crossing's own bottoms:
+
+| Crossing | Start-up after ramp, zero state and dips (us) | Release fraction, least | Release fraction, largest | Injector at the end (nA) |
+|---|---|---|---|---|
+| Limit | at most 25 | at least 0.3 | at most 0.7 | at most 10 |
+| tt | 5.95 | 0.382 | 0.436 | 0.0049 |
+| slow_cold_high | 8.32 | 0.388 | 0.486 | 0.0053 |
+| fast_hot_low | 5.66 | 0.363 | 0.492 | 0.0014 |
+| ss_bcs_cold | 7.10 | 0.372 | 0.522 | 0.0041 |
+| ss_bcs_hot | 5.05 | 0.366 | 0.519 | 0.0019 |
+| ff_wcs_cold | 7.34 | 0.350 | 0.460 | 0.0055 |
+| ff_wcs_hot | 6.47 | 0.379 | 0.495 | 0.0029 |
+
+The startup bench with eight mismatch seeds at ss_bcs_hot (`make build/crossings/ss_bcs_hot-startup-seeds`), beside the run without mismatch:
+
+| Seed | Start-up (us) | Overshoot (%) | Release fraction, least | Release fraction, largest | Vref (V) |
+|---|---|---|---|---|---|
+| none | 5.07 | 2.80 | 0.366 | 0.520 | 1.1906 |
+| 1 | 7.58 | 2.83 | 0.368 | 0.538 | 1.1920 |
+| 2 | 5.08 | 2.84 | 0.367 | 0.520 | 1.1800 |
+| 3 | 4.92 | 2.88 | 0.339 | 0.503 | 1.2031 |
+| 4 | 5.01 | 2.82 | 0.360 | 0.519 | 1.1882 |
+| 5 | 8.13 | 2.76 | 0.339 | 0.473 | 1.2086 |
+| 6 | 10.42 | 2.81 | 0.348 | 0.506 | 1.1944 |
+| 7 | 5.08 | 2.79 | 0.372 | 0.526 | 1.1976 |
+| 8 | 7.46 | 2.80 | 0.352 | 0.502 | 1.2074 |
+
+Every start-up row is met at every crossing and seed. The start ends within 10.4 us of the ramp, the zero-state start or a dip's return (seed 6 at ss_bcs_hot), against 24.1 us on the start-up circuit before this work and 40 to 45 us in the design review's runs of commit 0e74324. The release fraction lies between 0.339 and 0.538 over the crossings and seeds. Over the eight seeds at ss_bcs_hot the least fraction has a mean of 0.356 and a spread of 0.015 (1 sigma), and the largest a mean of 0.511 and a spread of 0.020, so a part three sigma out would still let go between 0.31 and 0.57 there. Eight seeds estimate that spread only roughly.
+
+The trim bench found no operating point at -40 C at the three cold crossings, and vref8, loop and psrr found none at the two hot crossings, so their figures are not measured there. At -40 C this is the failure of Design failures, section Static points at -40 C lost with the new start-up circuit. These runs predate its fix, the finer second sweep, which makes the slow corner converge, and were not repeated. At the hot crossings ngspice found no operating point from the node sets of the power-up, nor from node sets on every net, and its transient fallback, which the benches refuse, settled in another state. Copies of the vref8 deck at ss_bcs_hot converged with the start-up circuit before this work, with no start-up circuit, and with only its reference, but not with the comparators, latches and detector in place. The cause is not found, and loop stability at the hot crossings is shown here only by the start-up and loop_step transients, which settle. The sign-off corners converge for every bench (README).
+
+The step estimate of the phase margin (bench loop_step) reads as on the earlier OTA and stays a listed miss (next section but one).
+
+## Results before the start-up rebuild
 
 The figures come from `make crossings CROSSING_JOBS=3` on commit fb79715, 49 runs held to six cores (`taskset -c 2-7`) while the two-core CI run of the same commit used the other two. The crossings configuration simulates every block from its schematic, the core included, with the estimated wire loads of the top cell, and no figure comes from an extracted layout. Each run keeps its decks and logs in `build/crossings/<crossing>-<bench>`. The OTA has a PMOS output stage since commit e34bb35 (Design failures, section Supply rejection and the OTA output stage), and the sections after this one were written for the OTA before it.
 

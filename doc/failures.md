@@ -210,9 +210,9 @@ Met while the start-up circuit was rebuilt around a reference that follows the c
 
 ### Static points at -40 C lost with the new start-up circuit
 
-- **Seen:** the trim bench at slow (-40 C) and at the three cold crossings found no operating point by Newton at any code, in its DC sweep from 27 C to -40 C in two steps of 33.5 C. Three steps of 22.3 C converged on the same deck, and so did five of 13.4 C and ten of 6.7 C.
-- **Cause:** not found in full. The sweep converged when the copies of the start-up reference were fed from an ideal current, and when the OTA's start-up bias from the reference was left out, but not with that bias switched off by RUN at its source or at its gate. The reference moves with temperature through its npn13G2, and with its copy switched into the OTA's bias the first Newton steps of a 33.5 C jump leave the latches and comparators far from their states.
-- **Fix:** the static sweeps take steps of at most 15 C (five to -40 C and seven to 125 C). A bias from the supply in place of the reference copy also converged, but widened the release fraction to 0.34 to 0.67 over the corners and crossings.
+- **Seen:** the trim bench at slow (-40 C) and at the three cold crossings found no operating point by Newton at any code, in its DC sweep from 27 C to -40 C in two steps of 33.5 C. On the slow deck five steps of 13.4 C failed as well, at the last point, while ten steps of 6.7 C converged. The circuit before this work converged in two steps on that deck and failed in five.
+- **Cause:** not found. Whether Newton reaches -40 C from the point before depends on the path and changes with small changes of the circuit. On the deck of ss MOS, -40 C and bcs passives, the two-step sweep converged when the copies of the start-up reference came from an ideal current, or without the OTA's start-up bias from the reference, but on the slow deck neither helped.
+- **Fix:** a code whose two-step sweep fails is swept again in steps of at most 6.7 C, before the try with node sets on every net.
 
 ## Drawn core
 
