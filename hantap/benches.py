@@ -132,7 +132,7 @@ echo "vdes_v = $&v(vdes)"
 ANALOG_BLOCKS = ("XMIRROR", "XOTA", "XSTART", "XCORE")
 DECODER_NET = re.compile(r"^v\((xdut\.xdecoder\..*|xdut\.selb?\d+|trim\d(_src)?)\)$")
 ANCHOR_TEMP = 27.0
-FINE_STEP_C = 6.7       # largest temperature step of a sweep tried again
+FINE_STEP_C = 6.7       # largest temperature step below 27 C, and of a sweep tried again above
 # The power-up only gives node sets, and Newton then settles each code to reltol=1e-6 from
 # them, so it runs at a reltol of 1e-3, which takes it in about half the time. At 3e-3 it
 # had not started the core by 80 us at slow.
@@ -264,8 +264,11 @@ echo "sweep_done_{{code}} = 1"
 wrdata {name}_code{{code}}.txt v(vref) v(vdes) v(vdd)
 end
 """
-    states.sweeps(label or name, codes, control.format(sweep=temp_sweep(temp), name=name),
-                  finer=control.format(sweep=temp_sweep(temp, FINE_STEP_C), name=name))
+    finer = control.format(sweep=temp_sweep(temp, FINE_STEP_C), name=name)
+    if temp < ANCHOR_TEMP:
+        states.sweeps(label or name, codes, finer)
+    else:
+        states.sweeps(label or name, codes, control.format(sweep=temp_sweep(temp), name=name), finer=finer)
     vref, vdes = {}, None
     for code in codes:
         table = measure.read_table(states.session.folder / f"{name}_code{code}.txt",
