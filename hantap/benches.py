@@ -132,14 +132,15 @@ echo "vdes_v = $&v(vdes)"
 ANALOG_BLOCKS = ("XMIRROR", "XOTA", "XSTART", "XCORE")
 DECODER_NET = re.compile(r"^v\((xdut\.xdecoder\..*|xdut\.selb?\d+|trim\d(_src)?)\)$")
 ANCHOR_TEMP = 27.0
-FINE_STEP_C = 6.7       # largest temperature step below 27 C, and of a sweep tried again above
+FINE_STEP_C = 6.7       # largest temperature step of a sweep tried again
 # The power-up only gives node sets, and Newton then settles each code to reltol=1e-6 from
 # them, so it runs at a reltol of 1e-3, which takes it in about half the time. At 3e-3 it
 # had not started the core by 80 us at slow.
 POWER_UP_OPTIONS = "option reltol=1e-3"
-# At 40 us the power-up at tt has Vref within 0.7 mV of its final value and the start-up
-# circuit's slow nets within 80 mV, near enough for Newton, in 65% of the time of 80 us.
-STATIC_POWER_UP_US = 40
+# The start-up circuit has Vref within 1% of its final value at most 10.4 us after the
+# ramp at every corner, crossing and seed of the crossings run, so 25 us leaves Newton a
+# settled state.
+STATIC_POWER_UP_US = 25
 # Only its end state is read, and at a 200 ns print step it ends in the same state to the
 # printed digits in 60% of the time.
 STATIC_POWER_UP_STEPS = ("200n", "160n", "120n")
@@ -183,24 +184,25 @@ def header_temp(session):
     return measure.parse_number(found.group(1), str(session.header))
 
 
-def temp_sweep(temp, largest=None):
-    """A DC sweep from 27 C to temp in two equal steps, or in equal steps of at most largest
-    (C), each a point that Newton reaches from the one before. One step of 67 C to -40 C
-    failed. Whether two steps of 33.5 C or five of 13.4 C reach -40 C at slow changes with
-    small changes of the circuit, while steps of 6.7 C have reached it every time."""
-    if temp == ANCHOR_TEMP:
-        return f"dc temp {ANCHOR_TEMP:g} {ANCHOR_TEMP:g} 1"
-    steps = 2 if largest is None else max(1, math.ceil(abs(temp - ANCHOR_TEMP) / largest - 1e-9))
-    return f"dc temp {ANCHOR_TEMP:g} {temp:g} {(temp - ANCHOR_TEMP) / steps:g}"
+def temp_sweep(temp, largest=None, start=ANCHOR_TEMP):
+    """A DC sweep from start to temp in two equal steps, or in equal steps of at most largest
+    (C), each a point that Newton reaches from the one before. One step of 67 C from 27 C to
+    -40 C failed, and whether two steps of 33.5 C or five of 13.4 C reach -40 C at slow
+    changes with small changes of the circuit."""
+    if temp == start:
+        return f"dc temp {start:g} {start:g} 1"
+    steps = 2 if largest is None else max(1, math.ceil(abs(temp - start) / largest - 1e-9))
+    return f"dc temp {start:g} {temp:g} {(temp - start) / steps:g}"
 
 
 class CodeStates:
-    """Node sets for an operating point at any code, at 27 C."""
+    """Node sets for an operating point at any code, at anchor (C)."""
 
-    def __init__(self, session, name):
+    def __init__(self, session, name, anchor=ANCHOR_TEMP):
         self.session = session
+        self.anchor = anchor
         self.power_up = session.folder / f"{name}_powerup.ic"
-        session.power_up(f"{name}_powerup", fixed_code(8), with_temp(POWER_UP_OPTIONS, ANCHOR_TEMP),
+        session.power_up(f"{name}_powerup", fixed_code(8), with_temp(POWER_UP_OPTIONS, anchor),
                          length_us=STATIC_POWER_UP_US, steps=STATIC_POWER_UP_STEPS)
         self.decoder = {}
         lines = []
@@ -210,7 +212,7 @@ class CodeStates:
             self.decoder[code] = session.folder / f"{name}_decoder{code}.ic"
         session.run(f"{name}_decoder", session.deck(f"{name}, decoder alone",
                                                    inline_dut(decoder_top(), "hantap_decoder_alone") + held_pins(8),
-                                                   with_temp("\n".join(lines), ANCHOR_TEMP)))
+                                                   with_temp("\n".join(lines), anchor)))
 
     def nodesets(self, code, every_node=False):
         circuit = [line for line in nodesets(self.power_up, every_node).splitlines() if not is_decoder_net(line)]
@@ -264,11 +266,11 @@ echo "sweep_done_{{code}} = 1"
 wrdata {name}_code{{code}}.txt v(vref) v(vdes) v(vdd)
 end
 """
-    finer = control.format(sweep=temp_sweep(temp, FINE_STEP_C), name=name)
-    if temp < ANCHOR_TEMP:
-        states.sweeps(label or name, codes, finer)
+    if temp == states.anchor:
+        states.sweeps(label or name, codes, control.format(sweep=temp_sweep(temp, start=temp), name=name))
     else:
-        states.sweeps(label or name, codes, control.format(sweep=temp_sweep(temp), name=name), finer=finer)
+        states.sweeps(label or name, codes, control.format(sweep=temp_sweep(temp, start=states.anchor), name=name),
+                      finer=control.format(sweep=temp_sweep(temp, FINE_STEP_C, states.anchor), name=name))
     vref, vdes = {}, None
     for code in codes:
         table = measure.read_table(states.session.folder / f"{name}_code{code}.txt",
@@ -284,7 +286,9 @@ end
 def code_points(session, name, temp=None):
     """Vref and Vdes at every code, at temp or else at the temperature of the header."""
     temp = header_temp(session) if temp is None else temp
-    states = CodeStates(session, name)
+    # Below 27 C the power-up is made at temp itself, so each code is one point from its node
+    # sets. Above it, the long rppd strings keep Newton from node sets taken at 125 C.
+    states = CodeStates(session, name, temp if temp < ANCHOR_TEMP else ANCHOR_TEMP)
     vref, vdes = code_values(states, name, CODES, temp)
     return states, [vref[code] for code in CODES], vdes
 

@@ -126,7 +126,8 @@ The Makefile builds the project's own Python (NumPy, pytest, gdstk and matplotli
 | `make gds` | draws the core into `build/gds/hantap_core.gds` |
 | `make extracted` | extracts the drawn core and writes the netlist that the whole circuit simulates |
 | `make layout-png` | writes `doc/hantap_core_layout.png` |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges, as the note Crossings records |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, and the startup bench with eight mismatch seeds at ss MOS, 125 C, 3.0 V with bcs passives, as the note Crossings records |
+| `make levels` | prints the dropout, re-arm and release levels of VDD at every corner and crossing, which set the bottoms of the startup bench's dips |
 | `make corners` | every bench at every corner without mismatch, one run folder each |
 | `make sizes` | builds the gm/ID tables and prints the OTA and decoder sizes |
 | `make core` | regrades the string taps and rewrites `ip/hantap_core.spice` |

@@ -6,7 +6,7 @@ The core is a self-biased loop. Q1 (8 units) and Q2 (64 units) of npn13G2 carry 
 
 Vref = m · VBE3 + 2I · R2, with m = 1 + Rx / Ry.
 
-Q3 carries 2I less the VBE3 / Ry that the divider takes, and its base current flows through Rx. A higher code picks a lower tap, so the current, Vref and the PTAT weight all rise together. Code 8 is the untrimmed default. The OTA's output stage is a PMOS common-source device, so above the loop's dominant pole VG follows VDD as the gates of the core sources need, which holds Vref still against supply ripple and steps. A start-up circuit holds the loop off while the supply ramps, then injects current until a sense copy of the core current shuts the injector off.
+Q3 carries 2I less the VBE3 / Ry that the divider takes, and its base current flows through Rx. A higher code picks a lower tap, so the current, Vref and the PTAT weight all rise together. Code 8 is the untrimmed default. The OTA's output stage is a PMOS common-source device, so above the loop's dominant pole VG follows VDD as the gates of the core sources need, which holds Vref still against supply ripple and steps. A start-up circuit holds the loop off while the supply ramps, injects current until a sense copy of the core current passes a reference that follows it, hands the loop to the OTA, and holds the loop off again when the supply dips or the core stops.
 
 ![Vref against code](plots/vref_code.png)
 

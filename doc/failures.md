@@ -212,7 +212,7 @@ Met while the start-up circuit was rebuilt around a reference that follows the c
 
 - **Seen:** the trim bench at slow (-40 C) and at the three cold crossings found no operating point by Newton at any code, in its DC sweep from 27 C to -40 C in two steps of 33.5 C. On the slow deck five steps of 13.4 C failed as well, at the last point, while ten steps of 6.7 C converged. The circuit before this work converged in two steps on that deck and failed in five.
 - **Cause:** not found. Whether Newton reaches -40 C from the point before depends on the path and changes with small changes of the circuit. On the deck of ss MOS, -40 C and bcs passives, the two-step sweep converged when the copies of the start-up reference came from an ideal current, or without the OTA's start-up bias from the reference, but on the slow deck neither helped.
-- **Fix:** sweeps below 27 C take steps of at most 6.7 C, and at 27 C and above a code whose two-step sweep fails is swept again in such steps, before the try with node sets on every net. In a run of the trim bench with 20 seeds at tt, stopped early, the two-step sweep to -40 C failed in each of the 18 runs at -40 C that had finished, and the finer one converged in all 18.
+- **Fix:** the trim bench's runs below 27 C power up at their own temperature, as Newton from node sets allowed there on the earlier circuit too, and take each code as one point. Above 27 C a code whose two-step sweep fails is swept again in steps of at most 6.7 C, before the try with node sets on every net. Steps of 6.7 C from 27 C had reached -40 C at every code in the 18 runs at -40 C of a trim run with 20 seeds at tt, stopped early, where the two-step sweep failed in all 18, but cost 0.12 s a point.
 
 ## Drawn core
 
