@@ -28,7 +28,7 @@ Vref = m·VBE3 + 2I·R2 with m = 1 + Rx/Ry, and I = VT·ln 8 / Rk, where Rk is t
 
 The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electrical table, offsets and drift before and after trim, supply rejection against frequency, the line-transient response, noise, start-up and the trim procedure, with plots.
 
-The figures below come from `.ci/run` in a clean clone of commit fb79715 with an empty HOME, which took 14.4 minutes on 8 cores and 44.8 minutes held to two cores (`taskset -c 0,1 bash .ci/run`, another clean clone), with SIGNOFF PASS for `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml` each time, and the commits after it change documents and the sizing printout only. Earlier runs are listed in the note CI runs.
+The figures below come from `.ci/run` in a clean clone of commit f11435f with an empty HOME, which took 14.95 minutes on 8 cores and @@2CORE@@ minutes held to two cores (`taskset -c 0,1 bash .ci/run`, another clean clone), with SIGNOFF PASS for `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml` each time@@AFTER@@. Earlier runs are listed in the note CI runs.
 
 In every whole-circuit row the core is simulated from the extraction of its drawn layout (capacitance only, with the schematic's selft=0 on each npn13G2), and the mirror, OTA, start-up circuit and decoder from their schematics with estimated wire loads between the blocks. The walk drives the TRIM pins from hantap_trim in Icarus through d_cosim. The logic rows run the RTL in Icarus, and the flow rows come from the OpenROAD flow at the slow and fast Liberty corners. Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers, and Where names that run.
 
@@ -37,46 +37,50 @@ In every whole-circuit row the core is simulated from the extraction of its draw
 | Declared design value Vdes | at least 1.18, at most 1.26 V | 1.2 | tt | met, core extracted |
 | Vref at code 8 minus Vdes, typical, 27 C | at least -25, at most 25 mV | -1.4 | tt | met, core extracted |
 | Trim span, code 0 to code 15, at 27 C | at least 70 mV | 89.829 | slow temp=27 | met, core extracted |
-| Smallest step, at -40 and 125 C | at least 3.5 mV | 4.6147 | slow temp=-40 | met, core extracted |
+| Smallest step, at -40 and 125 C | at least 3.5 mV | 4.6152 | slow temp=-40 | met, core extracted |
 | Largest step, at -40 and 125 C | at most 9.5 mV | 8.0781 | fast temp=125 | met, core extracted |
-| Largest step DNL magnitude, LSB = mean step, at -40 and 125 C | at most 0.3 LSB | 0.0057804 | slow temp=125 | met, core extracted |
+| Largest step DNL magnitude, LSB = mean step, at -40 and 125 C | at most 0.3 LSB | 0.0057741 | slow temp=125 | met, core extracted |
 | All 15 steps rise (1) or not (0), at -40 and 125 C | at least 1 | 1 | tt temp=-40 | met, core extracted |
-| Step DNL magnitude per mismatch seed, at -40 and 125 C | at most 0.3 LSB | 0.013078 | tt temp=-40 sample 4 | met, core extracted |
+| Step DNL magnitude per mismatch seed, at -40 and 125 C | at most 0.3 LSB | 0.012392 | tt temp=125 sample 1 | met, core extracted |
 | Monotonic per mismatch seed, at -40 and 125 C | at least 1 | 1 | tt temp=-40 sample 1 | met, core extracted |
-| Vref at the code nearest Vdes minus Vdes, magnitude, per mismatch seed, 27 C | at most 4.75 mV | 2.8804 | tt temp=27 sample 7 | met, core extracted |
+| Vref at the code nearest Vdes minus Vdes, magnitude, per mismatch seed, 27 C | at most 4.75 mV | 2.999 | tt temp=27 sample 2 | met, core extracted |
 | Box-method drift after trim at 27 C, -40 to 125 C | at most 60 ppm/C | 10.243 | slow | met, core extracted |
-| Box-method drift after trim, per mismatch seed | at most 100 ppm/C | 17.741 | tt sample 8 | met, core extracted (stretch) |
-| Supply rejection at DC | at least 48 dB | 58.999 | fast | met, core extracted |
-| Core loop phase margin | at least 50 deg | 65.042 | fast | met, core extracted |
-| End of a 10 us supply ramp from zero to Vref within 1% of its final value | at most 50 us | 20.228 | slow | met, core extracted |
-| Supply current, VDD and VDDD together, settled | at most 30 uA | 15.245 | tt | met, core extracted |
-| Output noise density at 1 kHz, from .noise | at most 1 uV/rtHz | 0.89228 | fast | met, core extracted (stretch) |
+| Box-method drift after trim, per mismatch seed | at most 100 ppm/C | 22.115 | tt sample 14 | met, core extracted (stretch) |
+| Supply rejection at DC | at least 48 dB | 59.005 | fast | met, core extracted |
+| Core loop phase margin | at least 50 deg | 64.583 | fast | met, core extracted |
+| End of a 10 us supply ramp from zero to Vref within 1% of its final value | at most 50 us | 8.9664 | slow | met, core extracted |
+| Supply current, VDD and VDDD together, settled | at most 30 uA | 19.531 | tt | met, core extracted |
+| Output noise density at 1 kHz, from .noise | at most 1 uV/rtHz | 0.89231 | fast | met, core extracted (stretch) |
 | Transient trim walk through the TRIM pins, Vref at the chosen code minus Vdes, magnitude, typical | at most 4.75 mV | 1.403 | tt temp=27 | met, core extracted |
 | Transient trim walk through the TRIM pins, Vref at the chosen code minus Vdes, magnitude | at most 4.75 mV | 1.403 | tt temp=27 | met, core extracted |
-| Largest model error against the transistors' Vref over the 16 codes | at most 2 mV | 0.43119 | slow | met, model against core extracted |
+| Largest model error against the transistors' Vref over the 16 codes | at most 2 mV | 0.4312 | slow | met, model against core extracted |
 | Self-checking bench failures of the trim logic | at most 0 | 0 | tt | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | tt | met |
 | Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 ns | 12.729 | tt | met |
 | Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 ns | 0.0991 | tt | met |
 | Router violations of the routed trim logic | at most 0 | 0 | tt | met |
-| Supply rejection at 10 kHz | at least 50 dB | 53.882 | slow | met, core extracted |
-| Least supply rejection over the sweep from 1 Hz to 10 MHz | at least 30 dB | 28.109 | fast | missed, core extracted (stretch) |
+| Supply rejection at 10 kHz | at least 50 dB | 53.877 | slow | met, core extracted |
+| Least supply rejection over the sweep from 1 Hz to 10 MHz | at least 30 dB | 28.297 | fast | missed, core extracted (stretch) |
 | Codes 8, 7, 8 through the pins, every shifter flipping against its power-up skew, at VDD 3.6 V and VDDD 1.08 V | at least 1 | 1 | tt vdd=3.6 vddd=1.08 | met, core extracted |
-| Worst TAP minus A at the end of each power-up order, which shows the loop in regulation at its working point | at most 1 mV | 0.012899 | fast | met, core extracted |
-| Worst Vref at the end of each power-up order and of the run from the zero-current state, minus Vdes, magnitude | at most 60 mV | 9.5796 | fast | met, core extracted |
-| Least settled supply current over the power-up orders and the zero-state run, which a dead core fails | at least 5 uA | 10.81 | slow | met, core extracted |
-| Worst Vref peak above its final value over the power-up orders and the zero-state run, and above its level before a VDD step from 3.6 to 3.0 V for 20 us and back with 10 us edges | at most 10 % | 0.93011 | fast | met, core extracted |
-| Largest collector-emitter voltage of any npn13G2 (Q1, Q2, Q3) over the power-up orders, the zero-state run and the supply steps | at most 1.5 V | 0.85637 | slow | met, core extracted |
-| Largest departure of Vref from its level before a VDD step from 3.6 to 3.0 V for 20 us and back with 1 us edges, either way | at most 10 % | 0.99004 | fast | met, core extracted (stretch) |
+| Worst TAP minus A at the end of each power-up order, which shows the loop in regulation at its working point | at most 1 mV | 0.013716 | fast | met, core extracted |
+| Worst Vref at the end of each power-up order, of the run from the zero-current state and of the 60 us after each VDD dip, minus Vdes, magnitude | at most 60 mV | 9.587 | fast | met, core extracted |
+| Least settled supply current over the power-up orders, the zero-state run and the 60 us after each VDD dip, which a dead core fails | at least 5 uA | 13.819 | slow | met, core extracted |
+| Worst Vref peak above its final value over the power-up orders, the zero-state run and each VDD dip for 20 us to 0.5 V, below the dropout and above the re-arm level, back in 10 or 1 us, and above its level before a VDD step from 3.6 to 3.0 V for 20 us and back with 10 us edges | at most 10 % | 2.8099 | slow | met, core extracted |
+| Largest collector-emitter voltage of any npn13G2 (Q1, Q2, Q3) over the power-up orders, the zero-state run, the supply steps and the supply dips | at most 1.5 V | 0.8582 | slow | met, core extracted |
+| Worst time to Vref within 1% of its final value, from the end of the supply ramp of each power-up order, the start of the zero-state run and the end of each dip's return | at most 15 us | 8.9664 | slow | met, core extracted |
+| Least core current at the injector's release, as a fraction of the settled core current, over the power-up orders, the zero-state run and the dips in which the injector runs | at least 0.3 | 0.36643 | slow | met, core extracted |
+| Largest core current at the injector's release, as a fraction of the settled core current, over the power-up orders, the zero-state run and the dips in which the injector runs | at most 0.7 | 0.50897 | slow | met, core extracted |
+| Largest current that the start-up circuit sinks from or sources into VG over the last 5 us of each power-up order, of the zero-state run and of the window after each dip, magnitude | at most 10 nA | 0.0048628 | tt | met, core extracted |
+| Largest departure of Vref from its level before a VDD step from 3.6 to 3.0 V for 20 us and back with 1 us edges, either way | at most 10 % | 0.98891 | fast | met, core extracted (stretch) |
 | The chosen code, loaded from its fuse word by hantap_trim, read back from the TRIM pins: 1 when it differs | at most 0 | 0 | tt temp=27 | met, core extracted |
 | Search windows of the walk whose TRIM pins did not show the code set through the test port | at most 0 | 0 | tt temp=27 | met, core extracted |
 | hantap_trim's error flag after loading the good fuse word of the chosen code | at most 0 | 0 | tt temp=27 | met, core extracted |
 | hantap_trim's error flag raised by the blank fuse word in every search window | at least 1 | 1 | tt temp=27 | met, core extracted |
-| The model's Vref at code 8 and 27 C minus Vdes, magnitude, from the block benches of each corner | at most 25 mV | 5.956 | slow | met, model from block benches |
+| The model's Vref at code 8 and 27 C minus Vdes, magnitude, from the block benches of each corner | at most 25 mV | 5.9559 | slow | met, model from block benches |
 
-The last fourteen rows are our own. The supply-rejection rows read the psrr bench's sweep from 1 Hz to 10 MHz at 10 kHz and at its least. The start-up rows run four power-ups at every corner: VDDD with VDD, VDDD absent, VDDD 100 us late, and a start from the zero-current state (VDD up, VG and OUT1 at VDD, so the core sources and the OTA's PMOS output are off), which only the start-up circuit can leave. After its first power-up the run with VDDD alongside steps VDD from 3.6 to 3.0 V for 20 us and back, with 10 us edges, which count in the overshoot row, and with 1 us edges, which the stretch row line_step holds. The walk rows check that hantap_trim puts each code of the search on the pins, flags the blank fuse word, and loads the good word of the chosen code. The model row holds the model's own Vref at code 8 to the same 25 mV as the transistors' row at typical, at every corner.
+The last eighteen rows are our own. The supply-rejection rows read the psrr bench's sweep from 1 Hz to 10 MHz at 10 kHz and at its least. The start-up rows run four power-ups at every corner: VDDD with VDD, VDDD absent, VDDD 100 us late, and a start from the zero-current state (VDD up, VG and OUT1 at VDD, the start-up latches released), which only the start-up circuit can leave. After its first power-up the run with VDDD alongside steps VDD from 3.6 to 3.0 V for 20 us and back, with 10 us edges, which count in the overshoot row, and with 1 us edges, which the stretch row line_step holds. It then dips VDD six times in the same transient, to 0.5 V, to just below the core's dropout and to just above the hold's re-arm level at that corner, each for 20 us and back in 10 us and in 1 us, and every dip counts as one more power-up in the start-up rows. The release rows take the core current at which the start-up injector lets go, over its settled value, from 0 V sources at the start-up circuit's VG pin and at the mirror's A pin, and injector_off holds the injector's current at the end of every run. The walk rows check that hantap_trim puts each code of the search on the pins, flags the blank fuse word, and loads the good word of the chosen code. The model row holds the model's own Vref at code 8 to the same 25 mV as the transistors' row at typical, at every corner.
 
-Four planted faults were caught in that run: codes 4 and 5 exchanged at the decoder's outputs fail the monotonic row, the start-up sense copy with its gate on VSS leaves the core dead (160 us against the start-up row's 50 us), XMP3B at half width in the mirror moves the model's Vref at code 8 118 to 129 mV below Vdes, and the fuse parity taken over three code bits gives 14309 testbench failures. `signoff/pending` is empty. The stretch row psrr_worst is missed by 1.9 dB at fast and 0.9 dB at tt, where the least rejection lies near the loop's crossover (28.1 and 29.1 dB against 30 dB), and stretch rows gate nothing. At every crossing of the ranges, the hot ones included, the loop bench now finds its operating point (note Crossings).
+Four planted faults were caught in that run: codes 4 and 5 exchanged at the decoder's outputs fail the monotonic row, the start-up sense copy with its gate on VSS leaves the injector idle in every power-up so that release_low has no figure and fails, XMP3B at half width in the mirror moves the model's Vref at code 8 118 to 129 mV below Vdes, and the fuse parity taken over three code bits gives 14309 testbench failures. `signoff/pending` is empty. The stretch row psrr_worst is missed by 1.7 dB at fast and 0.7 dB at tt (28.3 and 29.3 dB against 30 dB), where the least rejection lies near the loop's crossover, and stretch rows gate nothing. The crossings and eight mismatch seeds of the start-up at the hot crossing are in the note Crossings.
 
 ## Pins
 

@@ -14,9 +14,14 @@ We time every landing's `.ci/run` in a clean clone with an empty HOME, once on a
 | fb79715 | 14.4 min (9.9 and 3.6) | 44.8 min (37.6 and 6.0), identical values.csv | SIGNOFF PASS on both configurations | the drift bench finds its code by search from code 8 and sweeps in 7 C steps, and the static power-ups print every 200 ns, 5,376 CPU-seconds in all |
 | a55e5f3 | 14.7 min | | SIGNOFF PASS on both configurations, identical values.csv | documents and the sizing printout only |
 | e216f29 | 16.5 min | | SIGNOFF PASS on both configurations, identical values.csv | two helpers of the measurement and startup code shared, with the same figures |
+| d74e459 | 20.9 min (15.7 of whole-circuit rows, 4.0 of planted faults), 8,387 CPU-seconds | | SIGNOFF PASS on both configurations | the start-up circuit with its own reference and latches, the supply dips and the injector's rows; the trim bench's sweeps to -40 C tried again in 6.7 C steps. Trim runs of ours shared the machine in its last minutes |
+| f11435f | 14.95 min (11.1 and 2.9), 5,870 CPU-seconds | @@2CORE_ROW@@ | SIGNOFF PASS on both configurations | the trim bench's runs below 27 C power up at their own temperature, and the static power-ups last 25 us |
 
 Between 3266343 and 7ebe29b the trim, drift and model benches moved from transient walks to operating points at each code, and a comparison at the three corners and three seeds gave the same figures within 0.01 mV, 0.0002 LSB and 0.001 ppm/C (note Static rows from operating points). `make` alone, in a fresh clone of 7ebe29b with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s.
 
 On cbaedb2 the whole-circuit rows took about 6,650 CPU-seconds, of which the trim bench took 2,720 in 69 runs, the drift bench 2,140 in 23, the walk 540, the startup bench 460 and every other bench under 200. On fb79715 they took about 4,660: trim 2,680, drift 550, walk 430, startup 360, and every other bench under 140. The run held to two cores of fb79715 ran while `make crossings`, `make plots` and `make yield` used the other six cores, each held to them with `taskset -c 2-7`, so it shared the memory bandwidth of the machine with them.
 
 The three 8-core runs of the same circuit and benches (fb79715, a55e5f3, e216f29) took 14.4, 14.7 and 16.5 minutes with nothing else of ours running, so the 15-minute aim on 8 cores holds only about two runs in three. No run held to two cores was made after fb79715.
+
+On d74e459 the trim bench took 4,750 CPU-seconds in its 69 runs, against 2,720 before the new start-up circuit, because every run at -40 C failed its two-step sweep and took the sweep again in 6.7 C steps, and each code's netlist (about 1.8 s to load) and point took longer with the larger start-up circuit. On f11435f the runs at -40 C power up at -40 C and solve each code as one point, and the whole-circuit rows took about 5,060 CPU-seconds: trim 2,995 in 69 runs, drift 652 in 23, walk 484, startup 327, model 141, and every other bench under 110. These are the spans of each run folder, from its command to its newest file, one ngspice process at a time. The planted faults took 171 s on 8 cores, with the startup bench run clean and patched at three corners for the sense-gate fault.
+

@@ -46,28 +46,30 @@ Vdes is declared once, in `benches/vdes.spice`, near the core's zero-TC point.
 
 ## Electrical characteristics
 
-All figures in this section come from one run: `.ci/run` in a clean clone of commit fb79715 with an empty HOME, which ended in SIGNOFF PASS for both configurations in 14.4 minutes on 8 cores. The corners are typical (tt MOS, typical passives, 3.3 V, 27 C), slow (ss MOS, worst-case passives, 3.0 V, -40 C) and fast (ff MOS, best-case passives, 3.6 V, 125 C). Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers. In the Source column, "extracted" means the whole circuit in ngspice with the core taken from the extraction of its layout and the other blocks from their schematics, and "model" means the Python model with its parameters from block benches of the same corner.
+All figures in this section come from one run: `.ci/run` in a clean clone of commit f11435f with an empty HOME, which ended in SIGNOFF PASS for both configurations in 14.95 minutes on 8 cores. The corners are typical (tt MOS, typical passives, 3.3 V, 27 C), slow (ss MOS, worst-case passives, 3.0 V, -40 C) and fast (ff MOS, best-case passives, 3.6 V, 125 C). Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers. In the Source column, "extracted" means the whole circuit in ngspice with the core taken from the extraction of its layout and the other blocks from their schematics, and "model" means the Python model with its parameters from block benches of the same corner.
 
 | Parameter | Conditions | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
 | Vref at code 8 minus Vdes | tt, 27 C | within 25 mV | -1.40 mV | tt | extracted |
 | Trim span, code 0 to 15 | 27 C, every corner | at least 70 mV | 89.83 mV | slow | extracted |
-| Smallest step | -40 and 125 C, every corner | at least 3.5 mV | 4.61 mV | slow, -40 C | extracted |
+| Smallest step | -40 and 125 C, every corner | at least 3.5 mV | 4.62 mV | slow, -40 C | extracted |
 | Largest step | -40 and 125 C, every corner | at most 9.5 mV | 8.08 mV | fast, 125 C | extracted |
 | Step DNL, LSB = mean step | -40 and 125 C, every corner | at most 0.3 LSB | 0.0058 LSB | slow, 125 C | extracted |
-| Step DNL per mismatch seed | 20 seeds, tt, -40 and 125 C | at most 0.3 LSB | 0.0131 LSB | seed 4, -40 C | extracted |
+| Step DNL per mismatch seed | 20 seeds, tt, -40 and 125 C | at most 0.3 LSB | 0.0124 LSB | seed 1, 125 C | extracted |
 | Monotonic over 16 codes | every corner and seed, -40 and 125 C | every step rising | all rising | | extracted |
-| Trim error, code nearest Vdes | 20 seeds, tt, 27 C | at most 4.75 mV | 2.88 mV | seed 7 | extracted |
+| Trim error, code nearest Vdes | 20 seeds, tt, 27 C | at most 4.75 mV | 3.00 mV | seed 2 | extracted |
 | Drift after trim, box method | -40 to 125 C, every corner | at most 60 ppm/C | 10.24 ppm/C | slow | extracted |
-| Drift after trim per seed (stretch) | 20 seeds, tt | at most 100 ppm/C | 17.74 ppm/C | seed 8 | extracted |
-| Supply rejection at DC | code 8, every corner | at least 48 dB | 59.00 dB | fast | extracted |
+| Drift after trim per seed (stretch) | 20 seeds, tt | at most 100 ppm/C | 22.12 ppm/C | seed 14 | extracted |
+| Supply rejection at DC | code 8, every corner | at least 48 dB | 59.01 dB | fast | extracted |
 | Supply rejection at 10 kHz | code 8, every corner | at least 50 dB | 53.88 dB | slow | extracted |
-| Least supply rejection, 1 Hz to 10 MHz (stretch) | code 8, every corner | at least 30 dB | 28.11 dB, missed | fast, 380 kHz | extracted |
-| Loop phase margin | code 8, every corner | at least 50 deg | 65.04 deg | fast | extracted |
-| Start-up to within 1% | after a 10 us ramp from zero | at most 50 us | 20.23 us | slow | extracted |
-| Vref overshoot | power-ups and VDD steps with 10 us edges | at most 10% | 0.93% | fast | extracted |
+| Least supply rejection, 1 Hz to 10 MHz (stretch) | code 8, every corner | at least 30 dB | 28.30 dB, missed | fast, 363 kHz | extracted |
+| Loop phase margin | code 8, every corner | at least 50 deg | 64.58 deg | fast | extracted |
+| Start-up to within 1% | after a 10 us ramp from zero, from the zero state and after each dip's return | at most 50 us (own row 15 us) | 8.97 us | slow | extracted |
+| Release fraction of the injector | every power-up and dip | 0.3 to 0.7 (own rows) | 0.366 to 0.509 | slow | extracted |
+| Injector current at the end of a run | every power-up and dip | at most 10 nA (own row) | 0.005 nA | tt | extracted |
+| Vref overshoot | power-ups, dips and VDD steps with 10 us edges | at most 10% | 2.81% | slow | extracted |
 | Line step, 1 us edges (stretch) | VDD 3.6 to 3.0 V and back | at most 10% | 0.99% | fast | extracted |
-| Supply current, VDD and VDDD | tt, settled | at most 30 uA | 15.25 uA | tt | extracted |
+| Supply current, VDD and VDDD | tt, settled | at most 30 uA | 19.53 uA | tt | extracted |
 | Output noise at 1 kHz (stretch) | code 8, every corner | at most 1 uV/rtHz | 0.892 uV/rtHz | fast | extracted |
 | Trim walk error, through hantap_trim | 27 C, every corner | at most 4.75 mV | 1.40 mV | tt | extracted, logic in Icarus |
 | Model against transistors, 16 codes | every corner, at its temperature | at most 2 mV | 0.43 mV | slow | model and extracted |
@@ -77,7 +79,9 @@ All figures in this section come from one run: `.ci/run` in a clean clone of com
 | Hold slack, 5% derate | slow and fast Liberty | at least 0 ns | 0.099 ns | | routed netlist, OpenROAD |
 | Router violations | | 0 | 0 | | OpenROAD |
 
-The four planted faults were caught in the same run: codes 4 and 5 exchanged at the decoder outputs (monotonic fails), the start-up sense copy with its gate on VSS (start-up 160 us), XMP3B at half width in the mirror (the model's Vref at code 8 falls 118 to 129 mV below Vdes), and the fuse parity taken over three code bits (14309 testbench failures). The layout fault of the drawn core's configuration, the select labels exchanged, fails LVS.
+The four planted faults were caught in the same run: codes 4 and 5 exchanged at the decoder outputs (monotonic fails), the start-up sense copy with its gate on VSS (the injector never runs, so release_low has no figure), XMP3B at half width in the mirror (the model's Vref at code 8 falls 118 to 129 mV below Vdes), and the fuse parity taken over three code bits (14309 testbench failures). The layout fault of the drawn core's configuration, the select labels exchanged, fails LVS.
+
+The supply current rose from 15.25 to 19.53 uA at tt with the start-up circuit of this revision, whose reference, sense copy, comparators and detector carry about 3.5 uA by their sizes, and with the OTA's cascode bias, four times stiffer, which carries about 0.5 uA more.
 
 ## Trim, offset and drift
 
@@ -91,16 +95,16 @@ The model puts the sigma of Vref at code 8 and 27 C before trim at 9.2 to 9.3 mV
 | Vref at code 8, 27 C, minus Vdes, magnitude | 1.13 mV | 5.96 mV | 5.66 mV | model, run B |
 | Code nearest Vdes at 27 C | 8 | 7 | 9 | extracted, run A |
 | Trim error at that code | 1.40 mV | 0.28 mV | 0.09 mV | extracted, run A |
-| Drift at code 8 (before trim) | 8.22 ppm/C | 23.48 ppm/C | 19.62 ppm/C | extracted, run A |
-| Drift at the chosen code (after trim) | 8.22 ppm/C | 10.24 ppm/C | 8.25 ppm/C | extracted, run A |
+| Drift at code 8 (before trim) | 8.28 ppm/C | 23.42 ppm/C | 19.66 ppm/C | extracted, run A |
+| Drift at the chosen code (after trim) | 8.28 ppm/C | 10.24 ppm/C | 8.29 ppm/C | extracted, run A |
 | Drift after trim, nominal part | 10.22 ppm/C | 13.75 ppm/C | 10.86 ppm/C | model, run B |
 | Spread at code 8 before trim, sigma | 9.26 mV | 9.29 mV | 9.23 mV | model, 3000 parts, run C |
-| Spread at code 8 before trim, sigma | 6.66 mV | | | extracted, 20 seeds, run A |
+| Spread at code 8 before trim, sigma | 7.76 mV | | | extracted, 20 seeds, run A |
 
 The runs are:
 
-- Run A: `.ci/run` in a clean clone of commit fb79715, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C.
-- Run B: the model bench with its mismatch draws at each corner, `signoff sim signoff/hantap.toml model_spread --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` runs it, on commit a847f1e, whose circuit is that of fb79715.
+- Run A: `.ci/run` in a clean clone of commit f11435f, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C. Its seeds are not the same parts as those of earlier runs, because the kit draws each instance in netlist order and the start-up circuit added instances, so their spread (7.76 mV, against 6.66 mV on fb79715) and their worst drift (22.1 ppm/C, against 17.7) are a new draw of twenty parts.
+- Run B: the model bench with its mismatch draws at each corner, `signoff sim signoff/hantap.toml model_spread --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` runs it, on commit a847f1e, whose circuit is that of fb79715. It was not repeated on the start-up circuit and OTA of f11435f, whose OTA differs in its cascode bias and output switch only.
 - Run C: the trim-yield sweeps on the parameters of run B, `python3 -m hantap.yield_sweep --seeds build/drift_seeds`, as `make yield` runs it, on the same commit. Its report is [yield.md](yield.md).
 - Run D: the drift bench at tt with twenty mismatch seeds, `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, as `make yield` runs it, on the same commit.
 
@@ -120,15 +124,15 @@ The model's per-part drift is checked against the transistors as a distribution 
 
 ## Supply rejection and line transients
 
-Above the loop's dominant pole near 10 Hz the loop gain falls, and the rejection then rests on VG following VDD. The OTA's PMOS output stage makes VG follow the supply there, and the input pair's wells sit on its tail, so supply ripple reaches neither the gates of the core sources nor the pair. The psrr bench sweeps a 1 V AC source on VDD from 1 Hz to 10 MHz at code 8. The figures below come from the CI run of fb79715, and the plot from its own runs (plots/runs.md). The least rejection misses the stretch bar of 30 dB by 0.9 dB at tt and 1.9 dB at fast. The least rejection lies near the loop's crossover at 300 to 400 kHz, and above it the 5 pF load and the core's output resistance of about 120 kOhm filter Vref.
+Above the loop's dominant pole near 10 Hz the loop gain falls, and the rejection then rests on VG following VDD. The OTA's PMOS output stage makes VG follow the supply there, and the input pair's wells sit on its tail, so supply ripple reaches neither the gates of the core sources nor the pair. The psrr bench sweeps a 1 V AC source on VDD from 1 Hz to 10 MHz at code 8. The figures below come from the CI run of f11435f, and the plot from its own runs (plots/runs.md). The least rejection misses the stretch bar of 30 dB by 0.7 dB at tt and 1.7 dB at fast. The least rejection lies near the loop's crossover at 300 to 400 kHz, and above it the 5 pF load and the core's output resistance of about 120 kOhm filter Vref.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Rejection at DC (1 Hz) | 84.4 dB | 81.8 dB | 59.0 dB | at least 48 dB | extracted |
 | Rejection at 10 kHz | 55.2 dB | 53.9 dB | 54.8 dB | at least 50 dB | extracted |
 | Rejection at 100 kHz | 35.3 dB | 34.3 dB | 36.7 dB | | extracted |
-| Rejection at 1 MHz | 33.2 dB | 34.1 dB | 32.4 dB | | extracted |
-| Least rejection, 1 Hz to 10 MHz (stretch) | 29.1 dB at 380 kHz | 30.0 dB at 331 kHz | 28.1 dB at 380 kHz | at least 30 dB | extracted |
+| Rejection at 1 MHz | 33.9 dB | 34.8 dB | 33.2 dB | | extracted |
+| Least rejection, 1 Hz to 10 MHz (stretch) | 29.3 dB at 363 kHz | 30.3 dB at 316 kHz | 28.3 dB at 363 kHz | at least 30 dB | extracted |
 
 ![Supply rejection against frequency](plots/psrr.png)
 
@@ -136,14 +140,14 @@ The startup bench steps VDD after its first power-up, in the same transient: to 
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Step with 10 us edges | 0.17% | 0.19% | 0.17% | peak at most 10% (overshoot row) | extracted |
+| Step with 10 us edges | 0.17% | 0.19% | 0.16% | peak at most 10% (overshoot row) | extracted |
 | Step with 1 us edges (stretch) | 0.91% | 0.85% | 0.99% | at most 10% | extracted |
 
 ![Line transient](plots/line_step.png)
 
 ## Noise
 
-The output noise density at 1 kHz from ngspice's .noise is 0.804 uV/rtHz at the typical corner and at most 0.892 uV/rtHz at the fast corner (extracted, CI run of fb79715). In the model, most of it is the input noise of the OTA's pair (110/8 um, gm/ID near 20), which the loop carries to Vref with a gain near 9. The model's density, from the OTA's input noise and the resistors only, is 0.715 uV/rtHz at the typical corner in the same run. It leaves out the mirror's current noise, so it reads low.
+The output noise density at 1 kHz from ngspice's .noise is 0.804 uV/rtHz at the typical corner and at most 0.892 uV/rtHz at the fast corner (extracted, CI run of f11435f). In the model, most of it is the input noise of the OTA's pair (110/8 um, gm/ID near 20), which the loop carries to Vref with a gain near 9. The model's density, from the OTA's input noise and the resistors only, is 0.715 uV/rtHz at the typical corner in the same run. It leaves out the mirror's current noise, so it reads low.
 
 ![Output noise density](plots/noise.png)
 
@@ -155,17 +159,17 @@ The startup bench runs three power-up orders of VDD and VDDD (VDDD with VDD, abs
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Start-up to within 1%, worst of the ramps, the zero state and the dips' returns | 6.03 us | 8.99 us | 5.66 us | at most 50 us (own row at most 15 us) |
-| Release fraction, least and largest | 0.38 to 0.43 | 0.37 to 0.51 | 0.42 to 0.50 | 0.3 to 0.7 (own rows) |
+| Start-up to within 1%, worst of the ramps, the zero state and the dips' returns | 6.01 us | 8.97 us | 5.67 us | at most 50 us (own row at most 15 us) |
+| Release fraction, least and largest | 0.382 to 0.427 | 0.366 to 0.509 | 0.419 to 0.497 | 0.3 to 0.7 (own rows) |
 | Injector current at the end of each run | 0.005 nA | 0.004 nA | 0.003 nA | at most 10 nA (own row) |
-| Vref overshoot, start-ups, dips and steps with 10 us edges | 2.69% | 2.78% | 0.17% | at most 10% |
+| Vref overshoot, start-ups, dips and steps with 10 us edges | 2.73% | 2.81% | 0.21% | at most 10% |
 | Largest VCE of any npn13G2, start-ups, steps and dips | 0.749 V | 0.858 V | 0.582 V | at most 1.5 V |
-| Settled supply current | 19.5 uA | 13.8 uA | 28.8 uA | at most 30 uA at tt |
+| Settled supply current, least over the runs | 19.5 uA | 13.8 uA | 28.8 uA | at most 30 uA at tt |
 | Bottoms of the dips below the dropout and above the re-arm level | 1.42, 1.50 V | 1.54, 1.62 V | 1.37, 1.36 V | |
 
-@@STARTUP_RUN@@
+The figures are from the extracted core in the CI run of f11435f, worst over the power-up orders, the zero-state run and the dips.
 
-At the typical corner the hold lets go near 7.8 us of the 10 us ramp, the injector fades within 1 us, and Vref settles about 2 us after the ramp. The largest overshoot, 2.7% at tt and 2.8% at slow, comes about 1 us after the fast fall of a dip to just below the dropout or just above the re-arm level, with VDD at its bottom, not on a return. After the dip to 0.5 V with a 1 us return at slow, the stop detection re-arms the hold about 1 us after the return and the core starts again from the held state, which sets the worst start-up time there.
+At the typical corner the hold lets go near 7.8 us of the 10 us ramp, the injector fades within 1 us, and Vref settles about 2 us after the ramp. The largest overshoot, 2.7% at tt and 2.8% at slow, comes about 1 us after the fast fall of a dip to just below the dropout or just above the re-arm level, with VDD at its bottom, not on a return. After the dip to 0.5 V with a 1 us return at slow, the stop detection re-arms the hold about 1 us after the return and the core starts again from the held state, which sets the worst start-up time there. These details are read off the records of the startup bench at tt and slow (`signoff sim signoff/hantap.toml startup --corner CORNER --samples 0`, commit 2988a7b, whose circuit is that of f11435f).
 
 ![Start-up](plots/startup.png)
 
@@ -198,7 +202,7 @@ The core (the npn13G2 array in common centroid with dummies, the resistor string
 
 | Source | Made by | Run |
 |---|---|---|
-| Electrical table, supply rejection and line-step tables, trim and drift tables, start-up, noise | `.ci/run` (`signoff run signoff/hantap.toml`) | clean clone of commit fb79715, 14.4 minutes on 8 cores |
+| Electrical table, supply rejection and line-step tables, trim and drift tables, start-up, noise | `.ci/run` (`signoff run signoff/hantap.toml`) | clean clone of commit f11435f, 14.95 minutes on 8 cores |
 | Yield table | `make yield` | see [yield.md](yield.md) |
 | Plots | `make plots` | see [plots/runs.md](plots/runs.md) |
 | Layout picture | `make layout-png` | the committed layout script |
