@@ -6,13 +6,16 @@ Every plot was simulated in ngspice on the schematic blocks with the extracted c
 
 | Plot | Command | Run date (UTC) | Commit |
 |---|---|---|---|
-| vref_code.png | `signoff sim signoff/hantap.toml trim --corner tt --samples 0 -j 1 --out build/plots/trim-tt` | 2026-12-26 | fb79715 + local changes |
-| vref_code.png | `signoff sim signoff/hantap.toml trim --corner slow --samples 0 -j 1 --out build/plots/trim-slow` | 2026-12-26 | fb79715 + local changes |
-| vref_code.png | `signoff sim signoff/hantap.toml trim --corner fast --samples 0 -j 1 --out build/plots/trim-fast` | 2026-12-26 | fb79715 + local changes |
-| vref_temp.png | `signoff sim signoff/hantap.toml drift --corner tt --samples 0 -j 1 --out build/plots/drift-tt` | 2026-12-26 | fb79715 + local changes |
-| startup.png | `signoff sim signoff/hantap.toml startup --corner tt --samples 0 -j 1 --out build/plots/startup-tt` | 2026-12-26 | fb79715 + local changes |
-| line_step.png | `signoff sim signoff/hantap.toml startup --corner tt --samples 0 -j 1 --out build/plots/startup-tt` | 2026-12-26 | fb79715 + local changes |
-| noise.png | `signoff sim signoff/hantap.toml noise --corner tt --samples 0 -j 1 --out build/plots/noise-tt` | 2026-12-26 | fb79715 + local changes |
-| psrr.png | `signoff sim signoff/hantap.toml psrr --corner tt --samples 0 -j 1 --out build/plots/psrr-tt` | 2026-12-26 | fb79715 + local changes |
-| psrr.png | `signoff sim signoff/hantap.toml psrr --corner slow --samples 0 -j 1 --out build/plots/psrr-slow` | 2026-12-26 | fb79715 + local changes |
-| psrr.png | `signoff sim signoff/hantap.toml psrr --corner fast --samples 0 -j 1 --out build/plots/psrr-fast` | 2026-12-26 | fb79715 + local changes |
+| vref_code.png | `signoff sim signoff/hantap.toml trim --corner tt --samples 0 -j 1 --out build/plots/trim-tt` | 2026-12-26 | cfc044c |
+| vref_code.png | `signoff sim signoff/hantap.toml trim --corner slow --samples 0 -j 1 --out build/plots/trim-slow` | 2026-12-26 | cfc044c |
+| vref_code.png | `signoff sim signoff/hantap.toml trim --corner fast --samples 0 -j 1 --out build/plots/trim-fast` | 2026-12-26 | cfc044c |
+| vref_temp.png | `signoff sim signoff/hantap.toml drift --corner tt --samples 0 -j 1 --out build/plots/drift-tt` | 2026-12-26 | cfc044c |
+| startup.png | `signoff sim signoff/hantap.toml startup --corner tt --samples 0 -j 1 --out build/plots/startup-tt` | 2026-12-26 | cfc044c |
+| line_step.png | `signoff sim signoff/hantap.toml startup --corner tt --samples 0 -j 1 --out build/plots/startup-tt` | 2026-12-26 | cfc044c |
+| dips.png | `signoff sim signoff/hantap.toml startup --corner tt --samples 0 -j 1 --out build/plots/startup-tt` | 2026-12-26 | cfc044c |
+| dips.png | `signoff sim signoff/hantap.toml startup --corner slow --samples 0 -j 1 --out build/plots/startup-slow` | 2026-12-26 | cfc044c |
+| dips.png | `signoff sim signoff/hantap.toml startup --corner fast --samples 0 -j 1 --out build/plots/startup-fast` | 2026-12-26 | cfc044c |
+| noise.png | `signoff sim signoff/hantap.toml noise --corner tt --samples 0 -j 1 --out build/plots/noise-tt` | 2026-12-26 | cfc044c |
+| psrr.png | `signoff sim signoff/hantap.toml psrr --corner tt --samples 0 -j 1 --out build/plots/psrr-tt` | 2026-12-26 | cfc044c |
+| psrr.png | `signoff sim signoff/hantap.toml psrr --corner slow --samples 0 -j 1 --out build/plots/psrr-slow` | 2026-12-26 | cfc044c |
+| psrr.png | `signoff sim signoff/hantap.toml psrr --corner fast --samples 0 -j 1 --out build/plots/psrr-fast` | 2026-12-26 | cfc044c |
