@@ -30,17 +30,17 @@ The trim bench walks all sixteen codes through the TRIM pins, so it exercises th
 
 ## Results
 
-The figures come from `make crossings` on commits 2988a7b and 1d82be4, which differ only in the startup bench's largest time step (50 and 200 ns, Design failures and the comment in `hantap/benches.py`), 49 runs and the eight seeds, two to four at a time beside other work. The runs that began before 1d82be4 (every bench at tt and slow_cold_high) used 50 ns. The crossings configuration simulates every block from its schematic, the core included, with the estimated wire loads of the top cell, and no figure comes from an extracted layout. Each run keeps its decks and logs in `build/crossings/<crossing>-<bench>`. "n/m" marks a figure that was not measured, and the paragraphs below give the reasons.
+The figures come from `make crossings` on commits 2988a7b and 1d82be4, which differ only in the startup bench's largest time step (50 and 200 ns, the comment in `hantap/benches.py`), 49 runs and the eight seeds, two to four at a time beside other work, and from the three cold trim runs made again later (below). The runs that began before 1d82be4 (every bench at tt and slow_cold_high) used 50 ns. The crossings configuration simulates every block from its schematic, the core included, with the estimated wire loads of the top cell, and no figure comes from an extracted layout. Each run keeps its decks and logs in `build/crossings/<crossing>-<bench>`. "n/m" marks a figure that was not measured, and the paragraphs below give the reasons.
 
 | Crossing | Vref code 8 (V) | Span at 27 C (mV) | Smallest step (mV) | Largest step (mV) | DNL (LSB) | Monotonic | Phase margin (deg) | Loop gain (dB) | PSRR at DC (dB) | PSRR at 10 kHz (dB) | Least PSRR (dB) | Flip |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | at least 70 | at least 3.5 | at most 9.5 | at most 0.3 | 1 | at least 50 | | at least 48 | | | 1 |
 | tt | 1.1986 | 90.011 | 5.971 | 6.029 | 0.0050 | 1 | 72.1 | 84.9 | 84.2 | 55.7 | 29.5 | 1 |
-| slow_cold_high | 1.2024 | 89.848 | n/m | n/m | n/m | n/m | 75.8 | 83.2 | 69.0 | 54.9 | 30.8 | 1 |
+| slow_cold_high | 1.2024 | 89.848 | 4.616 | 4.662 | 0.0054 | 1 | 75.8 | 83.2 | 69.0 | 54.9 | 30.8 | 1 |
 | fast_hot_low | 1.1905 | 90.293 | 7.993 | 8.074 | 0.0051 | 1 | 64.8 | 86.3 | 91.7 | 56.3 | 28.0 | 1 |
-| ss_bcs_cold | 1.1939 | 90.293 | n/m | n/m | n/m | n/m | 71.0 | 85.5 | 81.3 | 55.9 | 28.9 | 1 |
+| ss_bcs_cold | 1.1939 | 90.293 | 4.648 | 4.697 | 0.0055 | 1 | 71.0 | 85.5 | 81.3 | 55.9 | 28.9 | 1 |
 | ss_bcs_hot | n/m | 90.293 | 7.993 | 8.074 | 0.0051 | 1 | n/m | n/m | n/m | n/m | n/m | 1 |
-| ff_wcs_cold | 1.2024 | 89.842 | n/m | n/m | n/m | n/m | 75.1 | 83.8 | 66.5 | 55.2 | 30.7 | 1 |
+| ff_wcs_cold | 1.2024 | 89.842 | 4.615 | 4.662 | 0.0054 | 1 | 75.1 | 83.8 | 66.5 | 55.2 | 30.7 | 1 |
 | ff_wcs_hot | n/m | 89.842 | 7.967 | 8.049 | 0.0057 | 1 | n/m | n/m | n/m | n/m | n/m | 1 |
 
 | Crossing | Settling (us) | Level error (mV) | Least settled current (uA) | Overshoot (%) | Largest VCE (V) | TAP minus A (mV) | Line step, 1 us edges (%) | Step estimate of the phase margin (deg) |
@@ -83,7 +83,7 @@ The startup bench with eight mismatch seeds at ss_bcs_hot (`make build/crossings
 
 Every start-up row is met at every crossing and seed. The start ends within 10.4 us of the ramp, the zero-state start or a dip's return (seed 6 at ss_bcs_hot), against 24.1 us on the start-up circuit before this work and 40 to 45 us in the design review's runs of commit 0e74324. The release fraction lies between 0.339 and 0.538 over the crossings and seeds. Over the eight seeds at ss_bcs_hot the least fraction has a mean of 0.356 and a spread of 0.015 (1 sigma), and the largest a mean of 0.511 and a spread of 0.020, so a part three sigma out would still let go between 0.31 and 0.57 there. Eight seeds estimate that spread only roughly.
 
-The trim bench found no operating point at -40 C at the three cold crossings, and vref8, loop and psrr found none at the two hot crossings, so their figures are not measured there. At -40 C this is the failure of Design failures, section Static points at -40 C lost with the new start-up circuit. These runs predate its fix, the finer second sweep, which makes the slow corner converge, and were not repeated. At the hot crossings ngspice found no operating point from the node sets of the power-up, nor from node sets on every net, and its transient fallback, which the benches refuse, settled in another state. Copies of the vref8 deck at ss_bcs_hot converged with the start-up circuit before this work, with no start-up circuit, and with only its reference, but not with the comparators, latches and detector in place. The cause is not found, and loop stability at the hot crossings is shown here only by the start-up and loop_step transients, which settle. The sign-off corners converge for every bench (README).
+The trim bench first found no operating point at -40 C at the three cold crossings. That is the failure of Design failures, section Static points at -40 C lost with the new start-up circuit, and its three runs were made again after its fix (`make build/crossings/<crossing>-trim` on commit cfc044c, whose benches are those of f11435f), which the first table shows. vref8, loop and psrr found no operating point at the two hot crossings, so their figures are not measured there. At the hot crossings ngspice found no operating point from the node sets of the power-up, nor from node sets on every net, and its transient fallback, which the benches refuse, settled in another state. Copies of the vref8 deck at ss_bcs_hot converged with the start-up circuit before this work, with no start-up circuit, and with only its reference, but not with the comparators, latches and detector in place. The cause is not found, and loop stability at the hot crossings is shown here only by the start-up and loop_step transients, which settle. The sign-off corners converge for every bench (README).
 
 The step estimate of the phase margin (bench loop_step) reads as on the earlier OTA and stays a listed miss (next section but one).
 
