@@ -153,7 +153,7 @@ The output noise density at 1 kHz from ngspice's .noise is 0.804 uV/rtHz at the 
 
 ## Start-up
 
-While VDD ramps, the start-up circuit holds VG and OUT1 at VDD, so neither the core sources nor the OTA's PMOS output conduct, and it biases the OTA straight from the supply so that the OTA's large sink gates are charged by the time the hold lets go. An always-on supply detector releases the hold above 2.0 to 2.6 V and re-arms it below 1.25 to 1.62 V over the corners and crossings (levels bench, `make levels`). A current-limited injector then pulls VG down while the OTA's output stage is a diode (OUT1 tied to VG). The injector is a reference minus a sense copy of the core current, and the reference is a small PTAT cell of one npn13G2 against eight, so it follows the core current over corners and temperature. The injector fades as the core passes about 40% of its current, and the latch RUN then ends it, releases OUT1 and hands the loop to the OTA. Once RUN is set, a core that falls below about 15% of its current sets the hold again, so every restart is a power-up from the held state.
+While VDD ramps, the start-up circuit holds VG and OUT1 at VDD, so neither the core sources nor the OTA's PMOS output conduct, and it biases the OTA straight from the supply so that the OTA's large sink gates are charged by the time the hold lets go. An always-on supply detector releases the hold above 2.0 to 2.6 V and re-arms it below 1.25 to 1.62 V over the corners and crossings (levels bench, `make levels`). A current-limited injector then pulls VG down while the OTA's output stage is a diode (OUT1 tied to VG). The injector is a reference minus a sense copy of the core current, and the reference is a small PTAT cell of one npn13G2 against eight, so it follows the core current over corners and temperature. The injector fades as the core passes 40 to 50% of its current, and the latch RUN then ends it, releases OUT1 and hands the loop to the OTA. Once RUN is set, a core that falls below about 15% of its current sets the hold again, so every restart is a power-up from the held state.
 
 The startup bench runs three power-up orders of VDD and VDDD (VDDD with VDD, absent, 100 us late) and one start from the zero-current state at every corner. After its first power-up the run with VDDD alongside steps VDD inside its range and then dips it six times: each dip falls in 1 us, stays 20 us at 0.5 V, just below the core's dropout or just above the re-arm level, returns in 10 or 1 us, and is then watched for 60 us. The release fraction is the core current at which the injector lets go over its settled value, read from 0 V sources at the start-up circuit's VG pin and at the mirror's A pin.
 

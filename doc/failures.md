@@ -274,7 +274,7 @@ Met while the start-up circuit was rebuilt around a reference that follows the c
 
 ### Operating point at the hot crossings lost again
 
-- **Seen:** with the rebuilt start-up circuit, vref8, loop and psrr found no operating point at ff MOS, 125 C, 3.6 V with wcs passives and at ss MOS, 125 C, 3.0 V with bcs passives, from the power-up's node sets nor from node sets on every net, on commits 2988a7b and 1d82be4. The PMOS output stage had made them converge there on the first try.
+- **Seen:** with the rebuilt start-up circuit, vref8, loop and psrr found no operating point at ff MOS, 125 C, 3.6 V with wcs passives and at ss MOS, 125 C, 3.0 V with bcs passives, either from the power-up's node sets or from node sets on every net, on commits 2988a7b and 1d82be4. The PMOS output stage had made them converge there on the first try.
 - **Cause:** not found. A copy of the vref8 deck at ss_bcs_hot converged with the earlier start-up circuit, with none, and with only the new one's reference, and did not with its comparators, latches and detector in place. It did not converge with ten times the iteration limit either.
 - **Fix:** none yet. The three benches are not measured at those crossings, and the startup and loop_step transients there settle (Crossings). The sign-off corners converge for every bench.
 
