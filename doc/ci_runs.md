@@ -15,7 +15,7 @@ We time every landing's `.ci/run` in a clean clone with an empty HOME, once on a
 | a55e5f3 | 14.7 min | | SIGNOFF PASS on both configurations, identical values.csv | documents and the sizing printout only |
 | e216f29 | 16.5 min | | SIGNOFF PASS on both configurations, identical values.csv | two helpers of the measurement and startup code shared, with the same figures |
 | d74e459 | 20.9 min (15.7 of whole-circuit rows, 4.0 of planted faults), 8,387 CPU-seconds | | SIGNOFF PASS on both configurations | the start-up circuit with its own reference and latches, the supply dips and the injector's rows; the trim bench's sweeps to -40 C tried again in 6.7 C steps. Trim runs of ours shared the machine in its last minutes |
-| f11435f | 14.95 min (11.1 and 2.9), 5,870 CPU-seconds | @@2CORE_ROW@@ | SIGNOFF PASS on both configurations | the trim bench's runs below 27 C power up at their own temperature, and the static power-ups last 25 us |
+| f11435f | 14.95 min (11.1 and 2.9), 5,870 CPU-seconds | 57.3 min (48.0 and 8.1), 6,672 CPU-seconds | SIGNOFF PASS on both configurations | the trim bench's runs below 27 C power up at their own temperature, and the static power-ups last 25 us |
 
 Between 3266343 and 7ebe29b the trim, drift and model benches moved from transient walks to operating points at each code, and a comparison at the three corners and three seeds gave the same figures within 0.01 mV, 0.0002 LSB and 0.001 ppm/C (note Static rows from operating points). `make` alone, in a fresh clone of 7ebe29b with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s.
 
@@ -25,3 +25,4 @@ The three 8-core runs of the same circuit and benches (fb79715, a55e5f3, e216f29
 
 On d74e459 the trim bench took 4,750 CPU-seconds in its 69 runs, against 2,720 before the new start-up circuit, because every run at -40 C failed its two-step sweep and took the sweep again in 6.7 C steps, and each code's netlist (about 1.8 s to load) and point took longer with the larger start-up circuit. On f11435f the runs at -40 C power up at -40 C and solve each code as one point, and the whole-circuit rows took about 5,060 CPU-seconds: trim 2,995 in 69 runs, drift 652 in 23, walk 484, startup 327, model 141, and every other bench under 110. These are the spans of each run folder, from its command to its newest file, one ngspice process at a time. The planted faults took 171 s on 8 cores, with the startup bench run clean and patched at three corners for the sense-gate fault.
 
+The run of f11435f held to two cores shared the machine in its first seven minutes with `make plots` and three trim runs of `make crossings`, held to the other six cores with `taskset -c 2-7`, and ran alone after that. It stayed within the hour by 2.7 minutes, and the 8-core run within 15 minutes by 3 seconds, so the next bench added needs room made first. Most of the trim bench's time is the netlist that ngspice loads again for each of the 16 codes (about 1.8 s of the 2 to 3 s a code takes).
