@@ -266,11 +266,10 @@ echo "sweep_done_{{code}} = 1"
 wrdata {name}_code{{code}}.txt v(vref) v(vdes) v(vdd)
 end
 """
-    if temp == states.anchor:
-        states.sweeps(label or name, codes, control.format(sweep=temp_sweep(temp, start=temp), name=name))
-    else:
-        states.sweeps(label or name, codes, control.format(sweep=temp_sweep(temp, start=states.anchor), name=name),
-                      finer=control.format(sweep=temp_sweep(temp, FINE_STEP_C, states.anchor), name=name))
+    finer = None if temp == states.anchor else control.format(sweep=temp_sweep(temp, FINE_STEP_C, states.anchor),
+                                                               name=name)
+    states.sweeps(label or name, codes, control.format(sweep=temp_sweep(temp, start=states.anchor), name=name),
+                  finer=finer)
     vref, vdes = {}, None
     for code in codes:
         table = measure.read_table(states.session.folder / f"{name}_code{code}.txt",

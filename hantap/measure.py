@@ -471,19 +471,15 @@ def injector_run(time, injector, core, tail=5e-6, least=100e-9, let_go=0.1, hold
     if peak < least:
         return figures
 
-    if hold > 0:
-        below = np.flatnonzero(kept_below[peak_index:] < let_go * peak)
-        if below.size == 0 or core_end <= 0:
-            return {**figures, "injected": 1, "release_fraction": math.inf}
-        released = float(starts[peak_index + int(below[0])])
-        return {**figures, "injected": 1, "release_fraction": float(np.interp(released, time, core)) / core_end}
-
-    below = np.flatnonzero(injector[peak_index:] < let_go * peak)
+    below = np.flatnonzero((kept_below if hold > 0 else injector)[peak_index:] < let_go * peak)
     if below.size == 0 or core_end <= 0:
         return {**figures, "injected": 1, "release_fraction": math.inf}
     after = peak_index + int(below[0])
-    share = (let_go * peak - injector[after - 1]) / (injector[after] - injector[after - 1])
-    released = time[after - 1] + share * (time[after] - time[after - 1])
+    if hold > 0:
+        released = float(starts[after])
+    else:
+        share = (let_go * peak - injector[after - 1]) / (injector[after] - injector[after - 1])
+        released = time[after - 1] + share * (time[after] - time[after - 1])
     return {**figures, "injected": 1, "release_fraction": float(np.interp(released, time, core)) / core_end}
 
 
