@@ -28,7 +28,7 @@ Vref = m·VBE3 + 2I·R2 with m = 1 + Rx/Ry, and I = VT·ln 8 / Rk, where Rk is t
 
 The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electrical table, offsets and drift before and after trim, supply rejection against frequency, the line-transient response, noise, start-up and the trim procedure, with plots.
 
-The figures below come from `.ci/run` in a clean clone of commit f11435f with an empty HOME, which took 14.95 minutes on 8 cores and 57.3 minutes held to two cores (`taskset -c 0,1 bash .ci/run`, another clean clone), with SIGNOFF PASS for `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml` each time, and the commits after it change documents and plots only. Earlier runs are listed in the note CI runs.
+The figures below come from `.ci/run` in a clean clone of commit f11435f with an empty HOME, which took 14.95 minutes on 8 cores and 57.3 minutes held to two cores (`taskset -c 0,1 bash .ci/run`, another clean clone), with SIGNOFF PASS for `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml` each time. The commits after it change documents and plots, and one of them (0222e81) merges two copies of the release reading in the measurement code and two sweep calls of the trim bench, which give the same figures on the same records. Earlier runs are listed in the note CI runs.
 
 In every whole-circuit row the core is simulated from the extraction of its drawn layout (capacitance only, with the schematic's selft=0 on each npn13G2), and the mirror, OTA, start-up circuit and decoder from their schematics with estimated wire loads between the blocks. The walk drives the TRIM pins from hantap_trim in Icarus through d_cosim. The logic rows run the RTL in Icarus, and the flow rows come from the OpenROAD flow at the slow and fast Liberty corners. Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers, and Where names that run.
 
