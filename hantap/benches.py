@@ -128,6 +128,12 @@ echo "vdes_v = $&v(vdes)"
 # power-up. Newton from node sets fails at 125 C, where the long rppd strings swing from one
 # iteration to the next, so every point is solved at 27 C and carried to its temperature by
 # a DC sweep of the temperature.
+#
+# The decoder's outputs drive only the gates of the core's switches and the power-down
+# inputs, so in DC the whole circuit at a code is the circuit whose decoder outputs are held
+# at the levels that the decoder alone gives at that code. With them held by sources, one
+# netlist load serves all codes, each set by alter, where a load of its own took most of a
+# code's time. A code that does not converge so is tried again on the whole circuit.
 
 ANALOG_BLOCKS = ("XMIRROR", "XOTA", "XSTART", "XCORE")
 DECODER_NET = re.compile(r"^v\((xdut\.xdecoder\..*|xdut\.selb?\d+|trim\d(_src)?)\)$")
@@ -142,8 +148,9 @@ POWER_UP_OPTIONS = "option reltol=1e-3"
 # settled state.
 STATIC_POWER_UP_US = 25
 # Only its end state is read, and at a 200 ns print step it ends in the same state to the
-# printed digits in 60% of the time.
-STATIC_POWER_UP_STEPS = ("200n", "160n", "120n")
+# printed digits in 60% of the time. At -40 C the npn13G2 of the start-up reference stopped
+# some seeds at the first two print steps.
+STATIC_POWER_UP_STEPS = ("200n", "160n", "120n", "100n")
 
 
 def decoder_top():
@@ -157,6 +164,39 @@ def decoder_top():
     top = "\n".join(kept)
     top = replace_once(top, ".subckt hantap ", ".subckt hantap_decoder_alone ")
     return replace_once(top, ".ends hantap", ".ends hantap_decoder_alone")
+
+
+DECODER_OUTPUTS = [f"SEL{code}" for code in CODES] + [f"SELB{code}" for code in CODES] + ["PDH"]
+
+
+def held_top():
+    """The top with its decoder's outputs held by sources, VHELD_<net>, at 0 V until altered."""
+    kept = []
+    for line in joined_lines((BENCHES.parent / "ip" / "hantap.spice").read_text()):
+        words = line.split()
+        if words and words[0].upper() == "XDECODER":
+            kept += [f"VHELD_{net} {net} VSS DC 0" for net in DECODER_OUTPUTS]
+            continue
+        kept.append(line)
+    if not any(line.startswith("VHELD_") for line in kept):
+        raise RuntimeError("the top has no XDECODER line to hold")
+    top = "\n".join(kept)
+    top = replace_once(top, ".subckt hantap ", ".subckt hantap_held ")
+    return replace_once(top, ".ends hantap", ".ends hantap_held")
+
+
+def state_levels(state, nets):
+    """The voltages of nets of the top (xdut.<net>) in a wrnodev file."""
+    found = {}
+    for line in Path(state).read_text().splitlines():
+        words = line.replace(" ", "").lower()
+        for net in nets:
+            if words.startswith(f".icv(xdut.{net.lower()})="):
+                found[net] = measure.parse_number(words.split("=", 1)[1], f"{state}: {net}")
+    missing = [net for net in nets if net not in found]
+    if missing:
+        raise RuntimeError(f"{state} has no level for {', '.join(missing)}")
+    return found
 
 
 def joined_lines(text):
@@ -214,6 +254,18 @@ class CodeStates:
                                                    inline_dut(decoder_top(), "hantap_decoder_alone") + held_pins(8),
                                                    with_temp("\n".join(lines), anchor)))
 
+    def held(self):
+        """The circuit with the decoder's outputs held, and its node sets from the power-up."""
+        held_nets = {f"v(xdut.{net.lower()})" for net in DECODER_OUTPUTS}
+        sets = [line for line in nodesets(self.power_up).splitlines()
+                if not is_decoder_net(line) and line.split()[1].lower() not in held_nets]
+        return inline_dut(held_top(), "hantap_held") + held_pins(8), "\n".join(sets)
+
+    def hold(self, code):
+        """alter lines that set the held decoder outputs to their levels at code."""
+        levels = state_levels(self.decoder[code], DECODER_OUTPUTS)
+        return "\n".join(f"alter v.xdut.vheld_{net.lower()} dc = {levels[net]:.10g}" for net in DECODER_OUTPUTS)
+
     def nodesets(self, code, every_node=False):
         circuit = [line for line in nodesets(self.power_up, every_node).splitlines() if not is_decoder_net(line)]
         decoder = [line for line in nodesets(self.decoder[code], every_node).splitlines() if is_decoder_net(line)]
@@ -227,14 +279,21 @@ class CodeStates:
         control must echo sweep_done_{code} once its last sweep has converged. A code that
         did not is tried again with finer, a template with smaller steps where one is given,
         and then once more with node sets on every net, the devices' inner nodes included.
+        Every code is first run on one load of the circuit with the decoder's outputs held.
         Returns the log in which each code converged.
         """
+        logs = {}
+        circuit, sets = self.held()
+        held = "\n".join(f"{self.hold(code)}\n{control.format(code=code).strip()}\ndestroy all" for code in codes)
+        log = self.session.newton(f"{name}_held", [("all", circuit, sets, held)])
+        for code in codes:
+            if swept(log, code):
+                logs[code] = log
         attempts = [(name, False, control)]
         if finer is not None:
             attempts.append((f"{name}_finer", False, finer))
         attempts.append((f"{name}_every_node", True, finer or control))
-        logs = {}
-        missing = list(codes)
+        missing = [code for code in codes if code not in logs]
         for label, every_node, template in attempts:
             if not missing:
                 break
@@ -418,7 +477,7 @@ def loop_circuit():
     top = (BENCHES.parent / "ip" / "hantap.spice").read_text()
     top = replace_once(top, ".subckt hantap ", ".subckt hantap_loop ")
     top = replace_once(top, ".ends hantap", ".ends hantap_loop")
-    top = replace_once(top, "XOTA VDD VSS TAP A VG IBIAS OUT1 RUN hantap_ota", "XOTA VDD VSS TAP A DRIVE IBIAS OUT1 RUN hantap_ota\n"
+    top = replace_once(top, "XOTA VDD VSS TAP A VG IBIAS OUT1 RUN PDH hantap_ota", "XOTA VDD VSS TAP A DRIVE IBIAS OUT1 RUN PDH hantap_ota\n"
                        "VLOOP DRIVE VG DC 0 AC 0\nILOOP VSS DRIVE DC 0 AC 0")
     return inline_dut(top, "hantap_loop") + held_pins(8)
 

@@ -160,8 +160,8 @@ def worst_response(responses):
 def step_circuit():
     """The top with VG brought out to a bench current source, code 8 on the pins."""
     top = (BENCHES.parent / "ip" / "hantap.spice").read_text()
-    top = replace_once(top, ".subckt hantap VDD VDDD VSS TRIM3 TRIM2 TRIM1 TRIM0 VREF\n",
-                       ".subckt hantap_step VDD VDDD VSS TRIM3 TRIM2 TRIM1 TRIM0 VREF VG\n")
+    top = replace_once(top, ".subckt hantap VDD VDDD VSS TRIM3 TRIM2 TRIM1 TRIM0 PD VREF\n",
+                       ".subckt hantap_step VDD VDDD VSS TRIM3 TRIM2 TRIM1 TRIM0 PD VREF VG\n")
     top = replace_once(top, ".ends hantap", ".ends hantap_step")
     pins = replace_once(inline_dut(top, "hantap_step"), "vref hantap_step\n", "vref vg hantap_step\n")
     up, down = STEPS_US

@@ -319,7 +319,7 @@ VB{c} b{c} 0 {level['va']:.6f}
 VR{c} vref{c} 0 {level['vref']:.6f}
 VG{c} vg{c} 0 {gate:.6f}
 XMIRROR{c} vdd vg{c} a{c} b{c} vref{c} ibias{c} hantap_mirror
-XOTA{c} vdd 0 inp{c} a{c} vg{c} ibias{c} out1{c} vdd hantap_ota
+XOTA{c} vdd 0 inp{c} a{c} vg{c} ibias{c} out1{c} vdd 0 hantap_ota
 EIN{c} inp{c} a{c} vin 0 1
 """
 

@@ -1,13 +1,13 @@
-.subckt hantap VDD VDDD VSS TRIM3 TRIM2 TRIM1 TRIM0 VREF
+.subckt hantap VDD VDDD VSS TRIM3 TRIM2 TRIM1 TRIM0 PD VREF
 
 XMIRROR VDD VG A B VREF IBIAS hantap_mirror
-XOTA VDD VSS TAP A VG IBIAS OUT1 RUN hantap_ota
-XSTART VDD VSS VG OUT1 IBIAS RUN hantap_startup
+XOTA VDD VSS TAP A VG IBIAS OUT1 RUN PDH hantap_ota
+XSTART VDD VSS VG OUT1 IBIAS RUN PDH hantap_startup
 XCORE VDD VSS A B TAP VREF
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
 + hantap_core
-XDECODER VDD VDDD VSS TRIM0 TRIM1 TRIM2 TRIM3
+XDECODER VDD VDDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PD PDH
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
 + hantap_decoder
@@ -22,6 +22,7 @@ XCWTAP TAP VSS cparasitic c=10f
 XCWVREF VREF VSS cparasitic c=20f
 XCWBIAS IBIAS VSS cparasitic c=15f
 XCWOUT1 OUT1 VSS cparasitic c=5f
+XCWPDH PDH VSS cparasitic c=10f
 * Each select pair runs about 60 um from the decoder to the core.
 XCWSEL0 SEL0 VSS cparasitic c=6f
 XCWSELB0 SELB0 VSS cparasitic c=6f

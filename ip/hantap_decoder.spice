@@ -48,7 +48,7 @@ XMNB MID B VSS VSS sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
 
 * DECODER
 
-.subckt hantap_decoder VDD VDDD VSS TRIM0 TRIM1 TRIM2 TRIM3
+.subckt hantap_decoder VDD VDDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PD PDH
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
 
@@ -57,6 +57,10 @@ XS0 VDD VDDD VSS TRIM0 T0 hantap_decoder_shifter_low
 XS1 VDD VDDD VSS TRIM1 T1 hantap_decoder_shifter_low
 XS2 VDD VDDD VSS TRIM2 T2 hantap_decoder_shifter_low
 XS3 VDD VDDD VSS TRIM3 T3 hantap_decoder_shifter_high
+
+* Power-down shifter, powering up low, so that a part with VDDD absent runs. PDH goes to
+* the start-up circuit and the OTA.
+XSPD VDD VDDD VSS PD PDH hantap_decoder_shifter_low
 
 * Both polarities from one shifter node, so a bit can never reach the decoder as 0 and 1 at once
 XB0N VDD VSS T0 B0N hantap_decoder_inv

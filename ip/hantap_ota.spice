@@ -1,4 +1,4 @@
-.subckt hantap_ota VDD VSS INP INN VG IBIAS OUT1 RUN
+.subckt hantap_ota VDD VSS INP INN VG IBIAS OUT1 RUN PD
 
 * BIAS INPUT
 * IBIAS rises and falls with VG. Its nodes carry small gates only, so their poles sit in
@@ -16,6 +16,7 @@ XMNR1 VBNS VBNS nr1 VSS sg13_hv_nmos w=24u l=16u           ; sink density
 XMNR2 nr1 VBNS nr2 VSS sg13_hv_nmos w=24u l=16u
 XMNR3 nr2 VBNS nr3 VSS sg13_hv_nmos w=24u l=16u
 XMNR4 nr3 VBNS VSS VSS sg13_hv_nmos w=24u l=16u
+XMZV VBNS PD VSS VSS sg13_hv_nmos w=0.3u l=1u             ; power-down: the stack alone empties its gates slowly, and XMNL drew 85 nA 50 us later
 
 * CASCODE BIAS
 XMPK VBNC VBP VDD VDD sg13_hv_pmos w=0.5u l=4u            ; 0.25 uA

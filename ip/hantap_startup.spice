@@ -1,4 +1,29 @@
-.subckt hantap_startup VDD VSS VG OUT1 IBIAS RUN
+.subckt hantap_startup VDD VSS VG OUT1 IBIAS RUN PD
+
+* POWER-DOWN
+* PD (VDD level, high for power-down) sets the supply latch to holding, so VG and OUT1 are
+* held at VDD as after a ramp, and turns off the detector stack, the reference and its
+* trickles and the OTA's supply bias. TRK is the supply of the parts that PD turns off.
+XMDI PDB PD VDD VDD sg13_hv_pmos w=0.3u l=1u
+XMDJ PDB PD VSS VSS sg13_hv_nmos w=0.3u l=1u
+XMZ TRK PD VDD VDD sg13_hv_pmos w=4u l=2u              ; tens of mV at the OTA bias of the held state
+XMZK TRK PD VSS VSS sg13_hv_nmos w=0.3u l=1u           ; TRK at VSS, so the trickles stop
+XMZR RD PDB VDD VDD sg13_hv_pmos w=0.5u l=0.45u         ; every reference copy off
+XMZB BA PD VSS VSS sg13_hv_nmos w=0.3u l=1u            ; and the npn pair: BA left floating held 110 nA in the eight QB 50 us later
+XMZI IBIAS PD VSS VSS sg13_hv_nmos w=0.3u l=1u          ; the OTA's bias input off
+* DLYB holds the latch for a few us after PD falls, while the reference and the OTA's
+* supply bias come up, so that the release finds them running as after a ramp. Released
+* at once, the OTA's empty sink gates let Vref peak 45% high at fast. DLY rides up with
+* VDD in a ramp, so a power-up is not delayed.
+XMYC DLY PD VSS VSS sg13_hv_nmos w=0.3u l=1u
+XMYR DLY RD VDD VDD sg13_hv_pmos w=0.5u l=8u            ; a quarter of the reference, like XMRM
+XCDL DLY VDD cap_cmim w=14u l=14u                       ; 0.3 pF: 1.5 us at fast
+XMYI DLYB DLY VDD VDD sg13_hv_pmos w=0.3u l=1u
+XMYJ DLYB DLY VSS VSS sg13_hv_nmos w=0.3u l=1u
+XMZH HOLDB DLYB VSS VSS sg13_hv_nmos w=1u l=0.45u       ; outweighs XMPI, so the latch flips to holding
+XMZS STACK DLYB VSS VSS sg13_hv_nmos w=0.3u l=1u        ; the stack's copies off while its supply is gone
+XMZL LOW PDB VDD VDD sg13_hv_pmos w=0.3u l=1u           ; the comparators read a stopped core
+XMZT STOP PDB VDD VDD sg13_hv_pmos w=0.3u l=1u
 
 * REFERENCE
 * A small copy of the core's PTAT law, one npn13G2 against eight with an rppd resistor, so
@@ -6,8 +31,8 @@
 * reference carries 0.29 to 0.32 of the core current over the corners and crossings).
 XMRD RD RD VDD VDD sg13_hv_pmos w=2u l=8u              ; 0.6 uA at 27 C
 XMRA BA RD VDD VDD sg13_hv_pmos w=2u l=8u
-XMPX BA HOLDB VDD VDD sg13_hv_pmos w=0.3u l=20u        ; trickle while held, so the reference runs before the hold lets go
-XMPY BA VSS VDD VDD sg13_hv_pmos w=0.3u l=200u         ; a smaller one always, so the reference has no zero-current state
+XMPX BA HOLDB TRK VDD sg13_hv_pmos w=0.3u l=20u        ; trickle while held, so the reference runs before the hold lets go
+XMPY BA VSS TRK VDD sg13_hv_pmos w=0.3u l=200u         ; a smaller one always, so the reference has no zero-current state
 XQA BA BA VSS VSS npn13G2 Nx=1 selft=0
 XQB0 RD BA RE VSS npn13G2 Nx=1 selft=0
 XQB1 RD BA RE VSS npn13G2 Nx=1 selft=0
@@ -36,11 +61,11 @@ XMPO1 ALIVE LOW VDD VDD sg13_hv_pmos w=0.3u l=2u
 XMNO1 ALIVE LOW VSS VSS sg13_hv_nmos w=0.3u l=2u
 
 * SUPPLY DETECTOR
-* The stack runs always. It holds HOLD low above the release level, 2.3 V at 27 C (2.0 to
+* The stack runs always, except in power-down. It holds HOLD low above the release level, 2.3 V at 27 C (2.0 to
 * 2.6 V over the corners), and lets the arming current pull HOLD up again below the re-arm
 * level, 1.5 V at 27 C (1.3 to 1.6 V). The latch's own pull-up adds to the arming current
 * while holding, which gives the hysteresis.
-XMDP STACK STACK VDD VDD sg13_hv_pmos w=0.3u l=15u
+XMDP STACK STACK TRK VDD sg13_hv_pmos w=0.3u l=15u
 XMDN STACK STACK VSS VSS sg13_hv_nmos w=0.3u l=8u
 XMDM HOLD STACK VSS VSS sg13_hv_nmos w=2.4u l=8u           ; eight copies of the stack current
 XMRM HOLD RD VDD VDD sg13_hv_pmos w=0.5u l=8u              ; arming current, a quarter of the reference
@@ -95,7 +120,7 @@ XMRF FADED RD VDD VDD sg13_hv_pmos w=0.5u l=8u              ; against a small pu
 * The OTA is biased from the supply while held, from about 1.2 V of the ramp, so that its
 * large sink gates are charged when the hold lets go. Four reference copies keep it biased
 * until RUN.
-XMPBH IBIAS HOLDB VDD VDD sg13_hv_pmos w=0.3u l=8u
+XMPBH IBIAS HOLDB TRK VDD sg13_hv_pmos w=0.3u l=8u
 XMRB boost RD VDD VDD sg13_hv_pmos w=8u l=8u
 XMPB IBIAS RUN boost VDD sg13_hv_pmos w=2u l=1u
 

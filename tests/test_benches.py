@@ -137,7 +137,7 @@ def test_startup_runs_cover_three_orders_and_the_zero_state(monkeypatch):
     assert ".ic v(xdut.vg)=3.3 v(xdut.out1)=3.3" in circuit
     assert (start, ramp_end) == (0.0, None)
     for circuit, *_ in runs.values():
-        assert "XDUT vdd vddd 0 trim3 trim2 trim1 trim0 vref hantap_probed\n" in circuit
+        assert "XDUT vdd vddd 0 trim3 trim2 trim1 trim0 pd vref hantap_probed\n" in circuit
         assert "\nVINJECTOR VG XSTART_VG DC 0\n" in circuit
 
 
@@ -146,7 +146,7 @@ def test_startup_runs_cover_three_orders_and_the_zero_state(monkeypatch):
 def test_probes_sit_between_the_block_pins_and_their_nets():
     top = open("ip/hantap.spice").read()
     probed = benches.probed_top()
-    assert "XSTART VDD VSS XSTART_VG OUT1 IBIAS RUN hantap_startup\nVINJECTOR VG XSTART_VG DC 0\n" in probed
+    assert "XSTART VDD VSS XSTART_VG OUT1 IBIAS RUN PDH hantap_startup\nVINJECTOR VG XSTART_VG DC 0\n" in probed
     assert "XMIRROR VDD VG XMIRROR_A B VREF IBIAS hantap_mirror\nVCORE A XMIRROR_A DC 0\n" in probed
     assert probed.startswith(".subckt hantap_probed ")
     # Every other instance is the top's own
@@ -157,7 +157,7 @@ def test_probes_sit_between_the_block_pins_and_their_nets():
 
 
 def test_probe_pins_come_from_the_block_definition():
-    assert benches.subckt_pins("hantap_startup") == ["VDD", "VSS", "VG", "OUT1", "IBIAS", "RUN"]
+    assert benches.subckt_pins("hantap_startup") == ["VDD", "VSS", "VG", "OUT1", "IBIAS", "RUN", "PD"]
     assert benches.subckt_pins("hantap_mirror") == ["VDD", "VG", "A", "B", "VREF", "IBIAS"]
 
 
@@ -596,6 +596,35 @@ def test_node_sets_of_a_code_need_its_decoder_nets(tmp_path):
     states.decoder[3].write_text(".ic v(vref) = 0\n")
     with pytest.raises(RuntimeError, match="no decoder nets"):
         states.nodesets(3)
+
+
+def test_the_held_top_has_sources_in_place_of_the_decoder():
+    top = benches.held_top()
+    assert "\nXDECODER" not in top
+    assert top.startswith(".subckt hantap_held ") and top.rstrip().endswith(".ends hantap_held")
+    for net in ["SEL0", "SEL15", "SELB0", "SELB15", "PDH"]:
+        assert f"VHELD_{net} {net} VSS DC 0\n" in top
+    assert len(benches.DECODER_OUTPUTS) == 33
+
+
+def test_held_outputs_take_the_levels_of_the_decoder_run(tmp_path):
+    states = benches.CodeStates.__new__(benches.CodeStates)
+    state = tmp_path / "decoder3.ic"
+    levels = "".join(f".ic v(xdut.{net.lower()}) = {3.3 if net in ('SEL3', 'PDH') else 0}\n"
+                     for net in benches.DECODER_OUTPUTS)
+    state.write_text(".ic v(vref) = 0\n" + levels)
+    states.decoder = {3: state}
+    lines = states.hold(3).splitlines()
+    assert len(lines) == 33
+    assert "alter v.xdut.vheld_sel3 dc = 3.3" in lines and "alter v.xdut.vheld_sel4 dc = 0" in lines
+    assert "alter v.xdut.vheld_pdh dc = 3.3" in lines
+
+
+def test_held_outputs_need_every_level(tmp_path):
+    state = tmp_path / "decoder3.ic"
+    state.write_text(".ic v(xdut.sel3) = 3.3\n")
+    with pytest.raises(RuntimeError, match="no level for SEL0"):
+        benches.state_levels(state, benches.DECODER_OUTPUTS)
 
 
 def bare_session(folder):

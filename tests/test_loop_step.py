@@ -261,8 +261,8 @@ def test_missing_or_garbled_traces_fail(tmp_path):
 def test_step_circuit(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.32")
     text = loop_step.step_circuit()
-    assert ".subckt hantap_step VDD VDDD VSS TRIM3 TRIM2 TRIM1 TRIM0 VREF VG\n" in text
-    assert "XDUT vdd vddd 0 trim3 trim2 trim1 trim0 vref vg hantap_step\n" in text
+    assert ".subckt hantap_step VDD VDDD VSS TRIM3 TRIM2 TRIM1 TRIM0 PD VREF VG\n" in text
+    assert "XDUT vdd vddd 0 trim3 trim2 trim1 trim0 pd vref vg hantap_step\n" in text
     assert "ISTEP 0 vg PWL(0 0 80u 0 80.1u 50n 100u 50n 100.1u 0)" in text
     assert "VTRIM3 trim3_src 0 DC 1.32 PWL(0 0 10u 1.32)" in text
     assert "VTRIM0 trim0_src 0 DC 0 PWL(0 0 10u 0)" in text

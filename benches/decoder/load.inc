@@ -5,10 +5,15 @@
 .subckt loaded_decoder VDD VDDD VSS TRIM0 TRIM1 TRIM2 TRIM3
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
-XDUT VDD VDDD VSS TRIM0 TRIM1 TRIM2 TRIM3
+XDUT VDD VDDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PD PDH
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
 + hantap_decoder
+
+* PD held low, as the top's pin is in these cases, and PDH loaded as by the start-up
+* circuit's inverter and switches
+RPD PD VSS 1k
+CPDH PDH VSS 10f
 
 * One transmission gate on each output
 CS0 SEL0 VSS 10f

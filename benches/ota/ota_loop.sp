@@ -4,7 +4,7 @@ hantap_ota loop gain, gain and offset with a replica core load
 .include hantap_ota.spice
 
 * OTA
-XOTA vdda 0 inp inn vg ibias out1 vdda hantap_ota
+XOTA vdda 0 inp inn vg ibias out1 vdda 0 hantap_ota
 VDDA vdda 0 {vsupply}
 
 * REPLICA CORE UNITS

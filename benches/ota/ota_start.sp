@@ -4,7 +4,7 @@ hantap_ota pull-up against a start-up pull-down on VG
 .include hantap_ota.spice
 
 * OTA WITH ITS BIAS COPY
-XOTA vdd 0 inp inn vg ibias out1 vdd hantap_ota
+XOTA vdd 0 inp inn vg ibias out1 vdd 0 hantap_ota
 VDD vdd 0 {vsupply}
 XMUB bias vg vdd vdd sg13_hv_pmos w=12u l=8u ng=3
 VIBIAS bias ibias 0
