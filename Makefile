@@ -116,7 +116,7 @@ $(DRIFT_SEEDS)/spec/values.csv: | extracted
 
 # Datasheet plots from the whole circuit on the extracted core, two runs at a time unless PLOT_JOBS says otherwise
 PLOT_JOBS ?= 2
-PLOT_RUNS = $(addprefix build/plots/,trim-tt trim-slow trim-fast drift-tt startup-tt startup-slow startup-fast noise-tt psrr-tt psrr-slow psrr-fast)
+PLOT_RUNS = $(addprefix build/plots/,trim-tt trim-slow trim-fast drift-tt startup-tt startup-slow startup-fast powerdown-tt powerdown-slow powerdown-fast noise-tt psrr-tt psrr-slow psrr-fast)
 
 .PHONY: $(PLOT_RUNS)
 plots: extracted layout-png

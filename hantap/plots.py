@@ -23,6 +23,13 @@ UNTRIMMED_CODE = 8
 TRIM_CORNERS = ("tt", "slow", "fast")
 PSRR_CORNERS = ("tt", "slow", "fast")
 DIP_CORNERS = ("tt", "slow", "fast")
+WAKE_CORNERS = ("tt", "slow", "fast")
+# Plain decks: the file that each writes, by which its run.sp is known, and its wake-up
+DECK_RECORDS = {"powerdown": "pd_run.txt"}
+WAKE_LEVEL_AT_US = 39.9     # the running level, before PD rises
+WAKE_PD_FALLS_US = 100.05   # PD falls, the start of the wake-up
+WAKE_WINDOW_END_US = 160.0  # the 1 us PD pulse begins
+WAKE_LEAD_US = 10
 TYPICAL = "tt"
 STARTUP_ORDER = "together"
 STEP_LEAD_US = 5        # record shown before each supply step and the first dip
@@ -45,17 +52,22 @@ class Run:
         self.corner = corner
         self.name = f"{bench}-{corner}"
         self.root = Path(runs) / self.name
-        self.folder, self.temp = sim_folder(self.root, bench, corner, temp)
+        if bench in DECK_RECORDS:
+            self.folder, self.temp = deck_folder(self.root, bench, corner)
+            self.log = self.folder / "run.log"
+        else:
+            self.folder, self.temp = sim_folder(self.root, bench, corner, temp)
+            self.log = self.folder / "command.log"
 
     def command(self):
         return sim_command(self.bench, self.corner, self.root)
 
     def date(self):
-        stamp = (self.folder / "command.log").stat().st_mtime
+        stamp = self.log.stat().st_mtime
         return datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d")
 
     def figures(self, names):
-        return measure.read_figures(self.folder / "command.log", names)
+        return measure.read_figures(self.log, names)
 
     def table(self, name, columns):
         return measure.read_table(self.folder / name, columns)
@@ -89,6 +101,29 @@ def sim_folder(root, bench, corner, temp=ROOM_TEMP):
     if not (folder / "command.log").is_file():
         raise ValueError(f"{folder}: no command.log")
     return folder, temp
+
+
+def deck_folder(root, bench, corner):
+    """The ngspice folder of a plain deck's run at the corner, which signoff names after the
+    corner, and its temperature, checked to be that deck on the extracted core."""
+    folder = root / "spec" / bench / corner
+    if not root.is_dir():
+        raise ValueError(f"{root}: no run folder")
+    if not folder.is_dir():
+        raise ValueError(f"{root}: no folder spec/{bench}/{corner}, so this is not a run of bench {bench} at {corner}")
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise ValueError(f"{deck}: no such file")
+    text = deck.read_text()
+    if f"wrdata {DECK_RECORDS[bench]}" not in text:
+        raise ValueError(f"{deck}: not a run of bench {bench}")
+    temps = [line.split() for line in text.splitlines() if line.lower().startswith(".temp")]
+    if len(temps) != 1 or len(temps[0]) != 2:
+        raise ValueError(f"{deck}: expected exactly one '.temp VALUE' line")
+    check_netlist(folder / "cells.spice")
+    if not (folder / "run.log").is_file():
+        raise ValueError(f"{folder}: no run.log")
+    return folder, measure.parse_number(temps[0][1], f"{deck}: .temp")
 
 
 def read_header(path):
@@ -223,6 +258,24 @@ def dip_curves(run):
     return grid - first * 1e-6, window_vdd, window_vref
 
 
+def wake_curves(run):
+    """Time from PD falling, PD and VREF around the wake-up after 60 us of power-down."""
+    table = run.table(DECK_RECORDS["powerdown"], ["time", "v(vref)", "v(pd)"])
+    time, vref = measure.record(table["time"], table["v(vref)"])
+    _, pd = measure.record(table["time"], table["v(pd)"])
+    level = measure.value_at(time, vref, WAKE_LEVEL_AT_US * 1e-6)
+    start, end = WAKE_PD_FALLS_US * 1e-6, WAKE_WINDOW_END_US * 1e-6
+    window = (time >= start) & (time < end)
+    if not window.any():
+        raise ValueError(f"{run.folder}: the record has no points after PD falls")
+    outside = window & (np.abs(vref - level) > 0.01 * level)
+    wake = max(float(time[outside].max()) - start, 0.0) if outside.any() else 0.0
+    agrees(1e6 * wake, run.figures(["wake_pd_us"])["wake_pd_us"], "wake_pd_us", run.folder)
+    grid, window_pd = measure.between(time, pd, start - WAKE_LEAD_US * 1e-6, end)
+    _, window_vref = measure.between(time, vref, start - WAKE_LEAD_US * 1e-6, end)
+    return grid - start, window_pd, window_vref, wake
+
+
 def noise_curve(run):
     """Frequency, output noise density and its value at 1 kHz."""
     table = run.table("noise.txt", ["frequency", "onoise_spectrum"])
@@ -257,9 +310,11 @@ def read_runs(runs):
     noise = Run(runs, "noise", TYPICAL)
     psrr = {corner: Run(runs, "psrr", corner, temp=None) for corner in PSRR_CORNERS}
     dips = {corner: Run(runs, "startup", corner, temp=None) for corner in DIP_CORNERS}
+    wake = {corner: Run(runs, "powerdown", corner) for corner in WAKE_CORNERS}
     sweep = f"{TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} °C"
     psrr_temps = ", ".join(f"{corner} at {run.temp:g} °C" for corner, run in psrr.items())
     dip_temps = ", ".join(f"{corner} at {run.temp:g} °C" for corner, run in dips.items())
+    wake_temps = ", ".join(f"{corner} at {run.temp:g} °C" for corner, run in wake.items())
     return [
         ("vref_code.png", list(trim.values()), "27 °C", draw_trim,
          {corner: trim_curve(run) for corner, run in trim.items()}),
@@ -270,6 +325,8 @@ def read_runs(runs):
          line_step_curves(startup)),
         ("dips.png", list(dips.values()), f"code 8, {dip_temps}", draw_dips,
          {corner: dip_curves(run) for corner, run in dips.items()}),
+        ("wake.png", list(wake.values()), f"code 8, PD low after 60 µs high, {wake_temps}", draw_wake,
+         {corner: wake_curves(run) for corner, run in wake.items()}),
         ("noise.png", [noise], "27 °C, code 8", draw_noise, noise_curve(noise)),
         ("psrr.png", list(psrr.values()), f"code 8, {psrr_temps}", draw_psrr,
          {corner: psrr_curve(run) for corner, run in psrr.items()}),
@@ -406,6 +463,21 @@ def draw_dips(curves, note):
     plain_volts(top, 1)
     plain_volts(bottom, 1)
     bottom.legend(loc="lower center", ncol=len(curves))
+    return finish(fig, note)
+
+
+def draw_wake(curves, note):
+    fig, (top, bottom) = figure(rows=2)
+    for corner, (time, pd, vref, wake) in curves.items():
+        top.plot(1e6 * time, pd, linewidth=1.0, label=corner)
+        bottom.plot(1e6 * time, vref, linewidth=1.0, label=f"{corner}, within 1% in {1e6 * wake:.1f} µs")
+    bottom.set_xlim(-WAKE_LEAD_US, max(1e6 * time[-1] for time, *_ in curves.values()))
+    bottom.set_xlabel("Time from PD falling (µs)")
+    top.set_ylabel("PD (V)")
+    bottom.set_ylabel("VREF (V)")
+    plain_volts(top, 1)
+    plain_volts(bottom, 1)
+    bottom.legend(loc="lower right")
     return finish(fig, note)
 
 

@@ -20,7 +20,7 @@ XMYR DLY RD VDD VDD sg13_hv_pmos w=0.5u l=8u            ; a quarter of the refer
 XCDL DLY VDD cap_cmim w=14u l=14u                       ; 0.3 pF: 1.5 us at fast
 XMYI DLYB DLY VDD VDD sg13_hv_pmos w=0.3u l=1u
 XMYJ DLYB DLY VSS VSS sg13_hv_nmos w=0.3u l=1u
-XMZH HOLDB DLYB VSS VSS sg13_hv_nmos w=1u l=0.45u       ; outweighs XMPI, so the latch flips to holding
+XMZH HOLDB DLYB VSS VSS sg13_hv_nmos w=0.3u l=4u        ; five times XMPI's W/L, so the latch flips to holding
 XMZS STACK DLYB VSS VSS sg13_hv_nmos w=0.3u l=1u        ; the stack's copies off while its supply is gone
 XMZL LOW PDB VDD VDD sg13_hv_pmos w=0.3u l=1u           ; the comparators read a stopped core
 XMZT STOP PDB VDD VDD sg13_hv_pmos w=0.3u l=1u

@@ -31,6 +31,18 @@ def make_run(runs, bench, corner, files, temps=(27,), netlist="cells_extracted.s
     return base
 
 
+def make_deck_run(runs, bench, corner, temp, files, netlist="cells_extracted.spice", record="pd_run.txt"):
+    """A plain deck's run folder as signoff sim leaves it, named after the corner."""
+    folder = runs / f"{bench}-{corner}" / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f"* run at tt, 3.3 V, {temp} C\n.temp {temp}\n.control\nwrdata {record} v(vref)\n.endc\n")
+    shutil.copy(CASES / netlist, folder / "cells.spice")
+    for target, case in files.items():
+        shutil.copy(CASES / case, folder / target)
+    os.utime(folder / "run.log", (RUN_DAY, RUN_DAY))
+    return folder
+
+
 def make_trim(runs, corner):
     cold = {"command.log": "trim_cold.log"}
     return make_run(runs, "trim", corner, {"command.log": f"trim_{corner}.log"}, temps=(-40, 27, 125),
@@ -46,6 +58,7 @@ DRIFT_CODE8 = {"command.log": "drift_code8.log", "curve8_hot.txt": "trimmed_hot.
 STARTUP = {"command.log": "startup.log", "together.txt": "together.txt"}
 NOISE = {"command.log": "noise.log", "noise.txt": "noise.txt"}
 PSRR = {"command.log": "psrr.log", "psrr.txt": "psrr.txt"}
+POWERDOWN = {"run.log": "powerdown.log", "pd_run.txt": "pd_run.txt"}
 PSRR_TEMPS = {"tt": 27, "slow": -40, "fast": 125}  # each corner at its own temperature
 DIP_TEMPS = PSRR_TEMPS
 
@@ -60,6 +73,8 @@ def runs(tmp_path):
     for corner in ("slow", "fast"):
         make_run(folder, "startup", corner, STARTUP, temps=(DIP_TEMPS[corner],))
     make_run(folder, "noise", "tt", NOISE)
+    for corner, temp in PSRR_TEMPS.items():
+        make_deck_run(folder, "powerdown", corner, temp, POWERDOWN)
     for corner, temp in PSRR_TEMPS.items():
         make_run(folder, "psrr", corner, PSRR, temps=(temp,))
     return folder
@@ -163,13 +178,39 @@ def test_psrr_at_the_temperature_of_each_corner(runs, corner):
 def test_every_plot_is_read(runs):
     read = plots.read_runs(runs)
     assert [entry[0] for entry in read] == ["vref_code.png", "vref_temp.png", "startup.png", "line_step.png",
-                                            "dips.png", "noise.png", "psrr.png"]
+                                            "dips.png", "wake.png", "noise.png", "psrr.png"]
+    assert read[5][2] == "code 8, PD low after 60 µs high, tt at 27 °C, slow at -40 °C, fast at 125 °C"
     assert list(read[0][4]) == ["tt", "slow", "fast"]
     assert list(read[4][4]) == ["tt", "slow", "fast"]
     assert [run.name for run in read[4][1]] == ["startup-tt", "startup-slow", "startup-fast"]
     assert read[4][2] == "code 8, tt at 27 °C, slow at -40 °C, fast at 125 °C"
-    assert list(read[6][4]) == ["tt", "slow", "fast"]
-    assert read[6][2] == "code 8, tt at 27 °C, slow at -40 °C, fast at 125 °C"
+    assert list(read[7][4]) == ["tt", "slow", "fast"]
+    assert read[7][2] == "code 8, tt at 27 °C, slow at -40 °C, fast at 125 °C"
+
+
+def test_wake_from_pd_falling(runs):
+    time, pd, vref, wake = plots.wake_curves(plots.Run(runs, "powerdown", "slow"))
+    assert wake == pytest.approx(2.95e-6, abs=1e-12)
+    assert time[0] == pytest.approx(-plots.WAKE_LEAD_US * 1e-6) and time[-1] < 60e-6
+    assert pd[0] == pytest.approx(1.2) and vref[-1] == pytest.approx(1.2)
+
+
+def test_wake_that_disagrees_with_its_log(tmp_path):
+    make_deck_run(tmp_path, "powerdown", "tt", 27, {"run.log": "powerdown_wrong_wake.log", "pd_run.txt": "pd_run.txt"})
+    with pytest.raises(ValueError, match="wake_pd_us is 2.5 in the log"):
+        plots.wake_curves(plots.Run(tmp_path, "powerdown", "tt"))
+
+
+def test_deck_run_of_another_bench(tmp_path):
+    make_deck_run(tmp_path, "powerdown", "tt", 27, POWERDOWN, record="other.txt")
+    with pytest.raises(ValueError, match="not a run of bench powerdown"):
+        plots.Run(tmp_path, "powerdown", "tt")
+
+
+def test_deck_run_on_the_schematic_core(tmp_path):
+    make_deck_run(tmp_path, "powerdown", "tt", 27, POWERDOWN, netlist="cells_schematic.spice")
+    with pytest.raises(ValueError, match="not the extracted core"):
+        plots.Run(tmp_path, "powerdown", "tt")
 
 
 # FAILURES
@@ -330,7 +371,7 @@ def png_size(path):
 def test_draws_every_plot(runs, tmp_path):
     out = tmp_path / "out"
     plots.main([str(runs), str(out)])
-    for name in ("vref_code.png", "vref_temp.png", "startup.png", "line_step.png", "dips.png", "noise.png",
+    for name in ("vref_code.png", "vref_temp.png", "startup.png", "line_step.png", "dips.png", "wake.png", "noise.png",
                  "psrr.png"):
         assert png_size(out / name) == (640, 400)
-    assert (out / "runs.md").read_text().count("| 2026-01-01 |") == 13
+    assert (out / "runs.md").read_text().count("| 2026-01-01 |") == 16

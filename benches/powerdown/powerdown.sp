@@ -59,6 +59,9 @@ let window = 60u
 
 * PD, then a 1 us pulse
 tran 50n 221u 0 200n uic
+set wr_vecnames
+set wr_singlescale
+wrdata pd_run.txt v(vref) v(pd) v(vdd)
 meas tran vref_run find v(vref) at=39.9u
 meas tran idd_pd avg i(vvdd) from=85u to=90u
 meas tran vref_pd find v(vref) at=90u

@@ -26,6 +26,10 @@ Met while the static rows moved from the transient walk to operating points, in 
 - **Cause:** not found. A pin at half of VDDD holds a shifter near its balance point, and the step from 5 to 4 is the only one of the path that failed in three tries.
 - **Fix:** not used. Each code is loaded as a circuit of its own (above).
 
+- **Seen:** one load of the circuit for all sixteen codes, with the TRIM sources altered for each code, converged at codes 2, 3, 6, 7 and 8 only at tt and 27 C, from node sets of code 8 or with none on the decoder's nets. Loaded once for each code, a code took 1.45 s, of which 1.2 s was the load. A deck of 130 MOS instances took 0.36 s to load beyond the models, and the decoder holds 192 of the circuit's MOS instances.
+- **Cause:** as above, Newton cannot flip the shifters' latches.
+- **Fix:** the decoder's outputs drive only gates in DC, so the static runs hold them by sources at the levels of the decoder-alone run at each code, and one load of that circuit serves every code, each set by alter. At tt the sixteen codes took 5.4 s against 23 s, and their Vref agreed with the per-code loads to 0.6 nV at 27 C, 0.4 nV at 125 C and 0.9 uV at -40 C (seed 3). A code that fails so is loaded again with the whole decoder.
+
 - **Seen:** at 125 C, Newton from the power-up's node sets failed at every code at tt, slow and fast, even at code 8 and with node sets on every net, while at 27 C and -40 C it converged in about 20 iterations. More iterations (`itl1=400`), a larger gmin, KLU, `rshunt=1e10` and `nodedamping` did not help. Source stepping converged, in 3,500 iterations and about 10 s a code.
 - **Cause:** not found. The nets that do not settle are joints of the long rppd strings of the output stack (next to N), which swing by up to a volt from one iteration to the next in ngspice's last-iteration dump.
 - **Fix:** every code is solved at 27 C and carried to its temperature by a DC sweep of the temperature, whose points after the first start from the point before. Two equal steps reach -40 C and 125 C in 30 to 40 iterations a code.
@@ -213,6 +217,33 @@ Met while the start-up circuit was rebuilt around a reference that follows the c
 - **Seen:** the trim bench at slow (-40 C) and at the three cold crossings found no operating point by Newton at any code, in its DC sweep from 27 C to -40 C in two steps of 33.5 C. On the slow deck five steps of 13.4 C failed as well, at the last point, while ten steps of 6.7 C converged. The circuit before this work converged in two steps on that deck and failed in five.
 - **Cause:** not found. Whether Newton reaches -40 C from the point before depends on the path and changes with small changes of the circuit. On the deck of ss MOS, -40 C and bcs passives, the two-step sweep converged when the copies of the start-up reference came from an ideal current, or without the OTA's start-up bias from the reference, but on the slow deck neither helped.
 - **Fix:** the trim bench's runs below 27 C power up at their own temperature, as Newton from node sets allowed there on the earlier circuit too, and take each code as one point. Above 27 C a code whose two-step sweep fails is swept again in steps of at most 6.7 C, before the try with node sets on every net. Steps of 6.7 C from 27 C had reached -40 C at every code in the 18 runs at -40 C of a trim run with 20 seeds at tt, stopped early, where the two-step sweep failed in all 18, but cost 0.12 s a point.
+
+## Power-down
+
+Met while PD was added, in `signoff sim signoff/hantap.toml powerdown --corner CORNER` and in ngspice runs of copies of its decks (schematic blocks, extracted core).
+
+### Supply current held by floating nodes
+
+- **Seen:** with PD setting the latch to holding and cutting the supply of the detector stack, the trickles and the OTA's supply bias (XMZ), the part drew 230 nA at tt 50 us after PD rose, and 120 nA once the npn pair's base was pulled down. Per block, 98 nA ran in the start-up circuit and 20 nA in the OTA. XMPH and XMPG, which hold VG and OUT1 at VDD, carried 60 and 31 nA into the OTA's XMNL (87 nA), and the eight QB of the start-up reference carried 110 nA from RD, which XMZR holds at VDD.
+- **Cause:** charge left on nodes that PD had cut off. TRK, the switched supply, stayed near 1.1 V and fed IBIAS through XMPBH. The OTA's sink gates (VBNS, about 5 pF of gates on a stack of four L = 16 um diodes) empty only through that stack, whose current falls as 1/t, and XMNL mirrors it seventeen times. The base of the npn pair (BA) floated at 0.56 V once the trickles stopped, and the eight QB copied its current.
+- **Fix:** in power-down TRK is pulled to VSS (XMZK), BA (XMZB) and IBIAS (XMZI) are pulled to VSS, and the OTA has a PD pin that empties VBNS at once (XMZV). The part then draws 3.4 nA at tt, 3.0 nA at slow and 22.6 nA at fast.
+
+### Static power-ups at -40 C stopped at the npn pair
+
+- **Seen:** with XMZB on BA, the trim bench's power-up at tt, -40 C and mismatch seed 7 stopped with a too-small timestep at each of its three print steps, naming XQA, the start-up reference's diode.
+- **Cause:** the stall of the step control at -40 C (Too-small timestep at -40 C), here at the npn13G2 near zero current. Over the twenty seeds at -40 C with XMZB and XMZK both in place, 18 ran at the first print step, one at the second and two at the third.
+- **Fix:** the static power-ups take a fourth print step (200, 160, 120, then 100 ns).
+
+### Wake-up without the OTA's bias
+
+- **Seen:** at fast, with PD held high through the supply ramp and released 20 us after it, Vref peaked 44.6% above its level. The hold let go 0.2 us after PD fell, RUN was set at 33 us with VBNS at 0.64 V against 0.76 V settled, and OUT1 then fell to 2.90 V and VG to 2.69 V. At tt and slow the same wake-up peaked less than 0.6% above its level.
+- **Cause:** PD clears the OTA's sink gates, and the stack, back at once, released the latch before the OTA's supply bias had charged them. After a ramp that bias has the whole ramp above 1.2 V to do so.
+- **Fix:** DLYB holds the latch after PD falls until a quarter of the start-up reference has charged 0.3 pF (XMYR, XCDL), 1.5 us at fast, while the reference and the OTA's supply bias run. The capacitor ties DLY to VDD, so a ramp carries DLY up with it and a power-up is not delayed. The same wake-up then peaks 2.6% high at fast.
+
+### Control language of the powerdown deck
+
+- **Seen:** the first cut of the deck printed empty figures at every corner. `$&ton[$&k]` in an alterparam line was not expanded, `compose` of the values "-2.3e-07 -1.1e-07" gave one value, their difference, and the vectors set inside the loop were gone after `destroy all`.
+- **Fix:** the deck runs its three transients one after the other without a loop, keeps each figure in a control variable with `set`, and builds the worst-case vectors element by element.
 
 ## Drawn core
 

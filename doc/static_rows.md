@@ -6,7 +6,8 @@ The trim, drift and model benches read Vref at each of the sixteen codes. Until 
 
 - One power-up at code 8 and 27 C, a transient from zero of 40 us (80 us in the comparison below, see Run time), gives node sets for the circuit's own nets.
 - The level shifters are latches, and Newton cannot flip one against node sets of another code. A short run of the decoder alone (the top with the mirror, OTA, start-up circuit and core taken out) finds the decoder's nets at each of the sixteen codes, and those replace the power-up's values on the decoder's nets.
-- One ngspice run then loads the circuit at each code in turn with its node sets and solves it by Newton alone. The operating point's fallbacks (gmin stepping, source stepping and ngspice's transient operating point) are switched off, so a code either converges near its node sets or fails, and a run can never settle in the core's zero-current state. A code that fails is tried once more with node sets on every net.
+- The decoder's outputs drive only gates in DC, so one ngspice run loads the circuit once with them held by sources, sets them by alter to the decoder-alone levels of each code in turn, and solves each code by Newton alone from the power-up's node sets. A code that fails there is loaded again with the whole decoder and its node sets, as before.
+- Such a run solves by Newton alone. The operating point's fallbacks (gmin stepping, source stepping and ngspice's transient operating point) are switched off, so a code either converges near its node sets or fails, and a run can never settle in the core's zero-current state. A code that fails is tried once more with node sets on every net.
 - Newton from node sets converges at 27 C and at -40 C, but not at 125 C, where joints of the long rppd strings of the output stack swing by up to a volt from one iteration to the next. Every code is therefore solved at 27 C and carried to the run's temperature by a DC sweep of the temperature in two equal steps, each point found by Newton from the one before. A single step of 67 C to -40 C failed. Since the start-up circuit has its own reference, the runs below 27 C power up at their own temperature and take each code as one point from its node sets, and above 27 C a code whose two-step sweep fails is swept again in steps of at most 6.7 C (Design failures, section Static points at -40 C lost with the new start-up circuit). The static power-up lasts 25 us, because the start-up circuit now settles within about 10 us of the ramp.
 - These runs use reltol=1e-6. At the benches' own 1e-4, Newton stops up to about 0.1 mV from the solution, by an amount that depends on where it started, which is a large part of a 0.002 LSB DNL.
 - The drift bench finds the code nearest Vdes at 27 C in this way, code by code from code 8 towards Vdes for as long as Vref comes no further from Vdes, as the trim procedure does, and then sweeps the temperature from 27 C to 125 C in steps of 7 C and to -40 C in steps of 6.7 C at that code and at code 8. Until commit cbaedb2 it solved all sixteen codes and swept in 1 C steps. On the 46 curves of the clean-clone CI run of cbaedb2, the coarser steps read the box at most 0.012 ppm/C lower, and at tt, slow and fast the drift bench then gave the same codes and drifts within 0.009 ppm/C in about a third of the time.
