@@ -10,7 +10,8 @@ macro was then run as a new user would, and the plan for its model spread was
 read again (R19 and R26 to R28). Reviews of the plans for supply events and for the
 drawn macro, and of the static rows, added R22, R33 and R35, which the OTA now
 answers, and R20, R21, R23, R25 and R34, which the start-up circuit and the
-startup bench now answer. Every finding is listed below with the run
+startup bench now answer, and R24, which the power-down pin and the powerdown
+bench answer. Every finding is listed below with the run
 that covers it. The rows named here are rows of ``signoff run
 signoff/hantap.toml``, with the core simulated from its extracted layout and the
 other blocks from their schematics, and the README gives their figures and the
@@ -338,6 +339,30 @@ run that made them.
        The dips' bottoms sit 40 mV either side of these levels at each corner
        and crossing.
      - the dips of the startup bench; the levels bench in ``make levels``
+   * - R24
+     - If PD only switched VG and OUT1 and turned the detector stack off, a
+       supply sag to 1.2 V during power-down left the latch released, and PD
+       falling during the recovery started the core unheld: Vref peaked 27.9%
+       high at tt and 41.8% at fast (51.3% with a 1 us recovery).
+     - serious
+     - PD (VDDD level) reaches VDD level through a shifter skewed to power up
+       low, so a part with VDDD absent runs. It sets the supply latch to
+       holding (VG and OUT1 at VDD, OUT1 because the output stage of R22 is a
+       PMOS device), and turns off the detector stack, the reference and its
+       trickles, the OTA's supply bias, its bias input and its sink gates.
+       When PD falls, a delay keeps the hold while the reference and the OTA's
+       supply bias start, and the stack then releases it only above the
+       release level. Without the delay Vref peaked 44.6% high at fast on
+       waking from a ramp made with PD high (design failures, section Wake-up
+       without the OTA's bias). In the CI run of 53de3dc the part draws at most
+       23 nA with PD high, wakes within 14.5 us and peaks at most 2.65% high
+       over every wake-up, the sags included (schematic blocks, extracted
+       core).
+     - own rows pd_current (at most 1 uA), wake (at most 50 us) and
+       wake_overshoot (at most 10%) of the powerdown bench, and wake_absent
+       (at most 50 us) of the vddd_absent bench, at every corner; the planted
+       fault pd_shifter_high (the PD shifter skewed to power up high) fails
+       wake_absent
    * - R25
      - XMPR gave 0.28 to 0.30 uA over the corners while four times the sense
        copy sank 0.79 to 1.60 uA, so the injector let go at 18 to 35% of the

@@ -325,7 +325,7 @@ def read_runs(runs):
          line_step_curves(startup)),
         ("dips.png", list(dips.values()), f"code 8, {dip_temps}", draw_dips,
          {corner: dip_curves(run) for corner, run in dips.items()}),
-        ("wake.png", list(wake.values()), f"code 8, PD low after 60 µs high, {wake_temps}", draw_wake,
+        ("wake.png", list(wake.values()), f"code 8, {wake_temps}", draw_wake,
          {corner: wake_curves(run) for corner, run in wake.items()}),
         ("noise.png", [noise], "27 °C, code 8", draw_noise, noise_curve(noise)),
         ("psrr.png", list(psrr.values()), f"code 8, {psrr_temps}", draw_psrr,
@@ -428,18 +428,24 @@ def draw_startup(curves, note):
     return finish(fig, note)
 
 
+def label_panels(top, bottom, start_us, end_us, xlabel, top_label, vref_decimals):
+    """Axes of a plot of one input above VREF against time."""
+    bottom.set_xlim(start_us, end_us)
+    bottom.set_xlabel(xlabel)
+    top.set_ylabel(top_label)
+    bottom.set_ylabel("VREF (V)")
+    plain_volts(top, 1)
+    plain_volts(bottom, vref_decimals)
+
+
 def draw_line_step(curves, note):
     fig, (top, bottom) = figure(rows=2)
     for edge, (time, vdd, vref) in curves.items():
         label = f"{edge:g} µs edges"
         top.plot(1e6 * time, vdd, linewidth=1.2, label=label)
         bottom.plot(1e6 * time, vref, linewidth=1.2, label=label)
-    bottom.set_xlim(-STEP_LEAD_US, max(1e6 * time[-1] for time, _, _ in curves.values()))
-    bottom.set_xlabel("Time from the start of the step (µs)")
-    top.set_ylabel("VDD (V)")
-    bottom.set_ylabel("VREF (V)")
-    plain_volts(top, 1)
-    plain_volts(bottom, 2)
+    label_panels(top, bottom, -STEP_LEAD_US, max(1e6 * time[-1] for time, _, _ in curves.values()),
+                 "Time from the start of the step (µs)", "VDD (V)", 2)
     top.legend(loc="lower right")
     return finish(fig, note)
 
@@ -456,12 +462,8 @@ def draw_dips(curves, note):
         kind, edge = name.split("_")[1:]
         top.annotate(f"{DIP_LABELS[kind]}\nback in {edge[:-2]} µs", (back - first + 2, 0.6), fontsize=6.5,
                      color="0.35", va="bottom")
-    bottom.set_xlim(-STEP_LEAD_US, max(1e6 * time[-1] for time, _, _ in curves.values()))
-    bottom.set_xlabel("Time from the start of the first dip (µs)")
-    top.set_ylabel("VDD (V)")
-    bottom.set_ylabel("VREF (V)")
-    plain_volts(top, 1)
-    plain_volts(bottom, 1)
+    label_panels(top, bottom, -STEP_LEAD_US, max(1e6 * time[-1] for time, _, _ in curves.values()),
+                 "Time from the start of the first dip (µs)", "VDD (V)", 1)
     bottom.legend(loc="lower center", ncol=len(curves))
     return finish(fig, note)
 
@@ -471,12 +473,8 @@ def draw_wake(curves, note):
     for corner, (time, pd, vref, wake) in curves.items():
         top.plot(1e6 * time, pd, linewidth=1.0, label=corner)
         bottom.plot(1e6 * time, vref, linewidth=1.0, label=f"{corner}, within 1% in {1e6 * wake:.1f} µs")
-    bottom.set_xlim(-WAKE_LEAD_US, max(1e6 * time[-1] for time, *_ in curves.values()))
-    bottom.set_xlabel("Time from PD falling (µs)")
-    top.set_ylabel("PD (V)")
-    bottom.set_ylabel("VREF (V)")
-    plain_volts(top, 1)
-    plain_volts(bottom, 1)
+    label_panels(top, bottom, -WAKE_LEAD_US, max(1e6 * time[-1] for time, *_ in curves.values()),
+                 "Time from PD falling after 60 µs high (µs)", "PD (V)", 1)
     bottom.legend(loc="lower right")
     return finish(fig, note)
 

@@ -3,10 +3,11 @@
 * POWER-DOWN
 * PD (VDD level, high for power-down) sets the supply latch to holding, so VG and OUT1 are
 * held at VDD as after a ramp, and turns off the detector stack, the reference and its
-* trickles and the OTA's supply bias. TRK is the supply of the parts that PD turns off.
+* trickles, the OTA's supply bias and its bias input. TRK is the supply of the parts that
+* PD turns off.
 XMDI PDB PD VDD VDD sg13_hv_pmos w=0.3u l=1u
 XMDJ PDB PD VSS VSS sg13_hv_nmos w=0.3u l=1u
-XMZ TRK PD VDD VDD sg13_hv_pmos w=4u l=2u              ; tens of mV at the OTA bias of the held state
+XMZ TRK PD VDD VDD sg13_hv_pmos w=4u l=2u              ; carries the held state's OTA bias and the trickles
 XMZK TRK PD VSS VSS sg13_hv_nmos w=0.3u l=1u           ; TRK at VSS, so the trickles stop
 XMZR RD PDB VDD VDD sg13_hv_pmos w=0.5u l=0.45u         ; every reference copy off
 XMZB BA PD VSS VSS sg13_hv_nmos w=0.3u l=1u            ; and the npn pair: BA left floating held 110 nA in the eight QB 50 us later
@@ -61,8 +62,8 @@ XMPO1 ALIVE LOW VDD VDD sg13_hv_pmos w=0.3u l=2u
 XMNO1 ALIVE LOW VSS VSS sg13_hv_nmos w=0.3u l=2u
 
 * SUPPLY DETECTOR
-* The stack runs always, except in power-down. It holds HOLD low above the release level, 2.3 V at 27 C (2.0 to
-* 2.6 V over the corners), and lets the arming current pull HOLD up again below the re-arm
+* The stack runs always, except in power-down. It holds HOLD low above the release level,
+* 2.3 V at 27 C (2.0 to 2.6 V over the corners), and lets the arming current pull HOLD up again below the re-arm
 * level, 1.5 V at 27 C (1.3 to 1.6 V). The latch's own pull-up adds to the arming current
 * while holding, which gives the hysteresis.
 XMDP STACK STACK TRK VDD sg13_hv_pmos w=0.3u l=15u

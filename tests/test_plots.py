@@ -179,7 +179,7 @@ def test_every_plot_is_read(runs):
     read = plots.read_runs(runs)
     assert [entry[0] for entry in read] == ["vref_code.png", "vref_temp.png", "startup.png", "line_step.png",
                                             "dips.png", "wake.png", "noise.png", "psrr.png"]
-    assert read[5][2] == "code 8, PD low after 60 µs high, tt at 27 °C, slow at -40 °C, fast at 125 °C"
+    assert read[5][2] == "code 8, tt at 27 °C, slow at -40 °C, fast at 125 °C"
     assert list(read[0][4]) == ["tt", "slow", "fast"]
     assert list(read[4][4]) == ["tt", "slow", "fast"]
     assert [run.name for run in read[4][1]] == ["startup-tt", "startup-slow", "startup-fast"]

@@ -16,6 +16,8 @@ We time every landing's `.ci/run` in a clean clone with an empty HOME, once on a
 | e216f29 | 16.5 min | | SIGNOFF PASS on both configurations, identical values.csv | two helpers of the measurement and startup code shared, with the same figures |
 | d74e459 | 20.9 min (15.7 of whole-circuit rows, 4.0 of planted faults), 8,387 CPU-seconds | | SIGNOFF PASS on both configurations | the start-up circuit with its own reference and latches, the supply dips and the injector's rows; the trim bench's sweeps to -40 C tried again in 6.7 C steps. Trim runs of ours shared the machine in its last minutes |
 | f11435f | 14.95 min (11.1 and 2.9), 5,870 CPU-seconds | 57.3 min (48.0 and 8.1), 6,672 CPU-seconds | SIGNOFF PASS on both configurations | the trim bench's runs below 27 C power up at their own temperature, and the static power-ups last 25 us |
+| fc23014 | 24.3 min | | SIGNOFF FAIL for hantap: psrr, loop and noise found no operating point at fast | the power-down pin, the powerdown and vddd_absent decks, and the static codes on one load with the decoder's outputs held |
+| 53de3dc | 19.9 min (11.2 of whole-circuit rows, 7.5 of planted faults), 4,923 CPU-seconds of rows | TWO_CORE_CELL | SIGNOFF PASS on both configurations | XMZH long and narrow, which the operating point at fast needs |
 
 Between 3266343 and 7ebe29b the trim, drift and model benches moved from transient walks to operating points at each code, and a comparison at the three corners and three seeds gave the same figures within 0.01 mV, 0.0002 LSB and 0.001 ppm/C (note Static rows from operating points). `make` alone, in a fresh clone of 7ebe29b with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s.
 
@@ -26,3 +28,8 @@ The three 8-core runs of the same circuit and benches (fb79715, a55e5f3, e216f29
 On d74e459 the trim bench took 4,750 CPU-seconds in its 69 runs, against 2,720 before the new start-up circuit, because every run at -40 C failed its two-step sweep and took the sweep again in 6.7 C steps, and each code's netlist (about 1.8 s to load) and point took longer with the larger start-up circuit. On f11435f the runs at -40 C power up at -40 C and solve each code as one point, and the whole-circuit rows took about 5,060 CPU-seconds: trim 2,995 in 69 runs, drift 652 in 23, walk 484, startup 327, model 141, and every other bench under 110. These are the spans of each run folder, from its command to its newest file, one ngspice process at a time. The planted faults took 171 s on 8 cores, with the startup bench run clean and patched at three corners for the sense-gate fault.
 
 The run of f11435f held to two cores shared the machine in its first seven minutes with `make plots` and three trim runs of `make crossings`, held to the other six cores with `taskset -c 2-7`, and ran alone after that. It stayed within the hour by 2.7 minutes, and the 8-core run within 15 minutes by 3 seconds, so the next bench added needs room made first. Most of the trim bench's time is the netlist that ngspice loads again for each of the 16 codes (about 1.8 s of the 2 to 3 s a code takes).
+
+From fc23014 on, the machine ran slower than in the runs above. One ngspice deck, the sixteen per-code loads of one trim run at tt and 27 C (the method before fc23014), took 23.2 s at 22:40 UTC before fc23014 was made, 32.2 s at the end of fc23014's run, 36.9 s before 53de3dc's run and 36.2 s after it, each with at most one other ngspice process of ours running. The run of 53de3dc thus ran about 1.56 times slower than the machine ran that evening, and at the evening's speed it would have taken about 12.8 minutes on 8 cores; that figure is scaled, not measured. Its planted faults took 451 s, of which 446 s was the sense-gate fault, whose startup bench runs at tt, slow and fast one after the other (169, 146 and 131 s), and the PD shifter's fault took 35 s.
+
+On 53de3dc the whole-circuit rows took about 4,920 CPU-seconds (run-folder spans, with the slower machine): trim 1,726 in 69 runs, walk 770, startup 563, drift 562, powerdown 424, flip 180, loop 151, psrr 140, noise 131, model 110, flow 72, vddd_absent 61, vref8 32 and logic 1. The trim bench took 2,995 CPU-seconds on f11435f on the faster machine: its runs now load the circuit once for all sixteen codes with the decoder's outputs held (note Static rows), and a run takes about 25 s, of which the power-up takes 7 to 10 s, the decoder alone 4 to 6 s and the codes 5 to 18 s.
+

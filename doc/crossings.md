@@ -2,6 +2,8 @@
 
 The sign-off corners pair slow MOS with cold, low supply and wcs passives, and fast MOS with hot, high supply and bcs passives. The specification's ranges allow the other pairings as well, so we ran each block's shortest bench once at the crossings below. These runs sit outside CI and are made by `make crossings` from the configuration in `benches/crossings/crossings.toml`.
 
+Every run below was made on the circuit before the power-down pin (commit f11435f and earlier, as each section says). The power-down devices of the start-up circuit and OTA are off while PD is low, and the crossings were not run again with them.
+
 ## Crossings
 
 | Crossing | MOS | VDD | VDDD | Temperature | res, cap, hbt |

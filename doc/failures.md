@@ -240,6 +240,17 @@ Met while PD was added, in `signoff sim signoff/hantap.toml powerdown --corner C
 - **Cause:** PD clears the OTA's sink gates, and the stack, back at once, released the latch before the OTA's supply bias had charged them. After a ramp that bias has the whole ramp above 1.2 V to do so.
 - **Fix:** DLYB holds the latch after PD falls until a quarter of the start-up reference has charged 0.3 pF (XMYR, XCDL), 1.5 us at fast, while the reference and the OTA's supply bias run. The capacitor ties DLY to VDD, so a ramp carries DLY up with it and a power-up is not delayed. The same wake-up then peaks 2.6% high at fast.
 
+### Operating point at fast lost with the latch's PD pull-down
+
+- **Seen:** in the clean-clone CI run of commit fc23014, psrr, loop and noise found no operating point at fast on the extracted core, from the power-up's node sets or from node sets on every net, and fell back to ngspice's transient operating point, which the benches refuse. In a copy of the psrr deck, the start-up circuit of f11435f converged, and the new one converged once XMZH, the NMOS that pulls HOLDB low in power-down (1 by 0.45 um), was left out. Leaving out any other new device (the delay, XMZV, XMZB and XMZI, TRK, XMZR, XMZK, XMZS, XMZL and XMZT) did not help, nor did XMZH at 0.5 by 2 um.
+- **Cause:** not found. HOLDB is held high only by XMPI (0.3 by 20 um), and in the power-up's state XMZH is off with its gate at VSS.
+- **Fix:** XMZH is 0.3 by 4 um, still five times XMPI's W/L. psrr, loop and noise then converge at tt, slow and fast, with the figures of f11435f to the digits that the datasheet prints.
+
+### Power-up with VDDD absent stopped at the npn pair
+
+- **Seen:** the vddd_absent deck at the powerdown deck's reltol of 1e-3 stopped with a too-small timestep at slow and fast near the end of the ramp, naming XQA.
+- **Fix:** the deck runs at the sign-off's reltol of 1e-4, at which it runs through at every corner. A plain deck cannot repeat a run with another print step, because signoff voids a run on any ngspice error.
+
 ### Control language of the powerdown deck
 
 - **Seen:** the first cut of the deck printed empty figures at every corner. `$&ton[$&k]` in an alterparam line was not expanded, `compose` of the values "-2.3e-07 -1.1e-07" gave one value, their difference, and the vectors set inside the loop were gone after `destroy all`.
