@@ -17,7 +17,8 @@ We time every landing's `.ci/run` in a clean clone with an empty HOME, once on a
 | d74e459 | 20.9 min (15.7 of whole-circuit rows, 4.0 of planted faults), 8,387 CPU-seconds | | SIGNOFF PASS on both configurations | the start-up circuit with its own reference and latches, the supply dips and the injector's rows; the trim bench's sweeps to -40 C tried again in 6.7 C steps. Trim runs of ours shared the machine in its last minutes |
 | f11435f | 14.95 min (11.1 and 2.9), 5,870 CPU-seconds | 57.3 min (48.0 and 8.1), 6,672 CPU-seconds | SIGNOFF PASS on both configurations | the trim bench's runs below 27 C power up at their own temperature, and the static power-ups last 25 us |
 | fc23014 | 24.3 min | | SIGNOFF FAIL for hantap: psrr, loop and noise found no operating point at fast | the power-down pin, the powerdown and vddd_absent decks, and the static codes on one load with the decoder's outputs held |
-| 53de3dc | 19.9 min (11.2 of whole-circuit rows, 7.5 of planted faults), 4,923 CPU-seconds of rows | TWO_CORE_CELL | SIGNOFF PASS on both configurations | XMZH long and narrow, which the operating point at fast needs |
+| 53de3dc | 19.9 min (11.2 of whole-circuit rows, 7.5 of planted faults), 4,923 CPU-seconds of rows |  | SIGNOFF PASS on both configurations | XMZH long and narrow, which the operating point at fast needs |
+| f22b695 | | 45.9 min (38.1 and 6.2), 4,509 CPU-seconds of rows | SIGNOFF PASS on both configurations | documents, comments, plots and the plot reader after 53de3dc |
 
 Between 3266343 and 7ebe29b the trim, drift and model benches moved from transient walks to operating points at each code, and a comparison at the three corners and three seeds gave the same figures within 0.01 mV, 0.0002 LSB and 0.001 ppm/C (note Static rows from operating points). `make` alone, in a fresh clone of 7ebe29b with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s.
 
@@ -32,4 +33,6 @@ The run of f11435f held to two cores shared the machine in its first seven minut
 From fc23014 on, the machine ran slower than in the runs above. One ngspice deck, the sixteen per-code loads of one trim run at tt and 27 C (the method before fc23014), took 23.2 s at 22:40 UTC before fc23014 was made, 32.2 s at the end of fc23014's run, 36.9 s before 53de3dc's run and 36.2 s after it, each with at most one other ngspice process of ours running. The run of 53de3dc thus ran about 1.56 times slower than the machine ran that evening, and at the evening's speed it would have taken about 12.8 minutes on 8 cores; that figure is scaled, not measured. Its planted faults took 451 s, of which 446 s was the sense-gate fault, whose startup bench runs at tt, slow and fast one after the other (169, 146 and 131 s), and the PD shifter's fault took 35 s.
 
 On 53de3dc the whole-circuit rows took about 4,920 CPU-seconds (run-folder spans, with the slower machine): trim 1,726 in 69 runs, walk 770, startup 563, drift 562, powerdown 424, flip 180, loop 151, psrr 140, noise 131, model 110, flow 72, vddd_absent 61, vref8 32 and logic 1. The trim bench took 2,995 CPU-seconds on f11435f on the faster machine: its runs now load the circuit once for all sixteen codes with the decoder's outputs held (note Static rows), and a run takes about 25 s, of which the power-up takes 7 to 10 s, the decoder alone 4 to 6 s and the codes 5 to 18 s.
+
+The run of f22b695 held to two cores ran alone on the machine, with one probe of the deck above on another core just before it (35.3 s) and one just after it (38.8 s). Its whole-circuit rows took about 4,510 CPU-seconds: trim 1,633 in 69 runs, drift 594, walk 588, startup 540, powerdown 312, loop 162, flip 147, psrr 144, noise 110, flow 105, model 91, vddd_absent 46, vref8 37 and logic 1. The planted faults took 369 s.
 

@@ -176,7 +176,7 @@ The figures are from the extracted core in the CI run of 53de3dc, worst over the
 
 ## Power-down
 
-PD, high for power-down, reaches the VDD level through a level shifter of the kind that the TRIM pins use, skewed to power up low, so that a part whose VDDD is absent runs. While PD is high the start-up circuit sets its supply latch to holding, so VG and OUT1 are held at VDD as during a ramp and every core source is off. It also turns off the detector stack, its reference and the reference's trickles, the OTA's supply bias, and the OTA's bias input and sink gates, and Vref falls to VSS through R2, Rx and Ry within a few microseconds. The OTA's output stage is a PMOS device, so the hold puts OUT1 at VDD, where the architecture's first plan, with an NMOS output stage, put it at VSS.
+PD, high for power-down, reaches the VDD level through a level shifter of the kind that the TRIM pins use, skewed to power up low, so that a part whose VDDD is absent runs. While PD is high the start-up circuit sets its supply latch to holding, so VG and OUT1 are held at VDD as during a ramp and every core source is off. It also turns off the detector stack, its reference and the reference's trickles, the OTA's supply bias, and the OTA's bias input and sink gates, and Vref falls to VSS through R2, Rx and Ry (0.6 to 2.3 mV 50 us after PD rose). The OTA's output stage is a PMOS device, so the hold puts OUT1 at VDD, where the architecture's first plan, with an NMOS output stage, put it at VSS.
 
 When PD falls, the reference, its trickles and the OTA's supply bias come back at once, and a delay (DLYB: a quarter of the reference charging 0.3 pF, 1.5 us at fast) keeps the latch holding while they start. The stack then releases the latch only above the release level, and the injector starts the core as after a ramp. A part whose supply sagged while it was down therefore wakes with the hold in place.
 
