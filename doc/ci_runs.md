@@ -19,6 +19,7 @@ We time every landing's `.ci/run` in a clean clone with an empty HOME, once on a
 | fc23014 | 24.3 min | | SIGNOFF FAIL for hantap: psrr, loop and noise found no operating point at fast | the power-down pin, the powerdown and vddd_absent decks, and the static codes on one load with the decoder's outputs held |
 | 53de3dc | 19.9 min (11.2 of whole-circuit rows, 7.5 of planted faults), 4,923 CPU-seconds of rows |  | SIGNOFF PASS on both configurations | XMZH long and narrow, which the operating point at fast needs |
 | f22b695 | | 45.9 min (38.1 and 6.2), 4,509 CPU-seconds of rows | SIGNOFF PASS on both configurations | documents, comments, plots and the plot reader after 53de3dc |
+| 97c09bb | 20.9 min (11.9 and 7.8), 5,391 CPU-seconds of rows | | SIGNOFF PASS on both configurations | documents after f22b695 |
 
 Between 3266343 and 7ebe29b the trim, drift and model benches moved from transient walks to operating points at each code, and a comparison at the three corners and three seeds gave the same figures within 0.01 mV, 0.0002 LSB and 0.001 ppm/C (note Static rows from operating points). `make` alone, in a fresh clone of 7ebe29b with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s.
 
@@ -35,4 +36,6 @@ From fc23014 on, the machine ran slower than in the runs above. One ngspice deck
 On 53de3dc the whole-circuit rows took about 4,920 CPU-seconds (run-folder spans, with the slower machine): trim 1,726 in 69 runs, walk 770, startup 563, drift 562, powerdown 424, flip 180, loop 151, psrr 140, noise 131, model 110, flow 72, vddd_absent 61, vref8 32 and logic 1. The trim bench took 2,995 CPU-seconds on f11435f on the faster machine: its runs now load the circuit once for all sixteen codes with the decoder's outputs held (note Static rows), and a run takes about 25 s, of which the power-up takes 7 to 10 s, the decoder alone 4 to 6 s and the codes 5 to 18 s.
 
 The run of f22b695 held to two cores ran alone on the machine, with one probe of the deck above on another core just before it (35.3 s) and one just after it (38.8 s). Its whole-circuit rows took about 4,510 CPU-seconds: trim 1,633 in 69 runs, drift 594, walk 588, startup 540, powerdown 312, loop 162, flip 147, psrr 144, noise 110, flow 105, model 91, vddd_absent 46, vref8 37 and logic 1. The planted faults took 369 s.
+
+The 8-core run of 97c09bb followed at once, with the probe deck at 41.2 s just after it, so the machine was still about 1.7 times slower than at 22:40. On the 8-core runs the aim of 15 minutes was missed as measured (19.9 and 20.9 minutes). The planted faults took 7.8 minutes of the second, most of it the sense-gate fault's three startup runs one after the other.
 
