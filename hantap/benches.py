@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from hantap import measure
-from hantap.spice import BENCHES, STEP, TIMESTEP, TRAN_STEPS, Session, nodesets
+from hantap.spice import BENCHES, STEP, TIMESTEP, TRAN_STEPS, Session, nodesets, power_up_value
 
 CODES = range(measure.CODES)
 FIRST_US = 80            # power-up at code 0 before the walk
@@ -162,8 +162,7 @@ def decoder_top():
             continue
         kept.append(line)
     top = "\n".join(kept)
-    top = replace_once(top, ".subckt hantap ", ".subckt hantap_decoder_alone ")
-    return replace_once(top, ".ends hantap", ".ends hantap_decoder_alone")
+    return renamed_top(top, "hantap_decoder_alone")
 
 
 DECODER_OUTPUTS = [f"SEL{code}" for code in CODES] + [f"SELB{code}" for code in CODES] + ["PDH"]
@@ -181,22 +180,18 @@ def held_top():
     if not any(line.startswith("VHELD_") for line in kept):
         raise RuntimeError("the top has no XDECODER line to hold")
     top = "\n".join(kept)
-    top = replace_once(top, ".subckt hantap ", ".subckt hantap_held ")
-    return replace_once(top, ".ends hantap", ".ends hantap_held")
+    return renamed_top(top, "hantap_held")
+
+
+def renamed_top(top, name):
+    """The text of the top hantap as a subcircuit called name."""
+    top = replace_once(top, ".subckt hantap ", f".subckt {name} ")
+    return replace_once(top, ".ends hantap", f".ends {name}")
 
 
 def state_levels(state, nets):
     """The voltages of nets of the top (xdut.<net>) in a wrnodev file."""
-    found = {}
-    for line in Path(state).read_text().splitlines():
-        words = line.replace(" ", "").lower()
-        for net in nets:
-            if words.startswith(f".icv(xdut.{net.lower()})="):
-                found[net] = measure.parse_number(words.split("=", 1)[1], f"{state}: {net}")
-    missing = [net for net in nets if net not in found]
-    if missing:
-        raise RuntimeError(f"{state} has no level for {', '.join(missing)}")
-    return found
+    return {net: power_up_value(state, f"v(xdut.{net})") for net in nets}
 
 
 def joined_lines(text):
@@ -475,8 +470,7 @@ wrdata noise.txt onoise_spectrum
 def loop_circuit():
     """The top with a probe between the OTA output and the gates that it drives."""
     top = (BENCHES.parent / "ip" / "hantap.spice").read_text()
-    top = replace_once(top, ".subckt hantap ", ".subckt hantap_loop ")
-    top = replace_once(top, ".ends hantap", ".ends hantap_loop")
+    top = renamed_top(top, "hantap_loop")
     top = replace_once(top, "XOTA VDD VSS TAP A VG IBIAS OUT1 RUN PDH hantap_ota", "XOTA VDD VSS TAP A DRIVE IBIAS OUT1 RUN PDH hantap_ota\n"
                        "VLOOP DRIVE VG DC 0 AC 0\nILOOP VSS DRIVE DC 0 AC 0")
     return inline_dut(top, "hantap_loop") + held_pins(8)
@@ -598,8 +592,7 @@ def series_source(top, instance, pin, source):
 def probed_top():
     """The top with the injector's probes in series with the block pins of PROBES."""
     top = "\n".join(joined_lines((BENCHES.parent / "ip" / "hantap.spice").read_text()))
-    top = replace_once(top, ".subckt hantap ", ".subckt hantap_probed ")
-    top = replace_once(top, ".ends hantap", ".ends hantap_probed")
+    top = renamed_top(top, "hantap_probed")
     for source, (instance, pin) in PROBES.items():
         top = series_source(top, instance, pin, source)
     return top

@@ -623,7 +623,7 @@ def test_held_outputs_take_the_levels_of_the_decoder_run(tmp_path):
 def test_held_outputs_need_every_level(tmp_path):
     state = tmp_path / "decoder3.ic"
     state.write_text(".ic v(xdut.sel3) = 3.3\n")
-    with pytest.raises(RuntimeError, match="no level for SEL0"):
+    with pytest.raises(RuntimeError, match=r"has no v\(xdut\.SEL0\)"):
         benches.state_levels(state, benches.DECODER_OUTPUTS)
 
 
