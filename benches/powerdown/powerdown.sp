@@ -52,8 +52,9 @@ XLOAD vref 0 cap_cmim w=57.7u l=57.7u     ; the 5 pF load of the specification
 
 .control
 set num_threads=1
-* The largest time step is 200 ns, as in the startup bench. A reltol of 1e-3 took the pd run
-* in 57% of the time at 1e-4, and the worst wake-up at tt read 10.78 us at both.
+* The largest time step is 200 ns, as in the startup bench. On the first cut of the
+* power-down circuit a reltol of 1e-3 took the pd run in 57% of the time at 1e-4, and the
+* worst wake-up at tt read 10.78 us at both.
 option reltol=1e-3
 let window = 60u
 

@@ -29,7 +29,7 @@ Vref = m·VBE3 + 2I·R2 with m = 1 + Rx/Ry, and I = VT·ln 8 / Rk, where Rk is t
 
 The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electrical table, offsets and drift before and after trim, supply rejection against frequency, the line-transient response, noise, start-up, power-down and the trim procedure, with plots.
 
-The figures below come from `.ci/run` in a clean clone of commit 53de3dc with an empty HOME, which took 19.9 minutes on 8 cores, with SIGNOFF PASS for `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml`. A clean clone of f22b695 took 45.9 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), and one of 97c09bb 20.9 minutes on 8 cores, with SIGNOFF PASS for both each time. These runs exceed the 15-minute aim on 8 cores on a machine that then ran about 1.6 times slower than earlier that evening (note CI runs). The commits after it change documents, comments, the plots and their reader, and the context lines of two fault patches. The note CI runs lists every run, with the runs held to two cores and the speed of the machine at each.
+The figures below come from `.ci/run` in a clean clone of commit 53de3dc with an empty HOME, which took 19.9 minutes on 8 cores, with SIGNOFF PASS for `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml`. A clean clone of f22b695 took 45.9 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), one of 97c09bb 20.9 minutes on 8 cores, and one of 92e7690, the last change of code, 54.3 minutes held to two cores, with SIGNOFF PASS for both each time. These runs exceed the 15-minute aim on 8 cores on a machine that then ran about 1.6 times slower than earlier that evening (note CI runs). The commits after it change documents, comments, the plots and their reader, and the context lines of two fault patches. The note CI runs lists every run, with the runs held to two cores and the speed of the machine at each.
 
 In every whole-circuit row the core is simulated from the extraction of its drawn layout (capacitance only, with the schematic's selft=0 on each npn13G2), and the mirror, OTA, start-up circuit and decoder from their schematics with estimated wire loads between the blocks. The walk drives the TRIM pins from hantap_trim in Icarus through d_cosim. The logic rows run the RTL in Icarus, and the flow rows come from the OpenROAD flow at the slow and fast Liberty corners. Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers, and Where names that run.
 

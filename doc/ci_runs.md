@@ -20,6 +20,7 @@ We time every landing's `.ci/run` in a clean clone with an empty HOME, once on a
 | 53de3dc | 19.9 min (11.2 of whole-circuit rows, 7.5 of planted faults), 4,923 CPU-seconds of rows |  | SIGNOFF PASS on both configurations | XMZH long and narrow, which the operating point at fast needs |
 | f22b695 | | 45.9 min (38.1 and 6.2), 4,509 CPU-seconds of rows | SIGNOFF PASS on both configurations | documents, comments, plots and the plot reader after 53de3dc |
 | 97c09bb | 20.9 min (11.9 and 7.8), 5,391 CPU-seconds of rows | | SIGNOFF PASS on both configurations | documents after f22b695 |
+| 92e7690 | | 54.3 min (42.6 and 9.9) | SIGNOFF PASS on both configurations | one helper for the renamed copies of the top, and the held decoder levels read through the power-up reader, with the same trim figures at tt |
 
 Between 3266343 and 7ebe29b the trim, drift and model benches moved from transient walks to operating points at each code, and a comparison at the three corners and three seeds gave the same figures within 0.01 mV, 0.0002 LSB and 0.001 ppm/C (note Static rows from operating points). `make` alone, in a fresh clone of 7ebe29b with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s.
 
