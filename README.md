@@ -91,7 +91,7 @@ Five planted faults were caught in that run: codes 4 and 5 exchanged at the deco
 
 | Pin | Direction | Range | Notes |
 |---|---|---|---|
-| VDD | supply | 3.0 to 3.6 V | every MOS runs from it |
+| VDD | supply | 3.0 to 3.6 V, ramped from zero in 10 us or slower | every MOS runs from it |
 | VSS | ground | 0 V | substrate |
 | VDDD | supply | 1.08 to 1.32 V | level of the TRIM pins, leakage only |
 | TRIM3..TRIM0 | input | VDDD CMOS | trim code, 8 is untrimmed |

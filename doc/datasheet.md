@@ -14,7 +14,7 @@ Q3 carries 2I less the VBE3 / Ry that the divider takes, and its base current fl
 
 | Pin | Direction | Range | Notes |
 |---|---|---|---|
-| VDD | supply | 3.0 to 3.6 V | every analog device |
+| VDD | supply | 3.0 to 3.6 V, ramped from zero in 10 us or slower | every analog device |
 | VSS | ground | 0 V | substrate |
 | VDDD | supply | 1.08 to 1.32 V | level of the TRIM pins, leakage only |
 | TRIM3..TRIM0 | input | VDDD CMOS | trim code, from hantap_trim |
@@ -38,6 +38,7 @@ The trim logic hantap_trim sits in the VDDD domain on the kit's 1.2 V standard c
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | VDD | 3.0 | 3.3 | 3.6 | V |
+| VDD ramp from zero | 10 | | | us |
 | VDDD | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 125 | C |
 | Load on VREF | | 5 | | pF |
@@ -159,6 +160,8 @@ The output noise density at 1 kHz from ngspice's .noise is 0.804 uV/rtHz at the 
 ## Start-up
 
 While VDD ramps, the start-up circuit holds VG and OUT1 at VDD, so neither the core sources nor the OTA's PMOS output conduct, and it biases the OTA straight from the supply so that the OTA's large sink gates are charged by the time the hold lets go. An always-on supply detector releases the hold above 2.0 to 2.6 V and re-arms it below 1.25 to 1.62 V over the corners and crossings (levels bench, `make levels`). A current-limited injector then pulls VG down while the OTA's output stage is a diode (OUT1 tied to VG). The injector is a reference minus a sense copy of the core current, and the reference is a small PTAT cell of one npn13G2 against eight, so it follows the core current over corners and temperature. The injector fades as the core passes 40 to 50% of its current, and the latch RUN then ends it, releases OUT1 and hands the loop to the OTA. Once RUN is set, a core that falls below about 15% of its current sets the hold again, so every restart is a power-up from the held state.
+
+These figures hold for a VDD ramp from zero of 10 us or slower. With a faster ramp, Vref overshoots by far more than 10% at the fast corner.
 
 The startup bench runs three power-up orders of VDD and VDDD (VDDD with VDD, absent, 100 us late) and one start from the zero-current state at every corner. After its first power-up the run with VDDD alongside steps VDD inside its range and then dips it six times: each dip falls in 1 us, stays 20 us at 0.5 V, just below the core's dropout or just above the re-arm level, returns in 10 or 1 us, and is then watched for 60 us. The release fraction is the core current at which the injector lets go over its settled value, read from 0 V sources at the start-up circuit's VG pin and at the mirror's A pin.
 
