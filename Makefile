@@ -68,7 +68,7 @@ corners: extracted
 
 # Each block's shortest bench at the crossings of the ranges, one folder a run, two runs at a time unless CROSSING_JOBS says otherwise
 CROSSINGS = tt slow_cold_high fast_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
-BENCHES = vref8 trim loop loop_step psrr flip startup
+BENCHES = vref8 trim loop loop_step psrr flip startup powerdown
 CROSSING_JOBS ?= 2
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(addprefix build/crossings/$(crossing)-,$(BENCHES)))
 

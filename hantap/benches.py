@@ -543,9 +543,17 @@ STARTUP_ORDERS = {
     "late": (f"PWL(0 0 {LATE_US}u 0 {LATE_US + RAMP_US}u {{vddd}})", LATE_US + RAMP_US + 60),
 }
 
-# Emitters are at VSS, so each collector voltage is its VCE. Under a layout key these
-# nets keep their names only where they are labelled in the core's top cell.
-COLLECTORS = {"q1": "xdut.a", "q2": "xdut.xcore.e2", "q3": "xdut.xcore.n"}
+# Every npn13G2 of the macro as collector and emitter nets, None for an emitter on VSS.
+# Under a layout key a block's nets keep their names only where they are labelled in its
+# top cell. The dummies of the core's array have their collectors open.
+NPNS = {
+    "q1": ("xdut.a", None),
+    "q2": ("xdut.xcore.e2", None),
+    "q3": ("xdut.xcore.n", None),
+    "qa": ("xdut.xstart.ba", None),
+    "qb": ("xdut.xstart.qc", "xdut.xstart.re"),    # XQB0..XQB7
+}
+NPN_TRACES = list(dict.fromkeys(f"v({node})" for pair in NPNS.values() for node in pair if node))
 
 # The injector is read through 0 V sources at block pins in the bench's copy of the top,
 # because the extraction of a drawn block renumbers the devices that a probe would name.
@@ -557,7 +565,13 @@ CORE = "i(v.xdut.vcore)"
 STARTUP_TRACES = list(dict.fromkeys(
     ["v(vdd)", "v(vref)", "v(vdes)", "v(xdut.tap)", "v(xdut.a)", "v(xdut.vg)", "v(xdut.out1)", "i(vvdd)", "i(vvddd)",
      INJECTOR, CORE]
-    + [f"v({node})" for node in COLLECTORS.values()]))
+    + NPN_TRACES))
+
+
+def collector_emitter(table):
+    """Collector-emitter voltage of each npn13G2 of NPNS, by name."""
+    return {name: table[f"v({collector})"] - (table[f"v({emitter})"] if emitter else 0.0)
+            for name, (collector, emitter) in NPNS.items()}
 
 
 def subckt_pins(cell):
@@ -635,6 +649,7 @@ def startup(session):
     injectors = {}
     extra = {}
     regulation = []
+    vce_worst = {}
     current = None
     steps = dips = None
     for name, circuit, analysis, start, ramp_end in startup_runs():
@@ -647,23 +662,21 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
         session.transient(f"startup_{name}", session.deck(f"start-up, {name}", circuit, control))
         table = measure.read_table(session.folder / f"{name}.txt", ["time"] + STARTUP_TRACES)
         vdes = measure.value_at(table["time"], table["v(vdes)"], table["time"][-1])
-        whole_vce = 0.0
+        for device, vce in collector_emitter(table).items():
+            vce_worst[device] = max(vce_worst.get(device, -math.inf), float(np.max(vce)))
         if name == STEPPED_ORDER:
             steps = step_figures(table, vdes)
             dips = dip_figures(table, vdes)
 
             # Every power-up figure of the stepped order is read from its record up to the end
-            # of the power-up, exactly as from a run that stops there. Only the largest VCE
-            # takes the whole run.
-            whole_vce = max(float(np.max(table[f"v({node})"])) for node in COLLECTORS.values())
+            # of the power-up, exactly as from a run that stops there. The largest VCE of each
+            # device is read above from the whole run.
             table = measure.up_to(table, STARTUP_ORDERS[STEPPED_ORDER][1] * 1e-6)
 
         time = table["time"]
         supply = -(table["i(vvdd)"] + table["i(vvddd)"])
-        collectors = [table[f"v({node})"] for node in COLLECTORS.values()]
-        runs.append(measure.startup_run(time, table["v(vref)"], collectors, supply, vdes, start,
-                                        tail=TAIL_US * 1e-6))
-        runs[-1]["vce_max_v"] = max(runs[-1]["vce_max_v"], whole_vce)
+        runs.append(measure.startup_run(time, table["v(vref)"], list(collector_emitter(table).values()), supply,
+                                        vdes, start, tail=TAIL_US * 1e-6))
         injectors[name] = injector_figures(table)
 
         tail = time >= time[-1] - TAIL_US * 1e-6
@@ -680,11 +693,13 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
 
     # Each dip's window counts as one more power-up
     figures = measure.startup_worst(runs + [dip["startup"] for dip in dips.values()])
+    figures["vce_max_v"] = max(figures["vce_max_v"], *vce_worst.values())
     emit({"settle_us": figures["settle_us"], "idd_ua": current, "loop_error_mv": max(regulation),
           "level_error_mv": figures["level_error_mv"], "idd_settled_min_ua": figures["idd_settled_min_ua"],
           "overshoot_pct": max(figures["overshoot_pct"], steps["step_10us"]["peak_pct"]),
           "vce_max_v": figures["vce_max_v"], "line_step_pct": steps["line_step"]["departure_pct"],
           "step_10us_pct": steps["step_10us"]["departure_pct"]})
+    emit({f"vce_{device}_v": vce for device, vce in vce_worst.items()})
     emit(extra)
     for name, step in steps.items():
         emit({f"{name}_peak_pct": step["peak_pct"], f"{name}_dip_pct": step["dip_pct"],
@@ -906,11 +921,10 @@ def dip_figures(table, vdes):
                                f"{os.environ.get('SIGNOFF_CORNER')}; its bottom in DIP_BOTTOMS_V must be lower")
         cut = measure.window(table, start * 1e-6, end * 1e-6)
         supply = -(cut["i(vvdd)"] + cut["i(vvddd)"])
-        collectors = [cut[f"v({node})"] for node in COLLECTORS.values()]
         dips[name] = {
             "bottom_v": bottoms[name], "vref_before_v": before, "vref_bottom_v": at_bottom,
-            "startup": measure.startup_run(cut["time"], cut["v(vref)"], collectors, supply, vdes, top * 1e-6,
-                                           tail=TAIL_US * 1e-6),
+            "startup": measure.startup_run(cut["time"], cut["v(vref)"], list(collector_emitter(cut).values()),
+                                           supply, vdes, top * 1e-6, tail=TAIL_US * 1e-6),
             "injector": injector_figures(measure.window(table, bottom_end * 1e-6, end * 1e-6))}
     return dips
 
@@ -1258,12 +1272,30 @@ BENCHES_BY_NAME = {"vref8": vref8, "trim": trim, "drift": drift, "psrr": psrr, "
                    "startup": startup, "flip": flip, "walk": walk, "levels": levels}
 
 
+def npn_vce(folder, runs):
+    """Largest collector-emitter voltage of each npn13G2 over the records npn_RUN.txt that a
+    plain deck wrote, and of any."""
+    worst = {}
+    for run in runs:
+        table = measure.read_table(Path(folder) / f"npn_{run}.txt", ["time"] + NPN_TRACES)
+        for device, vce in collector_emitter(table).items():
+            worst[device] = max(worst.get(device, -math.inf), float(np.max(vce)))
+    if not worst:
+        raise ValueError("no npn13G2 records named")
+    emit({f"vce_{device}_v": vce for device, vce in worst.items()})
+    emit({"vce_max_v": max(worst.values())})
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="A bench of the whole circuit, run by signoff.")
-    parser.add_argument("bench", choices=sorted(BENCHES_BY_NAME))
+    parser.add_argument("bench", choices=sorted(BENCHES_BY_NAME) + ["npn_vce"])
+    parser.add_argument("runs", nargs="*", help="npn_vce: the runs whose npn_RUN.txt to read")
     args = parser.parse_args(argv)
     try:
-        BENCHES_BY_NAME[args.bench](Session())
+        if args.bench == "npn_vce":
+            npn_vce(os.environ.get("SIGNOFF_DIR", "."), args.runs)
+        else:
+            BENCHES_BY_NAME[args.bench](Session())
     except (RuntimeError, ValueError) as error:
         sys.exit(f"{args.bench}: {error}")
 

@@ -368,18 +368,18 @@ def overshoot_pct(v, level):
     return float(100 * (v.max() - level) / level)
 
 
-def startup_run(time, vref, collectors, supply_current, vdes, start, tail=5e-6, working_mv=60.0):
-    """Figures of one power-up from Vref, the npn13G2 collectors (emitters at VSS) and the
-    supply current drawn, all sampled at time.
+def startup_run(time, vref, vce, supply_current, vdes, start, tail=5e-6, working_mv=60.0):
+    """Figures of one power-up from Vref, the collector-emitter voltage of each npn13G2 and
+    the supply current drawn, all sampled at time.
 
     A run that ends more than working_mv from vdes has not started. Its settling time is
     then the length of the record after start, and its peak is judged against vdes.
     """
     time, vref = record(time, vref)
     vdes = float(as_number(vdes, "vdes"))
-    if not collectors:
-        raise ValueError("no collector voltages")
-    vce = max(float(paired(time, collector, "time", "collector", 2)[1].max()) for collector in collectors)
+    if not vce:
+        raise ValueError("no collector-emitter voltages")
+    vce = max(float(paired(time, device, "time", "collector-emitter voltage", 2)[1].max()) for device in vce)
     current = tail_mean(time, supply_current, tail)
 
     final = float(vref[-1])

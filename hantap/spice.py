@@ -33,7 +33,9 @@ class Session:
         self.netlist = Path(netlist or required("SIGNOFF_NETLIST"))
         self.folder.mkdir(parents=True, exist_ok=True)
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+        # Records keep 15 digits: at 10, two time points 2e-17 s apart near 330 us of the
+        # stepped start-up run printed the same time, which the readers refuse.
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=15"]
         lines += [f"osdi {kit / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 

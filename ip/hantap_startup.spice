@@ -2,15 +2,17 @@
 
 * POWER-DOWN
 * PD (VDD level, high for power-down) sets the supply latch to holding, so VG and OUT1 are
-* held at VDD as after a ramp, and turns off the detector stack, the reference and its
-* trickles, the OTA's supply bias and its bias input. TRK is the supply of the parts that
-* PD turns off.
+* held at VDD as after a ramp, and turns off the detector stack, the reference with its
+* trickles and cascode, the OTA's supply bias and its bias input. TRK is the supply of the
+* parts that PD turns off.
 XMDI PDB PD VDD VDD sg13_hv_pmos w=0.3u l=1u
 XMDJ PDB PD VSS VSS sg13_hv_nmos w=0.3u l=1u
 XMZ TRK PD VDD VDD sg13_hv_pmos w=4u l=2u              ; carries the held state's OTA bias and the trickles
 XMZK TRK PD VSS VSS sg13_hv_nmos w=0.3u l=1u           ; TRK at VSS, so the trickles stop
 XMZR RD PDB VDD VDD sg13_hv_pmos w=0.5u l=0.45u         ; every reference copy off
 XMZB BA PD VSS VSS sg13_hv_nmos w=0.3u l=1u            ; and the npn pair: BA left floating held 110 nA in the eight QB 50 us later
+XMZQ QG PD VSS VSS sg13_hv_nmos w=0.3u l=1u            ; the pair's cascode off
+XMZC QC PD VSS VSS sg13_hv_nmos w=0.3u l=1u            ; left floating, QC stalled the powerdown deck at fast as PD fell
 XMZI IBIAS PD VSS VSS sg13_hv_nmos w=0.3u l=1u          ; the OTA's bias input off
 * DLYB holds the latch for a few us after PD falls, while the reference and the OTA's
 * supply bias come up, so that the release finds them running as after a ramp. Released
@@ -29,21 +31,31 @@ XMZT STOP PDB VDD VDD sg13_hv_pmos w=0.3u l=1u
 * REFERENCE
 * A small copy of the core's PTAT law, one npn13G2 against eight with an rppd resistor, so
 * that every threshold below follows the core current over corners and temperature (the
-* reference carries 0.29 to 0.32 of the core current over the corners and crossings).
+* reference carries 0.27 to 0.31 of the core current over the corners and crossings).
 XMRD RD RD VDD VDD sg13_hv_pmos w=2u l=8u              ; 0.6 uA at 27 C
 XMRA BA RD VDD VDD sg13_hv_pmos w=2u l=8u
 XMPX BA HOLDB TRK VDD sg13_hv_pmos w=0.3u l=20u        ; trickle while held, so the reference runs before the hold lets go
 XMPY BA VSS TRK VDD sg13_hv_pmos w=0.3u l=200u         ; a smaller one always, so the reference has no zero-current state
 XQA BA BA VSS VSS npn13G2 Nx=1 selft=0
-XQB0 RD BA RE VSS npn13G2 Nx=1 selft=0
-XQB1 RD BA RE VSS npn13G2 Nx=1 selft=0
-XQB2 RD BA RE VSS npn13G2 Nx=1 selft=0
-XQB3 RD BA RE VSS npn13G2 Nx=1 selft=0
-XQB4 RD BA RE VSS npn13G2 Nx=1 selft=0
-XQB5 RD BA RE VSS npn13G2 Nx=1 selft=0
-XQB6 RD BA RE VSS npn13G2 Nx=1 selft=0
-XQB7 RD BA RE VSS npn13G2 Nx=1 selft=0
+XQB0 QC BA RE VSS npn13G2 Nx=1 selft=0
+XQB1 QC BA RE VSS npn13G2 Nx=1 selft=0
+XQB2 QC BA RE VSS npn13G2 Nx=1 selft=0
+XQB3 QC BA RE VSS npn13G2 Nx=1 selft=0
+XQB4 QC BA RE VSS npn13G2 Nx=1 selft=0
+XQB5 QC BA RE VSS npn13G2 Nx=1 selft=0
+XQB6 QC BA RE VSS npn13G2 Nx=1 selft=0
+XQB7 QC BA RE VSS npn13G2 Nx=1 selft=0
 XRW RE VSS VSS rppd w=0.5u l=207u                       ; 108 kOhm, four times Rk at code 8
+
+* PAIR CASCODE
+* XMCP takes up the supply above the pair's collectors, so QB see about 0.4 to 0.8 V and
+* never the 1.5 V limit of npn13G2. Its gate is a long diode on a quarter of the reference.
+* XMSB starts the reference while QG is still empty. It conducts only while the pair holds
+* QC a threshold below BA, so it can never lift QC.
+XMCP RD QG QC VSS sg13_hv_nmos w=10u l=1u                 ; weak inversion, so QC sits a VGS below QG
+XMRC QG RD VDD VDD sg13_hv_pmos w=0.5u l=8u
+XMDC QG QG VSS VSS sg13_hv_nmos w=0.3u l=16u              ; QG near 1.0 to 1.3 V
+XMSB RD BA QC VSS sg13_hv_nmos w=5u l=1u
 
 * SENSE COPY
 XMS SENSE VG VDD VDD sg13_hv_pmos w=12u l=8u             ; half a core unit, 1 uA when the core runs
@@ -63,9 +75,9 @@ XMNO1 ALIVE LOW VSS VSS sg13_hv_nmos w=0.3u l=2u
 
 * SUPPLY DETECTOR
 * The stack runs always, except in power-down. It holds HOLD low above the release level,
-* 2.3 V at 27 C (2.0 to 2.6 V over the corners), and lets the arming current pull HOLD up again below the re-arm
-* level, 1.5 V at 27 C (1.3 to 1.6 V). The latch's own pull-up adds to the arming current
-* while holding, which gives the hysteresis.
+* 2.4 V at 27 C (2.0 to 2.7 V over the corners and crossings), and lets the arming current
+* pull HOLD up again below the re-arm level, 1.5 V at 27 C (1.3 to 1.6 V). The latch's own
+* pull-up adds to the arming current while holding, which gives the hysteresis.
 XMDP STACK STACK TRK VDD sg13_hv_pmos w=0.3u l=15u
 XMDN STACK STACK VSS VSS sg13_hv_nmos w=0.3u l=8u
 XMDM HOLD STACK VSS VSS sg13_hv_nmos w=2.4u l=8u           ; eight copies of the stack current
@@ -108,7 +120,7 @@ XMPG OUT1 HOLDB VDD VDD sg13_hv_pmos w=1u l=1u             ; carries the Miller 
 * What is left of a reference copy after the sense copy, mirrored three times onto VG. It
 * fades out as the core passes about half its current. FADED rises once KICK can no longer
 * drive the injector, and RUN or the hold then shut it off for good.
-XMRI KICK RD VDD VDD sg13_hv_pmos w=2u l=8u
+XMRI KICK RD VDD VDD sg13_hv_pmos w=2.2u l=8u
 XMSK KICK SENSE VSS VSS sg13_hv_nmos w=2.2u l=4u
 XMKD KICK KICK VSS VSS sg13_hv_nmos w=0.5u l=2u
 XMKI VG KICK VSS VSS sg13_hv_nmos w=1.5u l=2u

@@ -337,8 +337,9 @@ def dip_table(vref=DIP_VREF):
              "i(vvdd)": -on_grid([(0, 15e-6), (761, 15e-6), (762, 1e-6), (821, 1e-6)])[1],
              "i(vvddd)": np.full(time.size, -1e-9),
              benches.INJECTOR: on_grid(DIP_INJECTOR)[1], benches.CORE: -on_grid(DIP_CORE)[1]}
-    for node in benches.COLLECTORS.values():
-        table[f"v({node})"] = np.full(time.size, 0.7)
+    for pair in benches.NPNS.values():
+        for node in filter(None, pair):
+            table[f"v({node})"] = np.full(time.size, 0.7)
     return table
 
 
@@ -419,16 +420,75 @@ def test_a_missing_probe_column_fails(corner):
         benches.dip_figures(table, 1.2)
 
 
-def test_collector_probes_name_nets_of_the_netlist():
+def test_npn_probes_name_nets_of_the_netlist():
+    blocks = {"xcore": "ip/hantap_core.spice", "xstart": "ip/hantap_startup.spice"}
     top = open("ip/hantap.spice").read().split()
-    core = open("ip/hantap_core.spice").read().split()
-    for node in benches.COLLECTORS.values():
-        parts = node.split(".")
-        assert parts[0] == "xdut"
-        if len(parts) == 2:
-            assert parts[1].upper() in top
-        else:
-            assert parts[1] == "xcore" and parts[2].upper() in core
+    for pair in benches.NPNS.values():
+        for node in filter(None, pair):
+            parts = node.split(".")
+            assert parts[0] == "xdut"
+            if len(parts) == 2:
+                assert parts[1].upper() in top
+            else:
+                assert parts[2].upper() in open(blocks[parts[1]]).read().split()
+
+
+def test_every_npn_of_the_netlist_has_its_probes():
+    npns = {}
+    for path in ("ip/hantap_core.spice", "ip/hantap_startup.spice"):
+        for line in open(path):
+            words = line.split()
+            if len(words) > 5 and words[5] == "npn13G2" and not words[1].startswith("dummy"):
+                npns.setdefault((words[1].lower(), words[3].lower()), []).append(words[0])
+    probed = {(collector.split(".")[-1], (emitter or "xdut.vss").split(".")[-1])
+              for collector, emitter in benches.NPNS.values()}
+    assert set(npns) == probed
+
+
+def test_collector_emitter_takes_the_emitter_off_the_collector():
+    table = {"v(xdut.a)": np.array([0.6, 0.7]), "v(xdut.xcore.e2)": np.array([0.5, 0.6]),
+             "v(xdut.xcore.n)": np.array([0.9, 0.8]), "v(xdut.xstart.ba)": np.array([0.7, 0.75]),
+             "v(xdut.xstart.qc)": np.array([2.2, 2.3]), "v(xdut.xstart.re)": np.array([0.06, -0.2])}
+    vce = benches.collector_emitter(table)
+    assert list(vce) == ["q1", "q2", "q3", "qa", "qb"]
+    np.testing.assert_allclose(vce["qb"], [2.14, 2.5])
+    np.testing.assert_allclose(vce["q3"], [0.9, 0.8])
+    del table["v(xdut.xstart.re)"]
+    with pytest.raises(KeyError):
+        benches.collector_emitter(table)
+
+
+def test_npn_vce_takes_each_device_at_its_worst_over_the_runs(capsys):
+    for runs in (["running", "down"], ["down", "running"]):
+        benches.npn_vce(f"{CASES}/npn", runs)
+        figures = measure.read_figures(capsys.readouterr().out, ["vce_q3_v", "vce_qb_v", "vce_max_v"])
+        assert figures["vce_q3_v"] == pytest.approx(0.76, abs=1e-12)
+        assert figures["vce_qb_v"] == pytest.approx(3.4, abs=1e-12)
+        assert figures["vce_max_v"] == pytest.approx(3.4, abs=1e-12)
+
+
+@pytest.mark.parametrize("runs, message", [
+    (["running", "missing"], "no such file"),
+    (["garbled"], "garbled"),
+    ([], "no npn13G2 records"),
+])
+def test_npn_vce_fails_without_a_whole_record(runs, message):
+    with pytest.raises(ValueError, match=message):
+        benches.npn_vce(f"{CASES}/npn", runs)
+
+
+def test_powerdown_deck_writes_every_npn_net():
+    deck = open("benches/powerdown/powerdown.sp").read()
+    line = next(line for line in deck.splitlines() if line.startswith("set npn = "))
+    assert line.removeprefix("set npn = (").removesuffix(")").split() == benches.NPN_TRACES
+    written = [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata npn_")]
+    assert written == ["npn_pd.txt", "npn_ramp.txt", "npn_sag.txt"]
+
+    import tomllib
+
+    with open("signoff/hantap.toml", "rb") as config:
+        bench = next(bench for bench in tomllib.load(config)["bench"] if bench["name"] == "powerdown")
+    assert bench["post"].split()[-3:] == ["pd", "ramp", "sag"]
 
 
 def test_zero_state_run_must_begin_with_vg_at_vdd(monkeypatch):

@@ -9,8 +9,10 @@ hantap power-down, wake-up and supply sags while powered down
 * Each wake-up is counted from PD falling to the last time in the next 60 us that Vref
 * lies outside 1% of the level of the pd run before its PD, and its overshoot is Vref's
 * peak in those 60 us above that level. The supply current is read 50 us after PD rises
-* in the pd run and over the last 5 us before PD falls in the ramp run. Power-up with
-* VDDD absent is the bench vddd_absent.
+* in the pd run and over the last 5 us before PD falls in the ramp run. Each run writes
+* the collector and emitter nets of every npn13G2 to npn_RUN.txt, whose largest
+* collector-emitter voltages the bench's post step prints. Power-up with VDDD absent is the
+* bench vddd_absent.
 
 .include ../../ip/hantap.spice
 .include ../vdes.spice
@@ -52,17 +54,18 @@ XLOAD vref 0 cap_cmim w=57.7u l=57.7u     ; the 5 pF load of the specification
 
 .control
 set num_threads=1
-* The largest time step is 200 ns, as in the startup bench. On the first cut of the
-* power-down circuit a reltol of 1e-3 took the pd run in 57% of the time at 1e-4, and the
-* worst wake-up at tt read 10.78 us at both.
-option reltol=1e-3
+* Largest step 200 ns, as in the startup bench, at the sign-off's reltol of 1e-4: at 1e-3
+* the runs stopped with a too-small timestep as PD fell at the crossings fast_hot_low and
+* ff_wcs_hot.
 let window = 60u
+set wr_vecnames
+set wr_singlescale
+set npn = ( v(xdut.a) v(xdut.xcore.e2) v(xdut.xcore.n) v(xdut.xstart.ba) v(xdut.xstart.qc) v(xdut.xstart.re) )
 
 * PD, then a 1 us pulse
 tran 50n 221u 0 200n uic
-set wr_vecnames
-set wr_singlescale
 wrdata pd_run.txt v(vref) v(pd) v(vdd)
+wrdata npn_pd.txt $npn
 meas tran vref_run find v(vref) at=39.9u
 meas tran idd_pd avg i(vvdd) from=85u to=90u
 meas tran vref_pd find v(vref) at=90u
@@ -89,6 +92,7 @@ alterparam on2 = 1
 alterparam off2 = 1.1
 reset
 tran 50n 90.05u 0 200n uic
+wrdata npn_ramp.txt $npn
 meas tran idd_ramp avg i(vvdd) from=25u to=30u
 set current_ramp = "$&idd_ramp"
 let ref = $ref
@@ -110,6 +114,7 @@ alterparam sag2 = 141u
 alterparam back2 = 162u
 reset
 tran 50n 222.05u 0 200n uic
+wrdata npn_sag.txt $npn
 let ref = $ref
 let inw = (time ge 71.05u) * (time lt 131u)
 let w = vecmax(inw * time * (abs(v(vref) - ref) gt 0.01 * ref)) - 71.05u

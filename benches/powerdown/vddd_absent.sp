@@ -23,8 +23,8 @@ XLOAD vref 0 cap_cmim w=57.7u l=57.7u     ; the 5 pF load of the specification
 
 .control
 set num_threads=1
-* Largest step 200 ns, as in the powerdown bench, at the sign-off's reltol of 1e-4: at the
-* powerdown bench's 1e-3 this run stopped with a too-small timestep at slow and fast.
+* Largest step 200 ns, as in the powerdown bench, at the sign-off's reltol of 1e-4: at
+* 1e-3 this run stopped with a too-small timestep at slow and fast.
 tran 50n 70u 0 200n uic
 meas tran vref_end find v(vref) at=70u
 let final = vref_end

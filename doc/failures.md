@@ -248,7 +248,7 @@ Met while PD was added, in `signoff sim signoff/hantap.toml powerdown --corner C
 
 ### Power-up with VDDD absent stopped at the npn pair
 
-- **Seen:** the vddd_absent deck at the powerdown deck's reltol of 1e-3 stopped with a too-small timestep at slow and fast near the end of the ramp, naming XQA.
+- **Seen:** the vddd_absent deck at a reltol of 1e-3, then the powerdown deck's, stopped with a too-small timestep at slow and fast near the end of the ramp, naming XQA.
 - **Fix:** the deck runs at the sign-off's reltol of 1e-4, at which it runs through at every corner. A plain deck cannot repeat a run with another print step, because signoff voids a run on any ngspice error.
 
 ### Control language of the powerdown deck
