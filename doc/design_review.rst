@@ -387,6 +387,12 @@ run that made them.
        pins of the top. KICK, SENSE, FADED, HOLD and RUN are named nets of the
        start-up circuit, and RUN is a net of the top.
      - release_low, release_high and injector_off, read from those sources
+   * - R37
+     - XQB0..XQB7 hung on RD and saw 2.5 V running and 3.8 V with PD high.
+     - serious
+     - The NMOS cascode XMCP over the pair, held off in power-down by XMZQ
+       and XMZC.
+     - own rows startup_vce and pd_vce over every npn13G2
    * - Layout rules
      - The specification asks for a script of our own that measures LU.b and
        the wide-metal spacing rules.

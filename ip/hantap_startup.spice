@@ -20,7 +20,7 @@ XMZI IBIAS PD VSS VSS sg13_hv_nmos w=0.3u l=1u          ; the OTA's bias input o
 * VDD in a ramp, so a power-up is not delayed.
 XMYC DLY PD VSS VSS sg13_hv_nmos w=0.3u l=1u
 XMYR DLY RD VDD VDD sg13_hv_pmos w=0.5u l=8u            ; a quarter of the reference, like XMRM
-XCDL DLY VDD cap_cmim w=14u l=14u                       ; 0.3 pF: 1.5 us at fast
+XCDL DLY VDD cap_cmim w=14u l=14u                       ; 0.3 pF: 2.1 us at fast
 XMYI DLYB DLY VDD VDD sg13_hv_pmos w=0.3u l=1u
 XMYJ DLYB DLY VSS VSS sg13_hv_nmos w=0.3u l=1u
 XMZH HOLDB DLYB VSS VSS sg13_hv_nmos w=0.3u l=4u        ; five times XMPI's W/L, so the latch flips to holding

@@ -21,6 +21,7 @@ We time every landing's `.ci/run` in a clean clone with an empty HOME, once on a
 | f22b695 | | 45.9 min (38.1 and 6.2), 4,509 CPU-seconds of rows | SIGNOFF PASS on both configurations | documents, comments, plots and the plot reader after 53de3dc |
 | 97c09bb | 20.9 min (11.9 and 7.8), 5,391 CPU-seconds of rows | | SIGNOFF PASS on both configurations | documents after f22b695 |
 | 92e7690 | | 54.3 min (42.6 and 9.9) | SIGNOFF PASS on both configurations | one helper for the renamed copies of the top, and the held decoder levels read through the power-up reader, with the same trim figures at tt |
+| 912582a | 16.7 min (10.1 of whole-circuit rows, 5.6 of planted faults), 4,270 CPU-seconds of rows | 46.3 min (39.0 and 5.7), 4,600 CPU-seconds of rows, identical values.csv | SIGNOFF PASS on both configurations | the cascode over the start-up reference's npn pair, the VCE rows over every npn13G2 with the new row pd_vce, and the powerdown deck at reltol 1e-4 |
 
 Between 3266343 and 7ebe29b the trim, drift and model benches moved from transient walks to operating points at each code, and a comparison at the three corners and three seeds gave the same figures within 0.01 mV, 0.0002 LSB and 0.001 ppm/C (note Static rows from operating points). `make` alone, in a fresh clone of 7ebe29b with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s.
 
@@ -39,4 +40,6 @@ On 53de3dc the whole-circuit rows took about 4,920 CPU-seconds (run-folder spans
 The run of f22b695 held to two cores ran alone on the machine, with one probe of the deck above on another core just before it (35.3 s) and one just after it (38.8 s). Its whole-circuit rows took about 4,510 CPU-seconds: trim 1,633 in 69 runs, drift 594, walk 588, startup 540, powerdown 312, loop 162, flip 147, psrr 144, noise 110, flow 105, model 91, vddd_absent 46, vref8 37 and logic 1. The planted faults took 369 s.
 
 The 8-core run of 97c09bb followed at once, with the probe deck at 41.2 s just after it, so the machine was still about 1.7 times slower than at 22:40. On the 8-core runs the aim of 15 minutes was missed as measured (19.9 and 20.9 minutes). The planted faults took 7.8 minutes of the second, most of it the sense-gate fault's three startup runs one after the other.
+
+The 8-core run of 912582a ran alone. Its whole-circuit rows took about 4,270 CPU-seconds (run-folder spans, from the first file to the newest): trim 1,460 in 69 runs, walk 590, drift 513, startup 459, powerdown 390, noise 202, psrr 185, flip 129, loop 104, model 102, flow 65, vddd_absent 40, vref8 30 and logic 1. Its run held to two cores shared the machine with the startup and powerdown benches at the seven crossings, `make plots` and two timing runs of the powerdown deck, all held to the other six cores with `taskset -c 2-7` or to single cores among them. Its rows took about 4,600 CPU-seconds: trim 1,679, walk 549, drift 539, startup 530, powerdown 367, psrr 223, noise 199, flip 144, loop 120, model 97, flow 87, vddd_absent 42, vref8 27 and logic 1. The powerdown deck now runs at reltol 1e-4, which took about 1.24 times the CPU time of 1e-3 side by side at tt and fast (design failures, section Powerdown deck stopped as PD fell). No probe of the machine's speed was made in these runs, so they are not scaled to the earlier ones.
 

@@ -2,7 +2,7 @@
 
 The sign-off corners pair slow MOS with cold, low supply and wcs passives, and fast MOS with hot, high supply and bcs passives. The specification's ranges allow the other pairings as well, so we ran each block's shortest bench once at the crossings below. These runs sit outside CI and are made by `make crossings` from the configuration in `benches/crossings/crossings.toml`.
 
-Every run below was made on the circuit before the power-down pin (commit f11435f and earlier, as each section says). The power-down devices of the start-up circuit and OTA are off while PD is low, and the crossings were not run again with them.
+Every run below was made on the circuit before the power-down pin (commit f11435f and earlier, as each section says), except those of the section npn13G2 collector-emitter voltage, where the startup bench and the powerdown deck ran on commit 912582a. The power-down devices of the start-up circuit and OTA are off while PD is low, and the other benches were not run again with them.
 
 ## Crossings
 
@@ -26,6 +26,7 @@ The passive crossings keep the supply that their MOS corner has in the sign-off 
 | OTA and loop | loop, loop_step | phase margin and loop gain at DC; phase margin estimated from a current step into VG (section Loop stability from a step response) |
 | Level shifters and decoder | flip | codes 8, 7 and 8 through the pins |
 | Start-up | startup | settling, final level, settled current, overshoot and largest VCE over three power-up orders, a run from the zero-current state and six supply dips, with the supply steps after the first power-up; the injector's release fraction and its current at the end of each run |
+| Power-down | powerdown | supply current with PD high, wake-up time and overshoot, and largest VCE, over the three runs of the deck |
 | Supply rejection | psrr | rejection at DC, at 10 kHz and its least from 1 Hz to 10 MHz |
 
 The trim bench walks all sixteen codes through the TRIM pins, so it exercises the decoder too. It runs twice at each crossing, at 27 C for the span and at the crossing's temperature for the steps. The startup bench also runs with eight mismatch seeds at ss_bcs_hot, and no other run has mismatch samples.
@@ -55,6 +56,8 @@ The figures come from `make crossings` on commits 2988a7b and 1d82be4, which dif
 | ss_bcs_hot | 5.05 | 9.35 | 27.72 | 2.82 | 0.584 | 0.0049 | 0.94 | 28.6 |
 | ff_wcs_cold | 7.34 | 2.37 | 14.85 | 4.10 | 0.859 | 0.0098 | 0.83 | 30.5 |
 | ff_wcs_hot | 6.47 | 6.66 | 23.71 | 0.22 | 0.598 | 0.0154 | 0.84 | 27.4 |
+
+The largest VCE in the table above is that of Q1, Q2 and Q3 only, which was all that the row then read (section npn13G2 collector-emitter voltage for every npn13G2).
 
 The start-up rows of this work, with the dips of the startup bench at each crossing's own bottoms:
 
@@ -88,6 +91,23 @@ Every start-up row is met at every crossing and seed. The start ends within 10.4
 The trim bench first found no operating point at -40 C at the three cold crossings. That is the failure of Design failures, section Static points at -40 C lost with the new start-up circuit, and its three runs were made again after its fix (`make build/crossings/<crossing>-trim` on commit cfc044c, whose benches are those of f11435f), which the first table shows. vref8, loop and psrr found no operating point at the two hot crossings, so their figures are not measured there. At the hot crossings ngspice found no operating point from the node sets of the power-up, nor from node sets on every net, and its transient fallback, which the benches refuse, settled in another state. Copies of the vref8 deck at ss_bcs_hot converged with the start-up circuit before this work, with no start-up circuit, and with only its reference, but not with the comparators, latches and detector in place. The cause is not found, and loop stability at the hot crossings is shown here only by the start-up and loop_step transients, which settle. The sign-off corners converge for every bench (README).
 
 The step estimate of the phase margin (bench loop_step) reads as on the earlier OTA and stays a listed miss (next section but one).
+
+## npn13G2 collector-emitter voltage
+
+The startup bench and the powerdown deck ran at every crossing on commit 912582a, whose start-up reference has the cascode over its npn pair (`make build/crossings/<crossing>-startup build/crossings/<crossing>-powerdown`, six at a time on six cores held with `taskset -c 2-7`, beside a CI run held to the other two). Both read the collector-emitter voltage of every npn13G2 (Q1, Q2 and Q3 of the core, XQA and XQB0..XQB7 of the start-up reference) with its emitter subtracted. Every row of both benches is met at every crossing.
+
+| Crossing | Start-up (us) | Release fraction | Overshoot (%) | Largest VCE, startup (V) | Of XQB0..XQB7 (V) | Largest VCE, powerdown (V) | Of XQB0..XQB7 (V) | Wake-up (us) | Wake-up overshoot (%) | Supply current with PD high (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | at most 25 | 0.3 to 0.7 | at most 10 | at most 1.5 | | at most 1.5 | | at most 50 | at most 10 | at most 1000 |
+| tt | 5.98 | 0.387 to 0.471 | 2.62 | 0.749 | 0.590 | 0.749 | 0.364 | 10.78 | 0.42 | 3.5 |
+| slow_cold_high | 8.43 | 0.398 to 0.507 | 3.90 | 0.859 | 0.756 | 0.857 | 0.430 | 12.57 | 0.28 | 4.1 |
+| fast_hot_low | 5.75 | 0.371 to 0.523 | 0.27 | 0.582 | 0.488 | 0.583 | 0.422 | 9.10 | 0.24 | 17.4 |
+| ss_bcs_cold | 7.11 | 0.388 to 0.561 | 2.05 | 0.849 | 0.722 | 0.849 | 0.351 | 12.42 | 0.42 | 2.9 |
+| ss_bcs_hot | 9.89 | 0.380 to 0.559 | 2.93 | 0.584 | 0.440 | 0.584 | 0.434 | 11.92 | 0.41 | 7.5 |
+| ff_wcs_cold | 7.58 | 0.361 to 0.480 | 4.08 | 0.859 | 0.745 | 0.857 | 0.428 | 11.39 | 0.16 | 3.8 |
+| ff_wcs_hot | 6.51 | 0.381 to 0.480 | 0.26 | 0.598 | 0.501 | 0.599 | 0.401 | 10.60 | 0.19 | 22.5 |
+
+The largest VCE is that of Q3 at every crossing, and the pair stays below 0.76 V. Before the cascode, the powerdown deck read 3.23 V on the pair at fast_hot_low and 3.85 V at ff_wcs_hot, and at ff_wcs_cold it stopped with a too-small timestep (design failures, section npn13G2 collector-emitter voltage). The mismatch seeds at ss_bcs_hot were not run again.
 
 ## Results before the start-up rebuild
 

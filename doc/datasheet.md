@@ -48,7 +48,7 @@ Vdes is declared once, in `benches/vdes.spice`, near the core's zero-TC point.
 
 ## Electrical characteristics
 
-All figures in this section come from one run: `.ci/run` in a clean clone of commit 53de3dc with an empty HOME, which ended in SIGNOFF PASS for both configurations in 19.9 minutes on 8 cores (doc/ci_runs.md). The corners are typical (tt MOS, typical passives, 3.3 V, 27 C), slow (ss MOS, worst-case passives, 3.0 V, -40 C) and fast (ff MOS, best-case passives, 3.6 V, 125 C). Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers. In the Source column, "extracted" means the whole circuit in ngspice with the core taken from the extraction of its layout and the other blocks from their schematics, and "model" means the Python model with its parameters from block benches of the same corner.
+All figures in this section come from one run: `.ci/run` in a clean clone of commit 912582a with an empty HOME, which ended in SIGNOFF PASS for both configurations in 16.7 minutes on 8 cores (doc/ci_runs.md). The corners are typical (tt MOS, typical passives, 3.3 V, 27 C), slow (ss MOS, worst-case passives, 3.0 V, -40 C) and fast (ff MOS, best-case passives, 3.6 V, 125 C). Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers. In the Source column, "extracted" means the whole circuit in ngspice with the core taken from the extraction of its layout and the other blocks from their schematics, and "model" means the Python model with its parameters from block benches of the same corner.
 
 | Parameter | Conditions | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
@@ -57,25 +57,26 @@ All figures in this section come from one run: `.ci/run` in a clean clone of com
 | Smallest step | -40 and 125 C, every corner | at least 3.5 mV | 4.62 mV | slow, -40 C | extracted |
 | Largest step | -40 and 125 C, every corner | at most 9.5 mV | 8.08 mV | fast, 125 C | extracted |
 | Step DNL, LSB = mean step | -40 and 125 C, every corner | at most 0.3 LSB | 0.0058 LSB | slow, 125 C | extracted |
-| Step DNL per mismatch seed | 20 seeds, tt, -40 and 125 C | at most 0.3 LSB | 0.0126 LSB | seed 16, -40 C | extracted |
+| Step DNL per mismatch seed | 20 seeds, tt, -40 and 125 C | at most 0.3 LSB | 0.0147 LSB | seed 7, -40 C | extracted |
 | Monotonic over 16 codes | every corner and seed, -40 and 125 C | every step rising | all rising | | extracted |
-| Trim error, code nearest Vdes | 20 seeds, tt, 27 C | at most 4.75 mV | 2.95 mV | seed 3 | extracted |
+| Trim error, code nearest Vdes | 20 seeds, tt, 27 C | at most 4.75 mV | 3.01 mV | seed 7 | extracted |
 | Drift after trim, box method | -40 to 125 C, every corner | at most 60 ppm/C | 10.24 ppm/C | slow | extracted |
-| Drift after trim per seed (stretch) | 20 seeds, tt | at most 100 ppm/C | 24.22 ppm/C | seed 8 | extracted |
+| Drift after trim per seed (stretch) | 20 seeds, tt | at most 100 ppm/C | 21.65 ppm/C | seed 8 | extracted |
 | Supply rejection at DC | code 8, every corner | at least 48 dB | 59.01 dB | fast | extracted |
 | Supply rejection at 10 kHz | code 8, every corner | at least 50 dB | 53.88 dB | slow | extracted |
 | Least supply rejection, 1 Hz to 10 MHz (stretch) | code 8, every corner | at least 30 dB | 28.30 dB, missed | fast, 363 kHz | extracted |
 | Loop phase margin | code 8, every corner | at least 50 deg | 64.58 deg | fast | extracted |
-| Start-up to within 1% | after a 10 us ramp from zero, from the zero state and after each dip's return | at most 50 us (own row 15 us) | 8.95 us | slow | extracted |
-| Release fraction of the injector | every power-up and dip | 0.3 to 0.7 (own rows) | 0.367 to 0.512 | slow | extracted |
+| Start-up to within 1% | after a 10 us ramp from zero, from the zero state and after each dip's return | at most 50 us (own row 15 us) | 9.02 us | slow | extracted |
+| Release fraction of the injector | every power-up and dip | 0.3 to 0.7 (own rows) | 0.386 to 0.527 | slow | extracted |
 | Injector current at the end of a run | every power-up and dip | at most 10 nA (own row) | 0.005 nA | tt | extracted |
-| Vref overshoot | power-ups, dips and VDD steps with 10 us edges | at most 10% | 2.80% | slow | extracted |
-| Supply current with PD high | 50 us after PD rose, and after a ramp made with PD high | at most 1 uA (own row) | 0.023 uA | fast | extracted |
+| Vref overshoot | power-ups, dips and VDD steps with 10 us edges | at most 10% | 2.82% | slow | extracted |
+| Supply current with PD high | 50 us after PD rose, and after a ramp made with PD high | at most 1 uA (own row) | 0.022 uA | fast | extracted |
 | Wake-up from PD to within 1% | every wake-up of the powerdown bench | at most 50 us (own row) | 14.5 us | slow, after a sag | extracted |
-| Vref overshoot on wake-up | every wake-up of the powerdown bench | at most 10% (own row) | 2.65% | fast, after a ramp with PD high | extracted |
-| Start-up with VDDD absent to within 1% | from the end of the ramp | at most 50 us (own row) | 5.27 us | slow | extracted |
+| Vref overshoot on wake-up | every wake-up of the powerdown bench | at most 10% (own row) | 3.56% | fast, after a 1 us PD pulse | extracted |
+| Start-up with VDDD absent to within 1% | from the end of the ramp | at most 50 us (own row) | 5.26 us | slow | extracted |
+| Largest VCE of any npn13G2 (Q1, Q2, Q3, XQA, XQB0..XQB7) | every run of the startup and powerdown benches | at most 1.5 V (own rows) | 0.858 V | slow, Q3 | extracted |
 | Line step, 1 us edges (stretch) | VDD 3.6 to 3.0 V and back | at most 10% | 0.99% | fast | extracted |
-| Supply current, VDD and VDDD | tt, settled | at most 30 uA | 19.53 uA | tt | extracted |
+| Supply current, VDD and VDDD | tt, settled | at most 30 uA | 19.66 uA | tt | extracted |
 | Output noise at 1 kHz (stretch) | code 8, every corner | at most 1 uV/rtHz | 0.892 uV/rtHz | fast | extracted |
 | Trim walk error, through hantap_trim | 27 C, every corner | at most 4.75 mV | 1.40 mV | tt | extracted, logic in Icarus |
 | Model against transistors, 16 codes | every corner, at its temperature | at most 2 mV | 0.43 mV | slow | model and extracted |
@@ -85,9 +86,9 @@ All figures in this section come from one run: `.ci/run` in a clean clone of com
 | Hold slack, 5% derate | slow and fast Liberty | at least 0 ns | 0.099 ns | | routed netlist, OpenROAD |
 | Router violations | | 0 | 0 | | OpenROAD |
 
-The four planted faults were caught in the same run: codes 4 and 5 exchanged at the decoder outputs (monotonic fails), the start-up sense copy with its gate on VSS (the injector never runs, so release_low has no figure), XMP3B at half width in the mirror (the model's Vref at code 8 falls 118 to 129 mV below Vdes), and the fuse parity taken over three code bits (14309 testbench failures). The layout fault of the drawn core's configuration, the select labels exchanged, fails LVS.
+The five planted faults were caught in the same run: codes 4 and 5 exchanged at the decoder outputs (monotonic fails), the start-up sense copy with its gate on VSS (the injector never runs, so release_low has no figure), XMP3B at half width in the mirror (the model's Vref at code 8 falls 118 to 129 mV below Vdes), the PD shifter of the kind skewed to power up high (a part with VDDD absent stays down, so wake_absent reads the whole 60 us), and the fuse parity taken over three code bits (14309 testbench failures). The layout fault of the drawn core's configuration, the select labels exchanged, fails LVS.
 
-The supply current rose from 15.25 to 19.53 uA at tt with the start-up circuit of this revision, whose reference, sense copy, comparators and detector carry about 3.5 uA by their sizes, and with the OTA's cascode bias, four times stiffer, which carries about 0.5 uA more.
+Of the 19.66 uA at tt, the start-up circuit's reference, sense copy, comparators and detector carry about 3.5 uA by their sizes, and the gate diode of the npn pair's cascode about 0.13 uA. The OTA's cascode bias, four times stiffer than in the first cut, carries about 0.5 uA more than it did there.
 
 ## Trim, offset and drift
 
@@ -105,11 +106,11 @@ The model puts the sigma of Vref at code 8 and 27 C before trim at 9.2 to 9.3 mV
 | Drift at the chosen code (after trim) | 8.28 ppm/C | 10.24 ppm/C | 8.29 ppm/C | extracted, run A |
 | Drift after trim, nominal part | 10.22 ppm/C | 13.75 ppm/C | 10.86 ppm/C | model, run B |
 | Spread at code 8 before trim, sigma | 9.26 mV | 9.29 mV | 9.23 mV | model, 3000 parts, run C |
-| Spread at code 8 before trim, sigma | 10.06 mV | | | extracted, 20 seeds, run A |
+| Spread at code 8 before trim, sigma | 9.01 mV | | | extracted, 20 seeds, run A |
 
 The runs are:
 
-- Run A: `.ci/run` in a clean clone of commit 53de3dc, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C. Its seeds are not the same parts as those of earlier runs, because the kit draws each instance in netlist order and the power-down devices of the OTA and start-up circuit come before the core, so their spread (10.06 mV, against 7.76 mV on f11435f and 6.66 mV on fb79715) and their worst drift (24.2 ppm/C, against 22.1 and 17.7) are a new draw of twenty parts.
+- Run A: `.ci/run` in a clean clone of commit 912582a, as for the electrical characteristics. The 20-seed spread comes from its trim runs at 27 C. Its seeds are not the same parts as those of earlier runs, because the kit draws each instance in netlist order and the start-up circuit, whose pair gained a cascode in this revision, comes before the core, so their spread (9.01 mV, against 10.06 mV on 53de3dc, 7.76 mV on f11435f and 6.66 mV on fb79715) and their worst drift (21.6 ppm/C, against 24.2, 22.1 and 17.7) are a new draw of twenty parts.
 - Run B: the model bench with its mismatch draws at each corner, `signoff sim signoff/hantap.toml model_spread --corner CORNER --samples 0 --out build/yield/CORNER`, as `make yield` runs it, on commit a847f1e, whose circuit is that of fb79715. It was not repeated on the start-up circuit and OTA of f11435f, whose OTA differs in its cascode bias and output switch only.
 - Run C: the trim-yield sweeps on the parameters of run B, `python3 -m hantap.yield_sweep --seeds build/drift_seeds`, as `make yield` runs it, on the same commit. Its report is [yield.md](yield.md).
 - Run D: the drift bench at tt with twenty mismatch seeds, `signoff sim signoff/hantap.toml drift --corner tt --samples 20 --out build/drift_seeds`, as `make yield` runs it, on the same commit.
@@ -130,7 +131,7 @@ The model's per-part drift is checked against the transistors as a distribution 
 
 ## Supply rejection and line transients
 
-Above the loop's dominant pole near 10 Hz the loop gain falls, and the rejection then rests on VG following VDD. The OTA's PMOS output stage makes VG follow the supply there, and the input pair's wells sit on its tail, so supply ripple reaches neither the gates of the core sources nor the pair. The psrr bench sweeps a 1 V AC source on VDD from 1 Hz to 10 MHz at code 8. The figures below come from the CI run of 53de3dc, and the plot from its own runs (plots/runs.md). The least rejection misses the stretch bar of 30 dB by 0.7 dB at tt and 1.7 dB at fast. The least rejection lies near the loop's crossover at 300 to 400 kHz, and above it the 5 pF load and the core's output resistance of about 120 kOhm filter Vref.
+Above the loop's dominant pole near 10 Hz the loop gain falls, and the rejection then rests on VG following VDD. The OTA's PMOS output stage makes VG follow the supply there, and the input pair's wells sit on its tail, so supply ripple reaches neither the gates of the core sources nor the pair. The psrr bench sweeps a 1 V AC source on VDD from 1 Hz to 10 MHz at code 8. The figures below come from the CI run of 912582a, and the plot from its own runs (plots/runs.md). The least rejection misses the stretch bar of 30 dB by 0.7 dB at tt and 1.7 dB at fast. The least rejection lies near the loop's crossover at 300 to 400 kHz, and above it the 5 pF load and the core's output resistance of about 120 kOhm filter Vref.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -153,13 +154,13 @@ The startup bench steps VDD after its first power-up, in the same transient: to 
 
 ## Noise
 
-The output noise density at 1 kHz from ngspice's .noise is 0.804 uV/rtHz at the typical corner and at most 0.892 uV/rtHz at the fast corner (extracted, CI run of 53de3dc). In the model, most of it is the input noise of the OTA's pair (110/8 um, gm/ID near 20), which the loop carries to Vref with a gain near 9. The model's density, from the OTA's input noise and the resistors only, is 0.715 uV/rtHz at the typical corner in the same run. It leaves out the mirror's current noise, so it reads low.
+The output noise density at 1 kHz from ngspice's .noise is 0.804 uV/rtHz at the typical corner and at most 0.892 uV/rtHz at the fast corner (extracted, CI run of 912582a). In the model, most of it is the input noise of the OTA's pair (110/8 um, gm/ID near 20), which the loop carries to Vref with a gain near 9. The model's density, from the OTA's input noise and the resistors only, is 0.715 uV/rtHz at the typical corner in the same run. It leaves out the mirror's current noise, so it reads low.
 
 ![Output noise density](plots/noise.png)
 
 ## Start-up
 
-While VDD ramps, the start-up circuit holds VG and OUT1 at VDD, so neither the core sources nor the OTA's PMOS output conduct, and it biases the OTA straight from the supply so that the OTA's large sink gates are charged by the time the hold lets go. An always-on supply detector releases the hold above 2.0 to 2.6 V and re-arms it below 1.25 to 1.62 V over the corners and crossings (levels bench, `make levels`). A current-limited injector then pulls VG down while the OTA's output stage is a diode (OUT1 tied to VG). The injector is a reference minus a sense copy of the core current, and the reference is a small PTAT cell of one npn13G2 against eight, so it follows the core current over corners and temperature. The injector fades as the core passes 40 to 50% of its current, and the latch RUN then ends it, releases OUT1 and hands the loop to the OTA. Once RUN is set, a core that falls below about 15% of its current sets the hold again, so every restart is a power-up from the held state.
+While VDD ramps, the start-up circuit holds VG and OUT1 at VDD, so neither the core sources nor the OTA's PMOS output conduct, and it biases the OTA straight from the supply so that the OTA's large sink gates are charged by the time the hold lets go. An always-on supply detector releases the hold above 2.0 to 2.7 V and re-arms it below 1.25 to 1.62 V over the corners and crossings (levels bench, `make levels`). A current-limited injector then pulls VG down while the OTA's output stage is a diode (OUT1 tied to VG). The injector is a reference minus a sense copy of the core current, and the reference is a small PTAT cell of one npn13G2 against eight, so it follows the core current over corners and temperature. An NMOS cascode over the eight holds their collectors near 0.5 V, so no npn13G2 of the macro sees more than 1.5 V at any supply. The injector fades as the core passes 40 to 50% of its current, and the latch RUN then ends it, releases OUT1 and hands the loop to the OTA. Once RUN is set, a core that falls below about 15% of its current sets the hold again, so every restart is a power-up from the held state.
 
 These figures hold for a VDD ramp from zero of 10 us or slower. With a faster ramp, Vref overshoots by far more than 10% at the fast corner.
 
@@ -167,38 +168,41 @@ The startup bench runs three power-up orders of VDD and VDDD (VDDD with VDD, abs
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Start-up to within 1%, worst of the ramps, the zero state and the dips' returns | 5.93 us | 8.95 us | 5.67 us | at most 50 us (own row at most 15 us) |
-| Release fraction, least and largest | 0.385 to 0.439 | 0.367 to 0.512 | 0.422 to 0.497 | 0.3 to 0.7 (own rows) |
+| Start-up to within 1%, worst of the ramps, the zero state and the dips' returns | 6.05 us | 9.02 us | 5.66 us | at most 50 us (own row at most 15 us) |
+| Release fraction, least and largest | 0.389 to 0.466 | 0.386 to 0.527 | 0.394 to 0.514 | 0.3 to 0.7 (own rows) |
 | Injector current at the end of each run | 0.005 nA | 0.004 nA | 0.003 nA | at most 10 nA (own row) |
-| Vref overshoot, start-ups, dips and steps with 10 us edges | 2.72% | 2.80% | 0.21% | at most 10% |
-| Largest VCE of any npn13G2, start-ups, steps and dips | 0.749 V | 0.858 V | 0.582 V | at most 1.5 V |
-| Settled supply current, least over the runs | 19.5 uA | 13.8 uA | 28.8 uA | at most 30 uA at tt |
+| Vref overshoot, start-ups, dips and steps with 10 us edges | 2.73% | 2.82% | 0.28% | at most 10% |
+| Largest VCE of any npn13G2 (Q1, Q2, Q3, XQA, XQB0..XQB7), start-ups, steps and dips | 0.749 V | 0.858 V | 0.582 V | at most 1.5 V (own row startup_vce) |
+| Largest VCE of XQB0..XQB7 alone | 0.591 V | 0.740 V | 0.506 V | |
+| Settled supply current, least over the runs | 19.7 uA | 14.0 uA | 28.5 uA | at most 30 uA at tt |
 | Bottoms of the dips below the dropout and above the re-arm level | 1.42, 1.50 V | 1.54, 1.62 V | 1.37, 1.36 V | |
 
-The figures are from the extracted core in the CI run of 53de3dc, worst over the power-up orders, the zero-state run and the dips.
+The figures are from the extracted core in the CI run of 912582a, worst over the power-up orders, the zero-state run and the dips. Q3 of the core sees the largest VCE at every corner.
 
 ## Power-down
 
-PD, high for power-down, reaches the VDD level through a level shifter of the kind that the TRIM pins use, skewed to power up low, so that a part whose VDDD is absent runs. While PD is high the start-up circuit sets its supply latch to holding, so VG and OUT1 are held at VDD as during a ramp and every core source is off. It also turns off the detector stack, its reference and the reference's trickles, the OTA's supply bias, and the OTA's bias input and sink gates, and Vref falls to VSS through R2, Rx and Ry (0.6 to 2.3 mV 50 us after PD rose). The OTA's output stage is a PMOS device, so the hold puts OUT1 at VDD, where the architecture's first plan, with an NMOS output stage, put it at VSS.
+PD, high for power-down, reaches the VDD level through a level shifter of the kind that the TRIM pins use, skewed to power up low, so that a part whose VDDD is absent runs. While PD is high the start-up circuit sets its supply latch to holding, so VG and OUT1 are held at VDD as during a ramp and every core source is off. It also turns off the detector stack, its reference with the reference's trickles and cascode, the OTA's supply bias, and the OTA's bias input and sink gates, and Vref falls to VSS through R2, Rx and Ry (0.6 to 2.3 mV 50 us after PD rose). The OTA's output stage is a PMOS device, so the hold puts OUT1 at VDD, where the architecture's first plan, with an NMOS output stage, put it at VSS.
 
-When PD falls, the reference, its trickles and the OTA's supply bias come back at once, and a delay (DLYB: a quarter of the reference charging 0.3 pF, 1.5 us at fast) keeps the latch holding while they start. The stack then releases the latch only above the release level, and the injector starts the core as after a ramp. A part whose supply sagged while it was down therefore wakes with the hold in place.
+When PD falls, the reference, its trickles and the OTA's supply bias come back at once, and a delay (DLYB: a quarter of the reference charging 0.3 pF, 2.1 us at fast) keeps the latch holding while they start. The stack then releases the latch only above the release level, and the injector starts the core as after a ramp. A part whose supply sagged while it was down therefore wakes with the hold in place.
 
 The powerdown bench, a plain ngspice deck, runs three transients from zero at every corner: a power-up with PD high from 40 to 100 us and a 1 us PD pulse at 160 us; PD high through the supply ramp and released 20 us after it; and PD high through two sags of VDD to 1.2 V for 20 us, back in 10 us and then in 1 us, with PD falling as the supply starts to recover. Each wake-up is counted from PD falling to the last time in the next 60 us that Vref lies outside 1% of the part's running level, and its overshoot is Vref's peak in those 60 us above that level. The vddd_absent deck powers the part up with VDDD, and so PD and the TRIM pins, held at 0 V.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Supply current 50 us after PD rose | 3.4 nA | 3.0 nA | 21.1 nA | at most 1 uA (own row pd_current) |
-| Supply current after a ramp made with PD high | 3.6 nA | 3.1 nA | 22.6 nA | at most 1 uA (own row pd_current) |
+| Supply current 50 us after PD rose | 3.3 nA | 2.9 nA | 20.5 nA | at most 1 uA (own row pd_current) |
+| Supply current after a ramp made with PD high | 3.4 nA | 3.0 nA | 22.0 nA | at most 1 uA (own row pd_current) |
 | Vref 50 us after PD rose | 0.61 mV | 2.27 mV | 1.61 mV | |
-| Wake-up after 60 us of power-down | 6.35 us | 9.11 us | 8.46 us | at most 50 us (own row wake) |
-| Wake-up after a 1 us PD pulse | 4.76 us | 7.75 us | 8.47 us | at most 50 us (own row wake) |
-| Wake-up after a ramp made with PD high | 6.47 us | 9.02 us | 8.25 us | at most 50 us (own row wake) |
-| Wake-up after a sag to 1.2 V, back in 10 us | 10.98 us | 14.47 us | 8.21 us | at most 50 us (own row wake) |
-| Wake-up after a sag to 1.2 V, back in 1 us | 8.62 us | 11.14 us | 8.52 us | at most 50 us (own row wake) |
-| Overshoot on wake-up, worst | 0.56% | 0.42% | 2.65% | at most 10% (own row wake_overshoot) |
-| Start-up with VDDD absent, from the ramp's end | 1.99 us | 5.27 us | 0.98 us | at most 50 us (own row wake_absent) |
+| Wake-up after 60 us of power-down | 6.71 us | 9.27 us | 8.31 us | at most 50 us (own row wake) |
+| Wake-up after a 1 us PD pulse | 5.25 us | 8.24 us | 8.41 us | at most 50 us (own row wake) |
+| Wake-up after a ramp made with PD high | 6.71 us | 9.33 us | 8.32 us | at most 50 us (own row wake) |
+| Wake-up after a sag to 1.2 V, back in 10 us | 10.98 us | 14.49 us | 8.82 us | at most 50 us (own row wake) |
+| Wake-up after a sag to 1.2 V, back in 1 us | 8.68 us | 10.96 us | 8.67 us | at most 50 us (own row wake) |
+| Overshoot on wake-up, worst | 0.42% | 0.31% | 3.56% | at most 10% (own row wake_overshoot) |
+| Start-up with VDDD absent, from the ramp's end | 2.12 us | 5.26 us | 1.53 us | at most 50 us (own row wake_absent) |
+| Largest VCE of any npn13G2 (Q1, Q2, Q3, XQA, XQB0..XQB7), every run | 0.748 V | 0.857 V | 0.585 V | at most 1.5 V (own row pd_vce) |
+| Largest VCE of XQB0..XQB7 alone | 0.364 V | 0.327 V | 0.438 V | |
 
-The figures are from the extracted core in the CI run of 53de3dc. The wake-ups after a sag count from PD falling, 10 or 1 us before the supply is back.
+The figures are from the extracted core in the CI run of 912582a. The wake-ups after a sag count from PD falling, 10 or 1 us before the supply is back. With PD high the pair's cascode is off and its collectors sit at VSS.
 
 ![Wake-up from power-down](plots/wake.png)
 
@@ -235,7 +239,7 @@ The core (the npn13G2 array in common centroid with dummies, the resistor string
 
 | Source | Made by | Run |
 |---|---|---|
-| Electrical table, supply rejection and line-step tables, trim and drift tables, start-up, power-down, noise | `.ci/run` (`signoff run signoff/hantap.toml`) | clean clone of commit 53de3dc, 19.9 minutes on 8 cores |
+| Electrical table, supply rejection and line-step tables, trim and drift tables, start-up, power-down, noise | `.ci/run` (`signoff run signoff/hantap.toml`) | clean clone of commit 912582a, 16.7 minutes on 8 cores |
 | Yield table | `make yield` | see [yield.md](yield.md) |
 | Plots | `make plots` | see [plots/runs.md](plots/runs.md) |
 | Layout picture | `make layout-png` | the committed layout script |

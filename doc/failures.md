@@ -238,7 +238,7 @@ Met while PD was added, in `signoff sim signoff/hantap.toml powerdown --corner C
 
 - **Seen:** at fast, with PD held high through the supply ramp and released 20 us after it, Vref peaked 44.6% above its level. The hold let go 0.2 us after PD fell, RUN was set at 33 us with VBNS at 0.64 V against 0.76 V settled, and OUT1 then fell to 2.90 V and VG to 2.69 V. At tt and slow the same wake-up peaked less than 0.6% above its level.
 - **Cause:** PD clears the OTA's sink gates, and the stack, back at once, released the latch before the OTA's supply bias had charged them. After a ramp that bias has the whole ramp above 1.2 V to do so.
-- **Fix:** DLYB holds the latch after PD falls until a quarter of the start-up reference has charged 0.3 pF (XMYR, XCDL), 1.5 us at fast, while the reference and the OTA's supply bias run. The capacitor ties DLY to VDD, so a ramp carries DLY up with it and a power-up is not delayed. The same wake-up then peaks 2.6% high at fast.
+- **Fix:** DLYB holds the latch after PD falls until a quarter of the start-up reference has charged 0.3 pF (XMYR, XCDL), 2.1 us at fast (1.6 us before the pair's cascode), while the reference and the OTA's supply bias run. The capacitor ties DLY to VDD, so a ramp carries DLY up with it and a power-up is not delayed. The same wake-up then peaked 2.6% high at fast, and with the pair's cascode it peaks 2.8% high.
 
 ### Operating point at fast lost with the latch's PD pull-down
 
@@ -255,6 +255,39 @@ Met while PD was added, in `signoff sim signoff/hantap.toml powerdown --corner C
 
 - **Seen:** the first cut of the deck printed empty figures at every corner. `$&ton[$&k]` in an alterparam line was not expanded, `compose` of the values "-2.3e-07 -1.1e-07" gave one value, their difference, and the vectors set inside the loop were gone after `destroy all`.
 - **Fix:** the deck runs its three transients one after the other without a loop, keeps each figure in a control variable with `set`, and builds the worst-case vectors element by element.
+
+## npn13G2 collector-emitter voltage
+
+Met while the VCE rows were made to read every npn13G2 with its emitter subtracted. Figures come from `signoff sim signoff/hantap.toml startup|powerdown --corner CORNER`, from the same benches at the crossings (`benches/crossings/crossings.toml`) and from ngspice runs of copies of their decks, all with schematic blocks and the extracted core.
+
+### Start-up reference pair above 1.5 V
+
+- **Seen:** on the circuit of commit a4d5a1c, XQB0..XQB7 of the start-up reference reached 2.46, 2.45 and 2.51 V (tt, slow, fast) in the startup bench, where VDD steps to 3.6 V at every corner, and 3.64, 3.41 and 3.83 V in the powerdown deck, at the edge where PD rises and kicks RE below VSS. At the crossings fast_hot_low and ff_wcs_hot the powerdown deck read 3.23 and 3.85 V. Every other npn13G2 stayed below 0.86 V. The row startup_vce had passed at 0.858 V.
+- **Cause:** the pair's collectors hung on RD, the diode node of XMRD, so VCE = VDD - VSG(XMRD) - V(RE), and in power-down XMZR put VDD on them. startup_vce read only Q1, Q2 and Q3, whose emitters are on VSS, and the powerdown deck read no VCE.
+- **Fix:** the NMOS cascode XMCP between RD and the collectors (QC), with its gate on a long diode fed by a quarter of the reference, holds QC near 0.5 V. In power-down XMZQ and XMZC hold its gate and QC at VSS. The startup bench and the powerdown deck now read every npn13G2, in the own rows startup_vce and pd_vce.
+
+### Cascode gate moved by a long trickle
+
+- **Seen:** the first cut started the cascode from the zero-current state with a 0.3 by 200 um PMOS from TRK into its gate QG, like XMPY. As PD rose, QG went to 2.27 V and the pair saw 1.47 V at tt and 1.68 V at fast. Through the supply ramp at fast QG sat at -0.28 V from 2 to 5 us, the reference started only as the hold let go, and the least release fraction fell from 0.42 to 0.33.
+- **Cause:** the channel charge of the long device. As TRK falls with PD it leaves through the drain into QG, and as VDD ramps the channel draws it from QG (section Long PMOS sources pulled their drain below VSS during the ramp).
+- **Fix:** no trickle on QG. XMSB, an NMOS from RD to QC with its gate on BA, conducts while the pair holds QC a threshold below BA, which starts the reference, and it can never lift QC. At 1 by 1 um it started the reference near 1.8 V of the ramp at fast, against 1.45 V on the old circuit, and at 5 by 1 um near 1.45 V.
+
+### Release fraction lower at fast
+
+- **Seen:** with the cascode the least release fraction at fast fell from 0.422 to 0.317, and at tt from 0.385 to 0.368.
+- **Cause:** at 125 C and 1 to 2.4 V of collector-emitter voltage the old pair drew breakdown and Early current. A DC sweep of the reference alone at fast and 3.6 V gave 2.05 uA of supply current on the old circuit against 1.80 uA with the cascode, so the injector's reference copy is now smaller during the ramp.
+- **Fix:** XMRI, that copy, is 2.2 um wide instead of 2 um. With the long trickle on QG, where the reference started late, that width let Vref overshoot 16.7% at fast. With XMSB the release fraction is 0.39 to 0.53 at tt, slow and fast, and the start-up overshoot lies within 0.07 points of its value on the old circuit at each corner.
+
+### Powerdown deck stopped as PD fell
+
+- **Seen:** with QC floating in power-down, the powerdown deck stopped with a too-small timestep at fast at 100.04 us, as PD fell, naming KICK. In a copy of the deck the same run went through with XMSB at 1 by 1 um and stopped at 2 by 1 um and without XMZQ.
+- **Cause:** not found. While PD is high QC had no path but junction leakage, and every copy with QC held ran through.
+- **Fix:** XMZC holds QC at VSS in power-down. The deck then ran at tt, slow and fast, but at the crossings fast_hot_low and ff_wcs_hot it still stopped at a too-small timestep as PD fell, as it also did on the old circuit at ff_wcs_cold. At the sign-off's reltol of 1e-4, in place of the deck's 1e-3, it runs through at every corner and crossing. A run at tt took 150 CPU-seconds at 1e-4 against 122 at 1e-3, and one at fast 141 against 113, side by side on the same machine.
+
+### Repeated time in a start-up record
+
+- **Seen:** the startup bench at the crossing slow_cold_high stopped with "time is not strictly increasing". Its record held two time points about 2e-17 s apart near 329.75 us, which printed alike at 10 digits.
+- **Fix:** the command benches print 15 digits.
 
 ## Drawn core
 

@@ -6,19 +6,19 @@ Every plot was simulated in ngspice on the schematic blocks with the extracted c
 
 | Plot | Command | Run date (UTC) | Commit |
 |---|---|---|---|
-| vref_code.png | `signoff sim signoff/hantap.toml trim --corner tt --samples 0 -j 1 --out build/plots/trim-tt` | 2026-12-27 | 6b7fd80 |
-| vref_code.png | `signoff sim signoff/hantap.toml trim --corner slow --samples 0 -j 1 --out build/plots/trim-slow` | 2026-12-27 | 6b7fd80 |
-| vref_code.png | `signoff sim signoff/hantap.toml trim --corner fast --samples 0 -j 1 --out build/plots/trim-fast` | 2026-12-27 | 6b7fd80 |
-| vref_temp.png | `signoff sim signoff/hantap.toml drift --corner tt --samples 0 -j 1 --out build/plots/drift-tt` | 2026-12-27 | 6b7fd80 |
-| startup.png | `signoff sim signoff/hantap.toml startup --corner tt --samples 0 -j 1 --out build/plots/startup-tt` | 2026-12-27 | 6b7fd80 |
-| line_step.png | `signoff sim signoff/hantap.toml startup --corner tt --samples 0 -j 1 --out build/plots/startup-tt` | 2026-12-27 | 6b7fd80 |
-| dips.png | `signoff sim signoff/hantap.toml startup --corner tt --samples 0 -j 1 --out build/plots/startup-tt` | 2026-12-27 | 6b7fd80 |
-| dips.png | `signoff sim signoff/hantap.toml startup --corner slow --samples 0 -j 1 --out build/plots/startup-slow` | 2026-12-27 | 6b7fd80 |
-| dips.png | `signoff sim signoff/hantap.toml startup --corner fast --samples 0 -j 1 --out build/plots/startup-fast` | 2026-12-27 | 6b7fd80 |
-| wake.png | `signoff sim signoff/hantap.toml powerdown --corner tt --samples 0 -j 1 --out build/plots/powerdown-tt` | 2026-12-27 | 6b7fd80 |
-| wake.png | `signoff sim signoff/hantap.toml powerdown --corner slow --samples 0 -j 1 --out build/plots/powerdown-slow` | 2026-12-27 | 6b7fd80 |
-| wake.png | `signoff sim signoff/hantap.toml powerdown --corner fast --samples 0 -j 1 --out build/plots/powerdown-fast` | 2026-12-27 | 6b7fd80 |
-| noise.png | `signoff sim signoff/hantap.toml noise --corner tt --samples 0 -j 1 --out build/plots/noise-tt` | 2026-12-27 | 6b7fd80 |
-| psrr.png | `signoff sim signoff/hantap.toml psrr --corner tt --samples 0 -j 1 --out build/plots/psrr-tt` | 2026-12-27 | 6b7fd80 |
-| psrr.png | `signoff sim signoff/hantap.toml psrr --corner slow --samples 0 -j 1 --out build/plots/psrr-slow` | 2026-12-27 | 6b7fd80 |
-| psrr.png | `signoff sim signoff/hantap.toml psrr --corner fast --samples 0 -j 1 --out build/plots/psrr-fast` | 2026-12-27 | 6b7fd80 |
+| vref_code.png | `signoff sim signoff/hantap.toml trim --corner tt --samples 0 -j 1 --out build/plots/trim-tt` | 2026-12-27 | 912582a + local changes |
+| vref_code.png | `signoff sim signoff/hantap.toml trim --corner slow --samples 0 -j 1 --out build/plots/trim-slow` | 2026-12-27 | 912582a + local changes |
+| vref_code.png | `signoff sim signoff/hantap.toml trim --corner fast --samples 0 -j 1 --out build/plots/trim-fast` | 2026-12-27 | 912582a + local changes |
+| vref_temp.png | `signoff sim signoff/hantap.toml drift --corner tt --samples 0 -j 1 --out build/plots/drift-tt` | 2026-12-27 | 912582a + local changes |
+| startup.png | `signoff sim signoff/hantap.toml startup --corner tt --samples 0 -j 1 --out build/plots/startup-tt` | 2026-12-27 | 912582a + local changes |
+| line_step.png | `signoff sim signoff/hantap.toml startup --corner tt --samples 0 -j 1 --out build/plots/startup-tt` | 2026-12-27 | 912582a + local changes |
+| dips.png | `signoff sim signoff/hantap.toml startup --corner tt --samples 0 -j 1 --out build/plots/startup-tt` | 2026-12-27 | 912582a + local changes |
+| dips.png | `signoff sim signoff/hantap.toml startup --corner slow --samples 0 -j 1 --out build/plots/startup-slow` | 2026-12-27 | 912582a + local changes |
+| dips.png | `signoff sim signoff/hantap.toml startup --corner fast --samples 0 -j 1 --out build/plots/startup-fast` | 2026-12-27 | 912582a + local changes |
+| wake.png | `signoff sim signoff/hantap.toml powerdown --corner tt --samples 0 -j 1 --out build/plots/powerdown-tt` | 2026-12-27 | 912582a + local changes |
+| wake.png | `signoff sim signoff/hantap.toml powerdown --corner slow --samples 0 -j 1 --out build/plots/powerdown-slow` | 2026-12-27 | 912582a + local changes |
+| wake.png | `signoff sim signoff/hantap.toml powerdown --corner fast --samples 0 -j 1 --out build/plots/powerdown-fast` | 2026-12-27 | 912582a + local changes |
+| noise.png | `signoff sim signoff/hantap.toml noise --corner tt --samples 0 -j 1 --out build/plots/noise-tt` | 2026-12-27 | 912582a + local changes |
+| psrr.png | `signoff sim signoff/hantap.toml psrr --corner tt --samples 0 -j 1 --out build/plots/psrr-tt` | 2026-12-27 | 912582a + local changes |
+| psrr.png | `signoff sim signoff/hantap.toml psrr --corner slow --samples 0 -j 1 --out build/plots/psrr-slow` | 2026-12-27 | 912582a + local changes |
+| psrr.png | `signoff sim signoff/hantap.toml psrr --corner fast --samples 0 -j 1 --out build/plots/psrr-fast` | 2026-12-27 | 912582a + local changes |
