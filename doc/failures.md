@@ -270,7 +270,7 @@ Met while the VCE rows were made to read every npn13G2 with its emitter subtract
 
 - **Seen:** the first cut started the cascode from the zero-current state with a 0.3 by 200 um PMOS from TRK into its gate QG, like XMPY. As PD rose, QG went to 2.27 V and the pair saw 1.47 V at tt and 1.68 V at fast. Through the supply ramp at fast QG sat at -0.28 V from 2 to 5 us, the reference started only as the hold let go, and the least release fraction fell from 0.42 to 0.33.
 - **Cause:** the channel charge of the long device. As TRK falls with PD it leaves through the drain into QG, and as VDD ramps the channel draws it from QG (section Long PMOS sources pulled their drain below VSS during the ramp).
-- **Fix:** no trickle on QG. XMSB, an NMOS from RD to QC with its gate on BA, conducts while the pair holds QC a threshold below BA, which starts the reference, and it can never lift QC. At 1 by 1 um it started the reference near 1.8 V of the ramp at fast, against 1.45 V on the old circuit, and at 5 by 1 um near 1.45 V.
+- **Fix:** no trickle on QG. XMSB, an NMOS from RD to QC with its gate on BA, conducts while the pair holds QC a threshold below BA, which starts the reference, and it can never lift QC. Read each microsecond of the ramp at fast, the reference ran at 2.2 V but not at 1.8 V with XMSB at 1 by 1 um, at 1.8 V but not at 1.5 V with it at 5 by 1 um, and at 1.45 V but not at 1.1 V on the old circuit.
 
 ### Release fraction lower at fast
 
@@ -282,7 +282,7 @@ Met while the VCE rows were made to read every npn13G2 with its emitter subtract
 
 - **Seen:** with QC floating in power-down, the powerdown deck stopped with a too-small timestep at fast at 100.04 us, as PD fell, naming KICK. In a copy of the deck the same run went through with XMSB at 1 by 1 um and stopped at 2 by 1 um and without XMZQ.
 - **Cause:** not found. While PD is high QC had no path but junction leakage, and every copy with QC held ran through.
-- **Fix:** XMZC holds QC at VSS in power-down. The deck then ran at tt, slow and fast, but at the crossings fast_hot_low and ff_wcs_hot it still stopped at a too-small timestep as PD fell, as it also did on the old circuit at ff_wcs_cold. At the sign-off's reltol of 1e-4, in place of the deck's 1e-3, it runs through at every corner and crossing. A run at tt took 150 CPU-seconds at 1e-4 against 122 at 1e-3, and one at fast 141 against 113, side by side on the same machine.
+- **Fix:** XMZC holds QC at VSS in power-down. The deck then ran at tt, slow and fast, but at the crossings fast_hot_low and ff_wcs_hot it still stopped at a too-small timestep as PD fell. On the old circuit it stopped too, at ff_wcs_cold at 76 us with PD high. At the sign-off's reltol of 1e-4, in place of the deck's 1e-3, it runs through at every corner and crossing. A run at tt took 150 CPU-seconds at 1e-4 against 122 at 1e-3, and one at fast 141 against 113, side by side on the same machine.
 
 ### Repeated time in a start-up record
 
