@@ -574,6 +574,17 @@ def collector_emitter(table):
             for name, (collector, emitter) in NPNS.items()}
 
 
+def vce_worst(tables):
+    """Largest collector-emitter voltage of each npn13G2 of NPNS over the whole of every table."""
+    worst = {}
+    for table in tables:
+        for device, vce in collector_emitter(table).items():
+            worst[device] = max(worst.get(device, -math.inf), float(np.max(vce)))
+    if not worst:
+        raise ValueError("no npn13G2 records")
+    return worst
+
+
 def subckt_pins(cell):
     """Pins of a block in the order of its schematic."""
     path = BENCHES.parent / "ip" / f"{cell}.spice"
@@ -649,7 +660,7 @@ def startup(session):
     injectors = {}
     extra = {}
     regulation = []
-    vce_worst = {}
+    records = []
     current = None
     steps = dips = None
     for name, circuit, analysis, start, ramp_end in startup_runs():
@@ -662,21 +673,19 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
         session.transient(f"startup_{name}", session.deck(f"start-up, {name}", circuit, control))
         table = measure.read_table(session.folder / f"{name}.txt", ["time"] + STARTUP_TRACES)
         vdes = measure.value_at(table["time"], table["v(vdes)"], table["time"][-1])
-        for device, vce in collector_emitter(table).items():
-            vce_worst[device] = max(vce_worst.get(device, -math.inf), float(np.max(vce)))
+        records.append(table)
         if name == STEPPED_ORDER:
             steps = step_figures(table, vdes)
             dips = dip_figures(table, vdes)
 
             # Every power-up figure of the stepped order is read from its record up to the end
             # of the power-up, exactly as from a run that stops there. The largest VCE of each
-            # device is read above from the whole run.
+            # device is read from the whole run.
             table = measure.up_to(table, STARTUP_ORDERS[STEPPED_ORDER][1] * 1e-6)
 
         time = table["time"]
         supply = -(table["i(vvdd)"] + table["i(vvddd)"])
-        runs.append(measure.startup_run(time, table["v(vref)"], list(collector_emitter(table).values()), supply,
-                                        vdes, start, tail=TAIL_US * 1e-6))
+        runs.append(measure.startup_run(time, table["v(vref)"], supply, vdes, start, tail=TAIL_US * 1e-6))
         injectors[name] = injector_figures(table)
 
         tail = time >= time[-1] - TAIL_US * 1e-6
@@ -693,13 +702,13 @@ wrdata {name}.txt {' '.join(STARTUP_TRACES)}
 
     # Each dip's window counts as one more power-up
     figures = measure.startup_worst(runs + [dip["startup"] for dip in dips.values()])
-    figures["vce_max_v"] = max(figures["vce_max_v"], *vce_worst.values())
+    vce = vce_worst(records)
     emit({"settle_us": figures["settle_us"], "idd_ua": current, "loop_error_mv": max(regulation),
           "level_error_mv": figures["level_error_mv"], "idd_settled_min_ua": figures["idd_settled_min_ua"],
           "overshoot_pct": max(figures["overshoot_pct"], steps["step_10us"]["peak_pct"]),
-          "vce_max_v": figures["vce_max_v"], "line_step_pct": steps["line_step"]["departure_pct"],
+          "vce_max_v": max(vce.values()), "line_step_pct": steps["line_step"]["departure_pct"],
           "step_10us_pct": steps["step_10us"]["departure_pct"]})
-    emit({f"vce_{device}_v": vce for device, vce in vce_worst.items()})
+    emit({f"vce_{device}_v": value for device, value in vce.items()})
     emit(extra)
     for name, step in steps.items():
         emit({f"{name}_peak_pct": step["peak_pct"], f"{name}_dip_pct": step["dip_pct"],
@@ -923,8 +932,8 @@ def dip_figures(table, vdes):
         supply = -(cut["i(vvdd)"] + cut["i(vvddd)"])
         dips[name] = {
             "bottom_v": bottoms[name], "vref_before_v": before, "vref_bottom_v": at_bottom,
-            "startup": measure.startup_run(cut["time"], cut["v(vref)"], list(collector_emitter(cut).values()),
-                                           supply, vdes, top * 1e-6, tail=TAIL_US * 1e-6),
+            "startup": measure.startup_run(cut["time"], cut["v(vref)"], supply, vdes, top * 1e-6,
+                                           tail=TAIL_US * 1e-6),
             "injector": injector_figures(measure.window(table, bottom_end * 1e-6, end * 1e-6))}
     return dips
 
@@ -1275,13 +1284,7 @@ BENCHES_BY_NAME = {"vref8": vref8, "trim": trim, "drift": drift, "psrr": psrr, "
 def npn_vce(folder, runs):
     """Largest collector-emitter voltage of each npn13G2 over the records npn_RUN.txt that a
     plain deck wrote, and of any."""
-    worst = {}
-    for run in runs:
-        table = measure.read_table(Path(folder) / f"npn_{run}.txt", ["time"] + NPN_TRACES)
-        for device, vce in collector_emitter(table).items():
-            worst[device] = max(worst.get(device, -math.inf), float(np.max(vce)))
-    if not worst:
-        raise ValueError("no npn13G2 records named")
+    worst = vce_worst(measure.read_table(Path(folder) / f"npn_{run}.txt", ["time"] + NPN_TRACES) for run in runs)
     emit({f"vce_{device}_v": vce for device, vce in worst.items()})
     emit({"vce_max_v": max(worst.values())})
 

@@ -368,18 +368,14 @@ def overshoot_pct(v, level):
     return float(100 * (v.max() - level) / level)
 
 
-def startup_run(time, vref, vce, supply_current, vdes, start, tail=5e-6, working_mv=60.0):
-    """Figures of one power-up from Vref, the collector-emitter voltage of each npn13G2 and
-    the supply current drawn, all sampled at time.
+def startup_run(time, vref, supply_current, vdes, start, tail=5e-6, working_mv=60.0):
+    """Figures of one power-up from Vref and the supply current drawn, both sampled at time.
 
     A run that ends more than working_mv from vdes has not started. Its settling time is
     then the length of the record after start, and its peak is judged against vdes.
     """
     time, vref = record(time, vref)
     vdes = float(as_number(vdes, "vdes"))
-    if not vce:
-        raise ValueError("no collector-emitter voltages")
-    vce = max(float(paired(time, device, "time", "collector-emitter voltage", 2)[1].max()) for device in vce)
     current = tail_mean(time, supply_current, tail)
 
     final = float(vref[-1])
@@ -393,7 +389,7 @@ def startup_run(time, vref, vce, supply_current, vdes, start, tail=5e-6, working
         settle = time[-1] - start
         overshoot = overshoot_pct(vref, vdes)
     return {"final_v": final, "level_error_mv": abs(error_mv), "settle_us": 1e6 * settle,
-            "overshoot_pct": overshoot, "vce_max_v": vce, "idd_ua": 1e6 * current}
+            "overshoot_pct": overshoot, "idd_ua": 1e6 * current}
 
 
 def startup_worst(runs):
@@ -402,7 +398,7 @@ def startup_worst(runs):
     if not runs:
         raise ValueError("no start-up runs")
     worst = {name: max(run[name] for run in runs)
-             for name in ("settle_us", "level_error_mv", "overshoot_pct", "vce_max_v")}
+             for name in ("settle_us", "level_error_mv", "overshoot_pct")}
     worst["idd_settled_min_ua"] = min(run["idd_ua"] for run in runs)
     return worst
 

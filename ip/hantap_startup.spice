@@ -10,7 +10,7 @@ XMDJ PDB PD VSS VSS sg13_hv_nmos w=0.3u l=1u
 XMZ TRK PD VDD VDD sg13_hv_pmos w=4u l=2u              ; carries the held state's OTA bias and the trickles
 XMZK TRK PD VSS VSS sg13_hv_nmos w=0.3u l=1u           ; TRK at VSS, so the trickles stop
 XMZR RD PDB VDD VDD sg13_hv_pmos w=0.5u l=0.45u         ; every reference copy off
-XMZB BA PD VSS VSS sg13_hv_nmos w=0.3u l=1u            ; and the npn pair: BA left floating held 110 nA in the eight QB 50 us later
+XMZB BA PD VSS VSS sg13_hv_nmos w=0.3u l=1u            ; and the npn pair and XMSB, which BA floating near 0.56 V would turn on
 XMZQ QG PD VSS VSS sg13_hv_nmos w=0.3u l=1u            ; the pair's cascode off
 XMZC QC PD VSS VSS sg13_hv_nmos w=0.3u l=1u            ; left floating, QC stalled the powerdown deck at fast as PD fell
 XMZI IBIAS PD VSS VSS sg13_hv_nmos w=0.3u l=1u          ; the OTA's bias input off
@@ -48,8 +48,8 @@ XQB7 QC BA RE VSS npn13G2 Nx=1 selft=0
 XRW RE VSS VSS rppd w=0.5u l=207u                       ; 108 kOhm, four times Rk at code 8
 
 * PAIR CASCODE
-* XMCP takes up the supply above the pair's collectors, so QB see about 0.4 to 0.8 V and
-* never the 1.5 V limit of npn13G2. Its gate is a long diode on a quarter of the reference.
+* XMCP takes up the supply above the pair's collectors, which settle at 0.3 to 0.5 V, so
+* QB see at most about 0.8 V and never the 1.5 V limit of npn13G2. Its gate is a long diode on a quarter of the reference.
 * XMSB starts the reference while QG is still empty. It conducts only while the pair holds
 * QC a threshold below BA, so it can never lift QC.
 XMCP RD QG QC VSS sg13_hv_nmos w=10u l=1u                 ; weak inversion, so QC sits a VGS below QG

@@ -337,9 +337,6 @@ def dip_table(vref=DIP_VREF):
              "i(vvdd)": -on_grid([(0, 15e-6), (761, 15e-6), (762, 1e-6), (821, 1e-6)])[1],
              "i(vvddd)": np.full(time.size, -1e-9),
              benches.INJECTOR: on_grid(DIP_INJECTOR)[1], benches.CORE: -on_grid(DIP_CORE)[1]}
-    for pair in benches.NPNS.values():
-        for node in filter(None, pair):
-            table[f"v({node})"] = np.full(time.size, 0.7)
     return table
 
 
@@ -456,6 +453,19 @@ def test_collector_emitter_takes_the_emitter_off_the_collector():
     del table["v(xdut.xstart.re)"]
     with pytest.raises(KeyError):
         benches.collector_emitter(table)
+
+
+def test_vce_worst_takes_each_device_over_whole_tables_in_both_orders():
+    nodes = [node for pair in benches.NPNS.values() for node in pair if node]
+    low = {f"v({node})": np.array([0.1, 0.2]) for node in nodes}
+    high = {f"v({node})": np.array([0.5, 0.3]) for node in nodes}
+    high["v(xdut.xstart.re)"] = np.array([-0.1, 0.0])
+    for tables in ([low, high], [high, low]):
+        worst = benches.vce_worst(tables)
+        assert worst["q1"] == pytest.approx(0.5, abs=1e-12)
+        assert worst["qb"] == pytest.approx(0.6, abs=1e-12)
+    with pytest.raises(ValueError, match="no npn13G2 records"):
+        benches.vce_worst([])
 
 
 def test_npn_vce_takes_each_device_at_its_worst_over_the_runs(capsys):

@@ -537,8 +537,7 @@ STARTUP_COLUMNS = ["time", "v(vref)", "v(xdut.a)", "v(xdut.xcore.e2)", "v(xdut.x
 
 def startup_case(name, start=10e-6):
     table = read_table(CASES / name, STARTUP_COLUMNS)
-    collectors = [table[column] for column in STARTUP_COLUMNS[2:5]]
-    return startup_run(table["time"], table["v(vref)"], collectors, -table["i(vvdd)"], 1.2, start)
+    return startup_run(table["time"], table["v(vref)"], -table["i(vvdd)"], 1.2, start)
 
 
 def test_running_core():
@@ -548,7 +547,6 @@ def test_running_core():
     # leaves the 12 mV band for the last time between 14 us (1.23 V) and 20 us (1.205 V)
     assert figures["settle_us"] == pytest.approx(14 + 6 * 0.018 / 0.025 - 10, abs=1e-9)
     assert figures["overshoot_pct"] == pytest.approx(5.0, abs=1e-9)
-    assert figures["vce_max_v"] == pytest.approx(0.9, abs=1e-12)
     # 15 uA at 55 us and 16 uA at 60 us
     assert figures["idd_ua"] == pytest.approx(15.5, abs=1e-9)
 
@@ -559,7 +557,6 @@ def test_dead_core():
     assert figures["level_error_mv"] == pytest.approx(1198.0, abs=1e-9)
     assert figures["settle_us"] == pytest.approx(60.0, abs=1e-9)
     assert figures["overshoot_pct"] == pytest.approx(100 * (0.002 - 1.2) / 1.2, abs=1e-9)
-    assert figures["vce_max_v"] == pytest.approx(0.055, abs=1e-12)
     assert figures["idd_ua"] == pytest.approx(0.3, abs=1e-9)
 
 
@@ -570,20 +567,19 @@ def test_dead_core_from_the_ramp_end():
 def test_core_settled_off_its_level():
     time = [0.0, 10e-6, 20e-6, 30e-6]
     vref = [0.0, 1.0, 1.1, 1.1]
-    collectors = [[0.0, 0.6, 0.6, 0.6]]
-    figures = startup_run(time, vref, collectors, [0.0, 5e-6, 5e-6, 5e-6], 1.2, 10e-6)
+    figures = startup_run(time, vref, [0.0, 5e-6, 5e-6, 5e-6], 1.2, 10e-6)
     assert figures["level_error_mv"] == pytest.approx(100.0, abs=1e-9)
     assert figures["settle_us"] == pytest.approx(20.0, abs=1e-9)
 
 
-RUNNING = {"settle_us": 8.0, "level_error_mv": 1.0, "overshoot_pct": 5.0, "vce_max_v": 0.9, "idd_ua": 15.0}
-DEAD = {"settle_us": 60.0, "level_error_mv": 1198.0, "overshoot_pct": -99.8, "vce_max_v": 0.05, "idd_ua": 0.3}
+RUNNING = {"settle_us": 8.0, "level_error_mv": 1.0, "overshoot_pct": 5.0, "idd_ua": 15.0}
+DEAD = {"settle_us": 60.0, "level_error_mv": 1198.0, "overshoot_pct": -99.8, "idd_ua": 0.3}
 
 
 @pytest.mark.parametrize("runs", [[RUNNING, DEAD], [DEAD, RUNNING]])
 def test_worst_run_in_both_orders(runs):
     assert startup_worst(runs) == {"settle_us": 60.0, "level_error_mv": 1198.0, "overshoot_pct": 5.0,
-                                   "vce_max_v": 0.9, "idd_settled_min_ua": 0.3}
+                                   "idd_settled_min_ua": 0.3}
 
 
 def test_tail_mean_and_value_at():
@@ -609,13 +605,10 @@ def test_garbled_startup_table_fails():
 @pytest.mark.parametrize(
     "call, reason",
     [
-        (lambda: startup_run([0.0, 1.0, 2.0], [0.0, 1.2], [[0.0, 0.6, 0.6]], [0.0, 1.0, 1.0], 1.2, 0.5), "against"),
-        (lambda: startup_run([0.0, 1.0, 2.0], [0.0, 1.2, 1.2], [[0.0, 0.6]], [0.0, 1.0, 1.0], 1.2, 0.5), "against"),
-        (lambda: startup_run([0.0, 1.0, 2.0], [0.0, 1.2, 1.2], [], [0.0, 1.0, 1.0], 1.2, 0.5), "no collector"),
-        (lambda: startup_run([0.0, 1.0, 2.0], [0.0, 0.1, 0.1], [[0.0, 0.6, 0.6]], [0.0, 1.0, 1.0], 1.2, 3.0),
-         "outside the record"),
-        (lambda: startup_run([0.0, 1.0, 2.0], [0.0, 1.2, math.nan], [[0.0, 0.6, 0.6]], [0.0, 1.0, 1.0], 1.2, 0.5),
-         "non-finite"),
+        (lambda: startup_run([0.0, 1.0, 2.0], [0.0, 1.2], [0.0, 1.0, 1.0], 1.2, 0.5), "against"),
+        (lambda: startup_run([0.0, 1.0, 2.0], [0.0, 1.2, 1.2], [0.0, 1.0], 1.2, 0.5), "against"),
+        (lambda: startup_run([0.0, 1.0, 2.0], [0.0, 0.1, 0.1], [0.0, 1.0, 1.0], 1.2, 3.0), "outside the record"),
+        (lambda: startup_run([0.0, 1.0, 2.0], [0.0, 1.2, math.nan], [0.0, 1.0, 1.0], 1.2, 0.5), "non-finite"),
         (lambda: startup_worst([]), "no start-up runs"),
         (lambda: startup_worst([{"settle_us": 1.0}]), "level_error_mv"),
         (lambda: tail_mean([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 3.0), "outside the record"),

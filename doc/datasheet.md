@@ -160,7 +160,7 @@ The output noise density at 1 kHz from ngspice's .noise is 0.804 uV/rtHz at the 
 
 ## Start-up
 
-While VDD ramps, the start-up circuit holds VG and OUT1 at VDD, so neither the core sources nor the OTA's PMOS output conduct, and it biases the OTA straight from the supply so that the OTA's large sink gates are charged by the time the hold lets go. An always-on supply detector releases the hold above 2.0 to 2.7 V and re-arms it below 1.25 to 1.62 V over the corners and crossings (levels bench, `make levels`). A current-limited injector then pulls VG down while the OTA's output stage is a diode (OUT1 tied to VG). The injector is a reference minus a sense copy of the core current, and the reference is a small PTAT cell of one npn13G2 against eight, so it follows the core current over corners and temperature. An NMOS cascode over the eight holds their collectors near 0.5 V, so no npn13G2 of the macro sees more than 1.5 V anywhere in the supply range. The injector fades as the core passes 40 to 50% of its current, and the latch RUN then ends it, releases OUT1 and hands the loop to the OTA. Once RUN is set, a core that falls below about 15% of its current sets the hold again, so every restart is a power-up from the held state.
+While VDD ramps, the start-up circuit holds VG and OUT1 at VDD, so neither the core sources nor the OTA's PMOS output conduct, and it biases the OTA straight from the supply so that the OTA's large sink gates are charged by the time the hold lets go. An always-on supply detector releases the hold above 2.0 to 2.7 V and re-arms it below 1.25 to 1.62 V over the corners and crossings (levels bench, `make levels`). A current-limited injector then pulls VG down while the OTA's output stage is a diode (OUT1 tied to VG). The injector is a reference minus a sense copy of the core current, and the reference is a small PTAT cell of one npn13G2 against eight, so it follows the core current over corners and temperature. An NMOS cascode over the eight holds their collectors at 0.3 to 0.5 V, so no npn13G2 of the macro sees more than 1.5 V anywhere in the supply range. The injector fades as the core passes 40 to 50% of its current, and the latch RUN then ends it, releases OUT1 and hands the loop to the OTA. Once RUN is set, a core that falls below about 15% of its current sets the hold again, so every restart is a power-up from the held state.
 
 These figures hold for a VDD ramp from zero of 10 us or slower. With a faster ramp, Vref overshoots by far more than 10% at the fast corner.
 

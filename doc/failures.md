@@ -264,7 +264,7 @@ Met while the VCE rows were made to read every npn13G2 with its emitter subtract
 
 - **Seen:** on the circuit of commit a4d5a1c, XQB0..XQB7 of the start-up reference reached 2.46, 2.45 and 2.51 V (tt, slow, fast) in the startup bench, where VDD steps to 3.6 V at every corner, and 3.64, 3.41 and 3.83 V in the powerdown deck, at the edge where PD rises and kicks RE below VSS. At the crossings fast_hot_low and ff_wcs_hot the powerdown deck read 3.23 and 3.85 V. Every other npn13G2 stayed below 0.86 V. The row startup_vce had passed at 0.858 V.
 - **Cause:** the pair's collectors hung on RD, the diode node of XMRD, so VCE = VDD - VSG(XMRD) - V(RE), and in power-down XMZR put VDD on them. startup_vce read only Q1, Q2 and Q3, whose emitters are on VSS, and the powerdown deck read no VCE.
-- **Fix:** the NMOS cascode XMCP between RD and the collectors (QC), with its gate on a long diode fed by a quarter of the reference, holds QC near 0.5 V. In power-down XMZQ and XMZC hold its gate and QC at VSS. The startup bench and the powerdown deck now read every npn13G2, in the own rows startup_vce and pd_vce.
+- **Fix:** the NMOS cascode XMCP between RD and the collectors (QC), with its gate on a long diode fed by a quarter of the reference, holds QC at 0.3 to 0.5 V. In power-down XMZQ and XMZC hold its gate and QC at VSS. The startup bench and the powerdown deck now read every npn13G2, in the own rows startup_vce and pd_vce.
 
 ### Cascode gate moved by a long trickle
 
