@@ -29,7 +29,7 @@ Vref = m·VBE3 + 2I·R2 with m = 1 + Rx/Ry, and I = VT·ln 8 / Rk, where Rk is t
 
 The [datasheet](doc/datasheet.md) gives the pins, operating conditions, electrical table, offsets and drift before and after trim, supply rejection against frequency, the line-transient response, noise, start-up, power-down and the trim procedure, with plots.
 
-The figures below come from `.ci/run` in a clean clone of commit 912582a with an empty HOME, which took 16.7 minutes on 8 cores, with SIGNOFF PASS for `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml`. A clean clone of the same commit held to two cores (`taskset -c 0,1 bash .ci/run`) took 46.3 minutes, with SIGNOFF PASS for both and the same values.csv. The commits after it change documents, the plots and one comment of the start-up circuit. The note CI runs lists every run, with the runs held to two cores.
+The figures below come from `.ci/run` in a clean clone of commit 912582a with an empty HOME, which took 16.7 minutes on 8 cores, with SIGNOFF PASS for `signoff run signoff/hantap_core.toml` and `signoff run signoff/hantap.toml`. A clean clone of the same commit held to two cores (`taskset -c 0,1 bash .ci/run`) took 46.3 minutes, with SIGNOFF PASS for both and the same values.csv. After it, 09301a8 reads the largest VCE once in the start-up bench and corrects comments, and a clean clone of it held to two cores took 43.0 minutes, with SIGNOFF PASS for both and the same values.csv. The other commits after 912582a change documents and the plots. The note CI runs lists every run, with the runs held to two cores.
 
 In every whole-circuit row the core is simulated from the extraction of its drawn layout (capacitance only, with the schematic's selft=0 on each npn13G2), and the mirror, OTA, start-up circuit and decoder from their schematics with estimated wire loads between the blocks. The walk drives the TRIM pins from hantap_trim in Icarus through d_cosim. The logic rows run the RTL in Icarus, and the flow rows come from the OpenROAD flow at the slow and fast Liberty corners. Worst is the worst value over the corners, temperatures and mismatch seeds that the row covers, and Where names that run.
 

@@ -23,6 +23,7 @@ We time every landing's `.ci/run` in a clean clone with an empty HOME, once on a
 | 92e7690 | | 54.3 min (42.6 and 9.9) | SIGNOFF PASS on both configurations | one helper for the renamed copies of the top, and the held decoder levels read through the power-up reader, with the same trim figures at tt |
 | 912582a | 16.7 min (10.1 of whole-circuit rows, 5.6 of planted faults), 4,270 CPU-seconds of rows | 46.3 min (39.0 and 5.7), 4,600 CPU-seconds of rows, identical values.csv | SIGNOFF PASS on both configurations | the cascode over the start-up reference's npn pair, the VCE rows over every npn13G2 with the new row pd_vce, and the powerdown deck at reltol 1e-4 |
 | 2ea89f3 | 16.6 min (9.8 and 5.6) | | SIGNOFF PASS on both configurations, identical values.csv | documents, plots and one comment after 912582a |
+| 09301a8 | | 43.0 min (35.8 and 5.5) | SIGNOFF PASS on both configurations, identical values.csv | the largest VCE read once in the startup bench (vce_worst), and comments on the pair's cascode; it ran alone |
 
 Between 3266343 and 7ebe29b the trim, drift and model benches moved from transient walks to operating points at each code, and a comparison at the three corners and three seeds gave the same figures within 0.01 mV, 0.0002 LSB and 0.001 ppm/C (note Static rows from operating points). `make` alone, in a fresh clone of 7ebe29b with an empty HOME, built the venv, the layout and its extraction and ran the trim bench at typical in 49 s.
 
